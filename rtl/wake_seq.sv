@@ -1,0 +1,58 @@
+// wake_seq: the wake sequencer of pec-im2-mixer.
+//
+// After enable, holds the injector's coupling network preset (pre = 1 shorts R1) until the bias is up
+// and C1 has charged, then releases it (pre falls) and, once the release has settled, raises ready.
+//
+// Reset: asynchronous, active while en or bias_ok is low (pre = 1, ready = 0). bias_ok comes from the
+// bias generator's start-up circuit, so a supply ramp with en high also starts the sequence from reset
+// (design review, finding R8). Release of the reset is synchronised to clk by the first two stages of
+// a thermometer shift register; every stage is reset, and both outputs come from a single flop each,
+// so neither can glitch.
+//
+// Timing, in edges of clk after the reset releases (edge 1 is the first rising edge after release):
+//   edge 2             the two-flop synchroniser releases (wake_q[1] = 1)
+//   edge 2 + N_PRE     pre falls  (wake_q[N_PRE + 1] = 1)
+//   edge 2 + N_PRE + N_RDY  ready rises
+//
+// How N_PRE and N_RDY follow from the specification's wake-up times (architecture, Budgets, wake at
+// slow_cold): bias_ok rises at most 50 ns after enable at slow_cold; the first edge after it comes at
+// most one period T = 31.25 ns (32 MHz) later. So pre falls at most 50 + (2 + N_PRE) T after enable,
+// which must be <= 175 ns: N_PRE <= 2. The preset lasts at least (1 + N_PRE) T after bias_ok, which must
+// cover five time constants of Rb1 C1 (50 ns): N_PRE >= 1; N_PRE = 2 gives 94 ns. ready rises at most
+// 50 + (2 + N_PRE + N_RDY) T <= 250 ns after enable: N_RDY <= 2; N_RDY = 2 gives 237.5 ns worst case and
+// leaves the IF at least 2 T = 62.5 ns after the release to settle.
+// clk is 32 MHz at most: the preset is a count of periods, so a faster clock cuts it short; another
+// frequency needs N_PRE and N_RDY worked out again from these times in ns.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module wake_seq #(
+    parameter int N_PRE = 2,  // clock periods of preset after the synchroniser releases
+    parameter int N_RDY = 2   // clock periods from the release of pre to ready
+) (
+    input  wire clk,      // bench clock, 32 MHz at most
+    input  wire en,       // 1 = on; low resets the sequence
+    input  wire bias_ok,  // 1 once the bias generator's core runs; low resets the sequence
+    output wire pre,      // 1 = coupling network preset (R1 shorted)
+    output wire ready     // 1 = network released and settled
+);
+
+  localparam int LAST = N_PRE + N_RDY + 1;  // index of the stage that raises ready
+
+  wire rst_n = en & bias_ok;
+
+  // Thermometer: stage k is 1 from edge k + 1 after release. Stages 0 and 1 are the synchroniser.
+  logic [LAST:0] wake_q;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) wake_q <= '0;
+    else wake_q <= {wake_q[LAST-1:0], 1'b1};
+  end
+
+  assign pre   = ~wake_q[N_PRE+1];
+  assign ready = wake_q[LAST];
+
+endmodule
+
+`default_nettype wire
