@@ -7,20 +7,24 @@
 // bias generator's start-up circuit, so a supply ramp with en high also starts the sequence from reset
 // (design review, finding R8). Release of the reset is synchronised to clk by the first two stages of
 // a thermometer shift register; every stage is reset, and both outputs come from a single flop each,
-// so neither can glitch.
+// so neither can glitch. When the reset releases, only stage 0 has D = 1, so only it can see the release
+// inside its recovery window; stage 1 gives it a period to resolve. Either way the count moves by at
+// most one edge, which the timing below already allows for.
 //
 // Timing, in edges of clk after the reset releases (edge 1 is the first rising edge after release):
 //   edge 2             the two-flop synchroniser releases (wake_q[1] = 1)
 //   edge 2 + N_PRE     pre falls  (wake_q[N_PRE + 1] = 1)
 //   edge 2 + N_PRE + N_RDY  ready rises
 //
-// How N_PRE and N_RDY follow from the specification's wake-up times (architecture, Budgets, wake at
-// slow_cold): bias_ok rises at most 50 ns after enable at slow_cold; the first edge after it comes at
+// How N_PRE and N_RDY follow from the wake-up times (pec-im2-mixer: architecture, section Budgets, wake
+// at slow_cold): bias_ok rises at most 50 ns after enable at slow_cold; the first edge after it comes at
 // most one period T = 31.25 ns (32 MHz) later. So pre falls at most 50 + (2 + N_PRE) T after enable,
-// which must be <= 175 ns: N_PRE <= 2. The preset lasts at least (1 + N_PRE) T after bias_ok, which must
-// cover five time constants of Rb1 C1 (50 ns): N_PRE >= 1; N_PRE = 2 gives 94 ns. ready rises at most
-// 50 + (2 + N_PRE + N_RDY) T <= 250 ns after enable: N_RDY <= 2; N_RDY = 2 gives 237.5 ns worst case and
-// leaves the IF at least 2 T = 62.5 ns after the release to settle.
+// which must be <= 175 ns: N_PRE <= 2 (at exactly the latest phase, pre falls 175 ns plus the cells'
+// clock-to-output delay after enable: about 0.6 ns at slow_cold in the seq_demo bench). The preset lasts
+// at least (1 + N_PRE) T after bias_ok, which must cover five time constants of Rb1 C1 (50 ns):
+// N_PRE >= 1; N_PRE = 2 gives 94 ns. ready rises at most 50 + (2 + N_PRE + N_RDY) T after enable, which
+// must be <= 250 ns: N_RDY <= 2; N_RDY = 2 gives 237.5 ns at the latest phase and leaves the IF at least
+// 2 T = 62.5 ns after the release to settle.
 // clk is 32 MHz at most: the preset is a count of periods, so a faster clock cuts it short; another
 // frequency needs N_PRE and N_RDY worked out again from these times in ns.
 
