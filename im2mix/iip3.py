@@ -34,6 +34,7 @@ printed when any check fails: the error goes to stderr and the exit status is 1.
 import os
 import re
 import sys
+import warnings
 
 import numpy as np
 
@@ -66,7 +67,9 @@ def read_record(path):
             header = f.readline().split()
             if sorted(header) != sorted(COLUMNS):
                 raise RecordError(f"{path}: header {header} is not the columns {list(COLUMNS)}")
-            data = np.loadtxt(f, ndmin=2, comments=None)
+            with warnings.catch_warnings():     # an empty body is reported below, not warned
+                warnings.simplefilter("ignore", UserWarning)
+                data = np.loadtxt(f, ndmin=2, comments=None)
     except OSError as e:
         raise RecordError(f"{path}: cannot read: {e.strerror or e}") from None
     except ValueError as e:
