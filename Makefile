@@ -1,0 +1,43 @@
+# pec-im2-mixer: build, test and simulate.
+#   make build              xschem netlists of the leaf cells and the wake sequencer's views (from source)
+#   make test               the project's own tests (pytest)
+#   make sim BENCH=conversion CORNER=tt    one bench at one corner, through signoff's simulator
+#   make signoff            the sign-off run on signoff/mixer.toml
+# Needs PDK_ROOT (the kit, sky130A), xschem, ngspice, iverilog, yosys, python3 with numpy and pytest.
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES     := gm_stage im2_injector quad if_load bias_gen
+NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
+BENCH      ?= conversion
+CORNER     ?= tt
+PYTHON     ?= python3
+
+.PHONY: all build netlists test sim signoff clean
+all: build
+
+include scripts/logic.mk
+
+build: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem needs a $HOME/.xschem; several starting at once need the undo buffer in memory.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(abspath $(@D)) $< >/dev/null
+	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+sim: build
+	signoff sim signoff/mixer.toml $(BENCH) --corner $(CORNER)
+
+signoff: build
+	signoff run signoff/mixer.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+conversion: voltage conversion gain of pec-im2-mixer, one tone at 2.420 GHz against a 2.400 GHz LO
+* Bench conventions (architecture, Bench conventions): the RF and LO come from 50 ohm differential
+* sources (two antiphase 25 ohm halves) through the bench's 2 pF; a 50 ohm termination across the RF
+* gates; the LO is 3 dBm available, unterminated; 0.5 pF of next stage on each IF output; pre comes
+* from a bench source through 50 ohm with 200 ps edges (preset for the first 50 ns, then released).
+* The transient starts from the operating point with the preset on; RF and LO start at t = 0; the
+* record is the last 200 ns (250-450 ns), two periods of 10 MHz, so 20 MHz and 2.42 GHz are coherent.
+* Prints: cg_db = |V_IF(20 MHz)| / |V_gate(2.42 GHz)| (both differential), if_offset_mv (mean
+* differential IF over the record, untrimmed), V_DS - V_DSAT margins (design review R2) and supply power.
+
+.include $ROOT/spice/wire_loads.spice
+.include $ROOT/spice/im2_core.spice
+
+.param pin_dbm=-30
+* open-circuit differential amplitude for pin_dbm available from 50 ohm: 2 sqrt(2 * 50 * P)
+.param vrf={2*sqrt(2*50*1e-3*pow(10,pin_dbm/10))}
+* 3 dBm available from 50 ohm, open circuit: 2 sqrt(2 * 50 * 2 mW) = 0.894 V differential
+.param vlo=0.894
+
+vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 50
+vpre pre_s 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+rpre pre_s pre 50
+
+* RF: two antiphase 25 ohm halves
+vrfp rfs_p 0 dc 0 sin(0 {vrf/2} 2.42e9)
+vrfn rfs_n 0 dc 0 sin(0 {-vrf/2} 2.42e9)
+rrfp rfs_p rfa_p 25
+rrfn rfs_n rfa_n 25
+crfp rfa_p rfp 2p
+crfn rfa_n rfn 2p
+rterm rfp rfn 50
+
+* LO: two antiphase 25 ohm halves, unterminated
+vlop los_p 0 dc 0 sin(0 {vlo/2} 2.4e9)
+vlon los_n 0 dc 0 sin(0 {-vlo/2} 2.4e9)
+rlop los_p loa_p 25
+rlon los_n loa_n 25
+clop loa_p lop 2p
+clon loa_n lon 2p
+
+* next stage
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
+
+xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(lop) v(lon) i(vdd) v(xdut.dp) v(xdut.dn) v(xdut.xgm.s1) v(xdut.xgm.s2) v(xdut.vdeg)
+* V_DSAT of M1, the quad and Mdeg at the operating point (LO at rest, each quad device at half current)
+op
+let vdsat_m1 = @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_q = @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_deg = @m.xdut.xgm.xmdeg1.msky130_fd_pr__nfet_01v8[vdsat]
+tran 5p 450n 0 5p
+* DFT over the record, on a uniform 5 ps grid
+linearize v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xdut.dp) v(xdut.dn) v(xdut.xgm.s1) v(xdut.xgm.s2) v(ifp) v(lop) v(lon)
+let n0 = length(time) - 40000
+let n1 = length(time) - 1
+let tt = time[n0,n1]
+let vif = v(ifp)[n0,n1] - v(ifn)[n0,n1]
+let vg = v(rfp)[n0,n1] - v(rfn)[n0,n1]
+let w_if = 2*pi*20e6
+let w_rf = 2*pi*2.42e9
+let if_c = 2*mean(vif*cos(w_if*tt))
+let if_s = 2*mean(vif*sin(w_if*tt))
+let rf_c = 2*mean(vg*cos(w_rf*tt))
+let rf_s = 2*mean(vg*sin(w_rf*tt))
+let a_if = sqrt(if_c^2 + if_s^2)
+let a_rf = sqrt(rf_c^2 + rf_s^2)
+let cg = 20*log10(a_if/a_rf)
+let offs = 1e3*mean(vif)
+let pwr = -1e3*mean(i(vdd)[n0,n1]*v(vdd)[n0,n1])
+* headroom (design review R2): smallest V_DS over the record of M1/M2 and of the quad, largest of Mdeg
+let vds_m1 = min(vecmin(v(xdut.dp)[n0,n1]-v(xdut.xgm.s1)[n0,n1]), vecmin(v(xdut.dn)[n0,n1]-v(xdut.xgm.s2)[n0,n1]))
+let vds_q = min(vecmin(v(ifp)[n0,n1]-v(xdut.dp)[n0,n1]), vecmin(v(ifp)[n0,n1]-v(xdut.dn)[n0,n1]))
+let vds_q2 = min(vecmin(v(ifn)[n0,n1]-v(xdut.dp)[n0,n1]), vecmin(v(ifn)[n0,n1]-v(xdut.dn)[n0,n1]))
+let vds_deg = max(vecmax(v(xdut.xgm.s1)[n0,n1]), vecmax(v(xdut.xgm.s2)[n0,n1]))
+echo "cg_db = $&cg"
+echo "if_offset_mv = $&offs"
+echo "power_mw = $&pwr"
+echo "vif_20mhz_mv = $&a_if"
+let m_m1 = vds_m1 - op1.vdsat_m1
+let m_q = min(vds_q, vds_q2) - op1.vdsat_q
+let m_deg = op1.vdsat_deg - vds_deg
+echo "m1_vds_min_v = $&vds_m1"
+echo "m1_vds_margin_v = $&m_m1"
+echo "quad_vds_margin_v = $&m_q"
+echo "mdeg_triode_margin_v = $&m_deg"
+echo "quad_vds_min_v = $&vds_q"
+echo "quad_vds_min2_v = $&vds_q2"
+echo "mdeg_vds_max_v = $&vds_deg"
+.endc
+.end

@@ -1,0 +1,130 @@
+system: the whole pec-im2-mixer from power-down: enable, sequencer, bias start, preset release, conversion
+* The IP is im2_mixer, as shipped; its sequencer runs as RTL in Icarus through d_cosim, with the kit's
+* output buffers at transistor level (spice/wake_seq_cosim.spice): the deck maps the subcircuit
+* wake_seq onto that view, so im2_mixer's own wiring of pre, ready and bias_ok is what runs.
+* Stimulus: the transient starts at the power-down operating point (en = 0); en rises at 20 ns through
+* 50 ohm with a 200 ps edge; the 32 MHz clock runs through 50 ohm with 200 ps edges; one RF tone at
+* 2.420 GHz (-30 dBm available) and the LO (3 dBm available) run from t = 0 through the bench's 2 pF.
+* Settled reference (a second copy of im2_core in the same run): enabled and with pre low from its
+* operating point, with the same LO and RF on its own sources; it gives the final IF common mode and the
+* settled 20 MHz amplitude, and its drift between two windows shows it is steady.
+* Figures, with t_en the enable edge:
+*   cg_db          20 MHz IF over 2.42 GHz gate amplitude (both differential) in [t_en+200, t_en+250] ns
+*   tone_error_db  |that IF amplitude / the reference's| in dB, the same window
+*   cm_error_mv    |IF common mode - the reference's|, mean over the same window (ending 250 ns after enable)
+*   power_mw       the IP's supply power, mean over the same window
+*   preset_released  1 if pre at im2_core's pin went high and then low, and ready is high, by t_en+250 ns
+*   pre_fall_ns, ready_rise_ns (from t_en), ref_cm_drift_mv, ref_tone_drift_db (the reference's steadiness)
+
+.include $ROOT/spice/wire_loads.spice
+.include $ROOT/spice/im2_core.spice
+.include $ROOT/spice/wake_seq_cosim.spice
+.include $ROOT/spice/im2_mixer.spice
+
+* the sequencer view for this run: the d_cosim one
+.subckt wake_seq clk en bias_ok pre ready vdd vss
+xcosim clk en bias_ok pre ready vdd vss wake_seq_cosim
+.ends wake_seq
+
+.param pin_dbm=-30
+.param vrf={2*sqrt(2*50*1e-3*pow(10,pin_dbm/10))}
+.param vlo=0.894
+.param t_en=20n
+
+vdd vdd 0 {vdd}
+ven en_s 0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})
+ren en_s en 50
+vclk clk_s 0 pulse(0 {vdd} 5n 200p 200p 15.425n 31.25n)
+rclk clk_s clk 50
+
+vrfp rfs_p 0 dc 0 sin(0 {vrf/2} 2.42e9)
+vrfn rfs_n 0 dc 0 sin(0 {-vrf/2} 2.42e9)
+vlop los_p 0 dc 0 sin(0 {vlo/2} 2.4e9)
+vlon los_n 0 dc 0 sin(0 {-vlo/2} 2.4e9)
+
+* ---- the IP ----
+rrfp rfs_p rfa_p 25
+rrfn rfs_n rfa_n 25
+crfp rfa_p rfp 2p
+crfn rfa_n rfn 2p
+rterm rfp rfn 50
+rlop los_p loa_p 25
+rlon los_n loa_n 25
+clop loa_p lop 2p
+clon loa_n lon 2p
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
+xdut rfp rfn lop lon ifp ifn en clk ready vdd 0 im2_mixer
+cready ready 0 20f
+
+* ---- settled reference: enabled, pre low, from its operating point ----
+vddr vddr 0 {vdd}
+venr enr_s 0 {vdd}
+renr enr_s enr 50
+vprer prer_s 0 0
+rprer prer_s prer 50
+rrfpr rfs_p rfa_pr 25
+rrfnr rfs_n rfa_nr 25
+crfpr rfa_pr rfpr 2p
+crfnr rfa_nr rfnr 2p
+rtermr rfpr rfnr 50
+rlopr los_p loa_pr 25
+rlonr los_n loa_nr 25
+clopr loa_pr lopr 2p
+clonr loa_nr lonr 2p
+cifpr ifpr 0 0.5p
+cifnr ifnr 0 0.5p
+xref rfpr rfnr lopr lonr ifpr ifnr enr prer bias_okr vddr 0 im2_core
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vdd) i(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(ifpr) v(ifnr) v(rfpr) v(rfnr) v(xdut.pre) v(ready) v(xdut.bias_ok)
+tran 5p 270n 0 5p
+meas tran pre_hi max v(xdut.pre) from=20n to=270n
+meas tran t_pre_fall when v(xdut.pre)=0.9 fall=last
+meas tran t_ready when v(ready)=0.9 rise=last
+meas tran rdy_end find v(ready) at=269.9n
+meas tran pre_end find v(xdut.pre) at=269.9n
+let pre_fall_ns = (t_pre_fall - 20e-9)*1e9
+let ready_rise_ns = (t_ready - 20e-9)*1e9
+let ok = (pre_hi gt 0.9) and (pre_end lt 0.9) and (rdy_end gt 0.9) and (pre_fall_ns lt 250) and (ready_rise_ns lt 250)
+echo "preset_released = $&ok"
+echo "pre_fall_ns = $&pre_fall_ns"
+echo "ready_rise_ns = $&ready_rise_ns"
+linearize v(vdd) i(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(ifpr) v(ifnr)
+* window [t_en+200, t_en+250] = [220, 270] ns: 10000 points of 5 ps (20 MHz, 2.4 and 2.42 GHz coherent)
+let n1 = length(time) - 1
+let n0 = n1 - 9999
+* reference's earlier window [170, 220] ns for its drift
+let m1 = n0 - 1
+let m0 = m1 - 9999
+let tt = time[n0,n1]
+let tm = time[m0,m1]
+let w_if = 2*pi*20e6
+let w_rf = 2*pi*2.42e9
+let vif = v(ifp)[n0,n1] - v(ifn)[n0,n1]
+let vg = v(rfp)[n0,n1] - v(rfn)[n0,n1]
+let vifr = v(ifpr)[n0,n1] - v(ifnr)[n0,n1]
+let vifrm = v(ifpr)[m0,m1] - v(ifnr)[m0,m1]
+let a_if = 2*sqrt(mean(vif*cos(w_if*tt))^2 + mean(vif*sin(w_if*tt))^2)
+let a_rf = 2*sqrt(mean(vg*cos(w_rf*tt))^2 + mean(vg*sin(w_rf*tt))^2)
+let a_ref = 2*sqrt(mean(vifr*cos(w_if*tt))^2 + mean(vifr*sin(w_if*tt))^2)
+let a_refm = 2*sqrt(mean(vifrm*cos(w_if*tm))^2 + mean(vifrm*sin(w_if*tm))^2)
+let cm = mean(v(ifp)[n0,n1] + v(ifn)[n0,n1]) / 2
+let cm_ref = mean(v(ifpr)[n0,n1] + v(ifnr)[n0,n1]) / 2
+let cm_refm = mean(v(ifpr)[m0,m1] + v(ifnr)[m0,m1]) / 2
+let cg_db = 20*log10(a_if/a_rf)
+let tone_error_db = abs(20*log10(a_if/a_ref))
+let cm_error_mv = 1e3*abs(cm - cm_ref)
+let power_mw = -1e3*mean(i(vdd)[n0,n1]*v(vdd)[n0,n1])
+let ref_cm_drift_mv = 1e3*abs(cm_ref - cm_refm)
+let ref_tone_drift_db = abs(20*log10(a_ref/a_refm))
+echo "cg_db = $&cg_db"
+echo "tone_error_db = $&tone_error_db"
+echo "cm_error_mv = $&cm_error_mv"
+echo "power_mw = $&power_mw"
+echo "ref_cm_drift_mv = $&ref_cm_drift_mv"
+echo "ref_tone_drift_db = $&ref_tone_drift_db"
+.endc
+.end

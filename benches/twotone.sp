@@ -1,0 +1,68 @@
+twotone: two-tone IIP3 of pec-im2-mixer (tones 2.420 and 2.430 GHz, LO 2.400 GHz)
+* Bench conventions (architecture): 50 ohm differential sources through the bench's 2 pF, a 50 ohm
+* termination across the RF gates, the LO 3 dBm available and unterminated, 0.5 pF of next stage a side,
+* pre from a bench source through 50 ohm with 200 ps edges. The transient starts from the operating point
+* with the coupling network preset (pre = 1); RF and LO start at t = 0 and pre is released at 50 ns,
+* so C1 has charged to the RF-on operating point (5 Rb1 C1 = 50 ns) before it is released.
+* The injector's high-pass settles with C1 (Rb1 + R1) = 50 ns after the release, so the record is the
+* last 200 ns of 450 ns (two periods of 10 MHz; every product on a 10 MHz bin, odd 5 MHz bins read the
+* floor). Each level is two runs with the RF drive inverted (design review R3); the post script
+* (python3 -m im2mix.iip3) separates odd and even orders and prints iip3_dbm, the worse side.
+* Drive: -15 dBm available per tone from the 50 ohm source (about -16.7 dBm at the gates, which the
+* post script reads from the gate record): IM3 stays 30 dB above the floor and well inside the 3:1 region.
+
+.include $ROOT/spice/wire_loads.spice
+.include $ROOT/spice/im2_core.spice
+
+.param pav_dbm=-15 rfsign=1
+* open-circuit differential amplitude per tone for pav_dbm available from 50 ohm
+.param vrf={rfsign*2*sqrt(2*50*1e-3*pow(10,pav_dbm/10))}
+.param vlo=0.894
+
+vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 50
+vpre pre_s 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+rpre pre_s pre 50
+
+* RF: each antiphase 25 ohm half carries both tones in series
+vrf1p rf1_p 0 dc 0 sin(0 {vrf/2} 2.42e9)
+vrf2p rfs_p rf1_p dc 0 sin(0 {vrf/2} 2.43e9)
+vrf1n rf1_n 0 dc 0 sin(0 {-vrf/2} 2.42e9)
+vrf2n rfs_n rf1_n dc 0 sin(0 {-vrf/2} 2.43e9)
+rrfp rfs_p rfa_p 25
+rrfn rfs_n rfa_n 25
+crfp rfa_p rfp 2p
+crfn rfa_n rfn 2p
+rterm rfp rfn 50
+
+vlop los_p 0 dc 0 sin(0 {vlo/2} 2.4e9)
+vlon los_n 0 dc 0 sin(0 {-vlo/2} 2.4e9)
+rlop los_p loa_p 25
+rlon los_n loa_n 25
+clop loa_p lop 2p
+clon loa_n lon 2p
+
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
+
+xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn) v(rfp) v(rfn)
+tran 5p 450n 0 5p
+let vif = v(ifp) - v(ifn)
+let vgate = v(rfp) - v(rfn)
+wrdata twotone_m15_p.txt vif vgate
+alterparam rfsign=-1
+reset
+tran 5p 450n 0 5p
+let vif = v(ifp) - v(ifn)
+let vgate = v(rfp) - v(rfn)
+wrdata twotone_m15_n.txt vif vgate
+.endc
+.end

@@ -41,18 +41,18 @@ frequency needs N_PRE and N_RDY worked out again from the minimum times in ns.
 |---|---|---|---|
 | M1, M2 | nfet_01v8 W=80 (16 x 5 um) L=0.15 | 1.25 mA each, V_DS >= 0.35 V | gm about 14 mS at gm/I about 11 |
 | Mdeg1, Mdeg2 | nfet_01v8 W=32 (8 x 4 um) L=0.15 | gate vdeg about 1.1 V, V_DS about 0.1 V, r_ds about 75 ohm | triode degeneration; g_m,deg about 4 mS |
-| Cdeg1, Cdeg2 | cap_mim_m3_1 about 9 pF | | w r Cdeg >= 5 (1 + gm1 r) at 2.4 GHz |
+| Cdeg1, Cdeg2 | cap_mim_m3_1 78 x 78 um, 12.2 pF | | w r Cdeg >= 5 (1 + gm1 r) at 2.4 GHz |
 | RG | res_high_po about 5 kohm | | with the bench's 2 pF, tau about 11 ns |
 | M3..M6 | nfet_01v8 W=60 (12 x 5 um) L=0.15 | 0.625 mA each with the LO off | minimum length switches |
 | RLO | res_high_po about 5 kohm | | tau about 11 ns with 2 pF |
 | RL | res_high_po about 450 ohm | 0.55 V drop | (2/pi) gm RL about 12 dB |
 | CL | cap_mim_m3_1 about 1.5 pF, ifp to ifn | | IF pole about 90 MHz with 0.5 pF a side |
-| M1a, M2a | nfet_01v8 W=2 L=0.15 | about 0.1 mA each, gate bias vb_a through Ra | square-law IM2 generator |
+| M1a, M2a | nfet_01v8 W=2 L=0.15 nf=1 | about 62 uA each (vb_a about 0.875 V at tt), gate bias vb_a through Ra (4.9 kohm) | square-law IM2 generator; its current sets the injection depth |
 | Cc | cap_mim_m3_1 about 0.5 pF | | couples RF to M1a/M2a |
 | Rb1 | res_high_po about 5 kohm | | 5 Rb1 C1 = 50 ns fits the preset |
 | C1, R1 | about 2 pF, about 20 kohm | | high-pass from x to y, corner about 3 MHz (phase of D2) |
-| M3a | nfet_01v8 | about 0.14 mA, gate y at vb_3 | IM2 amplifier into vdeg |
-| R2, Rb2, C2 | about 5 k, 20 k, 1.3 pF | vdeg = vr2 - I3a R2 = vb_deg | low-pass, upper corner about 30 MHz |
+| M3a | nfet_01v8 W=4 L=0.15 nf=1 | about 0.14 mA, gate y at vb_3 (about 0.86 V at tt) | IM2 amplifier into vdeg |
+| R2, Rb2, C2 | 4.9 k (W=1.41 L=20), 19 k (W=0.69 L=40), 1.4 pF | vdeg = vr2 - I3a R2 = vb_deg | low-pass, upper corner about 30 MHz |
 | preset | nfet + pfet transmission gate across R1 | R_on <= R1/10 at slow_cold | review R7 |
 
 ## Bias generator outputs (targets at tt)
@@ -61,7 +61,7 @@ frequency needs N_PRE and N_RDY worked out again from the minimum times in ns.
 |---|---|---|---|
 | vb_rf | about 1.0 V | vss | diode replica of M1 (1:16) over a replica Mdeg whose gate is vb_deg |
 | vb_lo | about 1.25 V | vss | puts the quad's common source near 0.5 V |
-| vb_a | about 0.93 V | vss | diode replica of M1a at its current |
+| vb_a | about 0.875 V | vss | diode replica of M1a at its current (62 uA in M1a) |
 | vb_3 | sets I3a | vss | diode replica of M3a |
 | vb_deg | vdd - I3a R2 | vss | replica of R2 and M3a: vdeg equals vb_deg, Rb2 carries no DC |
 | vr2 | vdd through a pfet | open | R2's supply; open in power-down (review R1) |
