@@ -1,4 +1,5 @@
 bias_dc: bias_gen outputs, supply current on and in power-down, loaded like the core
+* Part sizes of the loads are those of the block plan (the core's schematics of the same date).
 * bias_gen is fed from its own supply source (vddb) so that its current is read alone; the loads
 * (the core's devices as in the block plan: M1, Mdeg, quad, RL, M1a, M2a, Rb1, M3a, R2, Rb2) are fed
 * from vddl. vr2 is an output of bias_gen that supplies R2 and M3a: its current is read by vamr2 and
@@ -16,8 +17,8 @@ xdut en vb_rf vb_lo vb_a vb_3 vb_deg vr2 bias_ok vddb 0 bias_gen
 cok bias_ok 0 5f
 
 * ---- gm_stage load: RG into each M1 gate, the bench's 2 pF to the 50 ohm source ----
-xrgp vb_rf gp 0 sky130_fd_pr__res_high_po W=1.41 L=22 mult=1 m=1
-xrgn vb_rf gn 0 sky130_fd_pr__res_high_po W=1.41 L=22 mult=1 m=1
+xrg1 gp vb_rf 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
+xrg2 gn vb_rf 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
 cgp gp rfsp 2p
 cgn gn rfsn 2p
 rsp rfsp 0 25
@@ -26,51 +27,102 @@ xm1 dp gp sp 0 sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad='int((nf+1)/2)*W/nf*
 xm2 dn gn sn 0 sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xmdeg1 sp vdeg 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xmdeg2 sn vdeg 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-cdeg1 sp 0 9p
-cdeg2 sn 0 9p
+xcdeg1 sp 0 sky130_fd_pr__cap_mim_m3_1 W=78 L=78 MF=1 m=1
+xcdeg2 sn 0 sky130_fd_pr__cap_mim_m3_1 W=78 L=78 MF=1 m=1
 
-* ---- quad load: RLO into each LO side, the bench's 2 pF; LO off ----
-xrlop vb_lo lop 0 sky130_fd_pr__res_high_po W=1.41 L=22 mult=1 m=1
-xrlon vb_lo lon 0 sky130_fd_pr__res_high_po W=1.41 L=22 mult=1 m=1
+* ---- quad load: RLO into each LO side, the bench's 2 pF; LO off; RL and CL ----
+xrlo1 lop vb_lo 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
+xrlo2 lon vb_lo 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
 clop lop losp 2p
 clon lon losn 2p
 rlop losp 0 25
 rlon losn 0 25
 xm3 ifp lop dp 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xm4 ifn lon dp 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-xm5 ifp lon dn 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-xm6 ifn lop dn 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-* RL about 450 ohm each (res_high_po 5.73 um wide)
-xrlp vddl ifp 0 sky130_fd_pr__res_high_po W=5.73 L=7 mult=1 m=1
-xrln vddl ifn 0 sky130_fd_pr__res_high_po W=5.73 L=7 mult=1 m=1
+xm5 ifn lop dn 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xm6 ifp lon dn 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xrl1 ifp vddl vddl sky130_fd_pr__res_high_po W=2.85 L=2.7 mult=1 m=1
+xrl2 ifn vddl vddl sky130_fd_pr__res_high_po W=2.85 L=2.7 mult=1 m=1
+xcl ifp ifn sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
 
 * ---- im2_injector loads ----
-* vb_a through Ra (about 10 k) into the M1a and M2a gates; Cc 0.5 pF to the quiet RF side
-xrap vb_a gap 0 sky130_fd_pr__res_high_po W=0.69 L=21 mult=1 m=1
-xran vb_a gan 0 sky130_fd_pr__res_high_po W=0.69 L=21 mult=1 m=1
-ccp gap rfsp 0.5p
-ccn gan rfsn 0.5p
-xm1a x gap 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-xm2a x gan 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-* Rb1 about 5 k from vdd to x (two 10 k in parallel would also do: one device here)
+* vb_a through Ra into the M1a and M2a gates; Cc to the quiet RF side
+xcc1 gap rfsp sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+xcc2 gan rfsn sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+xra1 gap vb_a 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
+xra2 gan vb_a 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
+xm1a x gap 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xm2a x gan 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 vamx vddl xtop 0
-xrb1 xtop x 0 sky130_fd_pr__res_high_po W=0.69 L=10 mult=1 m=1
-* vb_3 through R1 (about 20 k) to y, the M3a gate; C1 2 pF from x to y
-xr1 vb_3 y 0 sky130_fd_pr__res_high_po W=0.69 L=42 mult=1 m=1
-c1 x y 2p
+xrb1 x xtop 0 sky130_fd_pr__res_high_po W=1.41 L=20.5 mult=1 m=1
+* vb_3 through R1 to y, the M3a gate; C1 from x to y
+xc1 y x sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
+xr1 vb_3 y 0 sky130_fd_pr__res_high_po W=0.69 L=41.5 mult=1 m=1
+* (the preset across R1 is open here: it carries no DC)
 xm3a vdeg y 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-* vr2 into R2 (about 5 k) to vdeg; Rb2 (about 20 k) from vb_deg; C2 1.3 pF
+* vr2 into R2 to vdeg (vamr2 reads its current); Rb2 from vb_deg; C2
 vamr2 vr2 r2top 0
-xr2 r2top vdeg 0 sky130_fd_pr__res_high_po W=0.69 L=10 mult=1 m=1
-xrb2 vb_deg vdeg 0 sky130_fd_pr__res_high_po W=0.69 L=42 mult=1 m=1
-c2 vdeg 0 1.3p
+xr2 vdeg r2top 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
+xrb2 vb_deg vdeg 0 sky130_fd_pr__res_high_po W=0.69 L=40 mult=1 m=1
+xc2 vdeg 0 sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5 MF=1 m=1
 
-.tran 5n 5u
+* small-signal test currents into each output, for the time constants (AC only)
+iacrf 0 vb_rf dc 0 ac 0
+iaclo 0 vb_lo dc 0 ac 0
+iaca 0 vb_a dc 0 ac 0
+iac3 0 vb_3 dc 0 ac 0
+iacdeg 0 vb_deg dc 0 ac 0
 
 .control
 set num_threads=1
-save v(vb_rf) v(vb_lo) v(vb_a) v(vb_3) v(vb_deg) v(vr2) v(bias_ok) v(vdeg) v(dp) v(sp) v(ifp) i(vddb) i(vddl) i(vamr2) i(vamx)
-run
+save v(vb_rf) v(vb_lo) v(vb_a) v(vb_3) v(vb_deg) v(vr2) v(bias_ok) v(vdeg) v(dp) v(sp) v(ifp) v(gp) v(lop) v(gap) i(vddb) i(vddl) i(vamr2) i(vamx)
+* ---- time constants: a small current into each output in turn; the -3 dB frequency of the node
+* that the core's device sees (M1 gate gp, quad gate lop, M1a gate gap, vb_3 itself (y is preset),
+* vdeg through Rb2); tau = 1 / (2 pi f3db). en is high at t = 0, so the operating point is on.
+alter @iacrf[acmag] = 1
+ac dec 40 10k 10G
+meas ac z0 find vdb(gp) at=10k
+let thr = z0 - 3
+meas ac f3 when vdb(gp)=thr fall=1
+let tau_rf_ns = 1e9 / (2 * 3.14159265 * f3)
+echo "tau_rf_ns = $&tau_rf_ns"
+alter @iacrf[acmag] = 0
+alter @iaclo[acmag] = 1
+ac dec 40 10k 10G
+meas ac z0 find vdb(lop) at=10k
+let thr = z0 - 3
+meas ac f3 when vdb(lop)=thr fall=1
+let tau_lo_ns = 1e9 / (2 * 3.14159265 * f3)
+echo "tau_lo_ns = $&tau_lo_ns"
+alter @iaclo[acmag] = 0
+alter @iaca[acmag] = 1
+ac dec 40 10k 10G
+meas ac z0 find vdb(gap) at=10k
+let thr = z0 - 3
+meas ac f3 when vdb(gap)=thr fall=1
+let tau_a_ns = 1e9 / (2 * 3.14159265 * f3)
+echo "tau_a_ns = $&tau_a_ns"
+alter @iaca[acmag] = 0
+alter @iac3[acmag] = 1
+ac dec 40 10k 10G
+meas ac z0 find vdb(vb_3) at=10k
+let thr = z0 - 3
+meas ac f3 when vdb(vb_3)=thr fall=1
+let tau_3_ns = 1e9 / (2 * 3.14159265 * f3)
+echo "tau_3_ns = $&tau_3_ns"
+alter @iac3[acmag] = 0
+alter @iacdeg[acmag] = 1
+ac dec 40 10k 10G
+meas ac z0 find vdb(vdeg) at=10k
+let thr = z0 - 3
+meas ac f3 when vdb(vdeg)=thr fall=1
+let tau_deg_ns = 1e9 / (2 * 3.14159265 * f3)
+echo "tau_deg_ns = $&tau_deg_ns"
+alter @iacdeg[acmag] = 0
+* ---- on, then power-down, from one transient ----
+tran 5n 5u
 * enabled: averages over 2.0-2.9 us; power-down: 4.5-5.0 us (en falls at 3 us)
 meas tran m_rf avg v(vb_rf) from=2u to=2.9u
 meas tran m_lo avg v(vb_lo) from=2u to=2.9u

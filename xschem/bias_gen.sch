@@ -40,31 +40,31 @@ C {lab_pin.sym} -20 -520 0 0 {name=l15 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 -520 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {2x nfet} 75 -545 0 0 0.2 0.2 {}
 T {CONSTANT-GM CORE: gm(MN1) = 1/Rs, K = 4} 680 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -900 0 0 {name=MP1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -900 0 0 {name=MP1 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -930 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 -870 0 1 {name=l18 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 680 -900 0 0 {name=l19 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 -900 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {mirror unit; L=0.5 for match and low leakage} 775 -925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -780 0 0 {name=MP2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -780 0 0 {name=MP2 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -810 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 -750 0 1 {name=l22 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 680 -780 0 0 {name=l23 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 -780 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {diode; same unit as MP1} 775 -805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -640 0 0 {name=MN1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {diode; same as MP1} 775 -805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -640 0 0 {name=MN1 W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -670 0 1 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 -610 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 -640 0 0 {name=l27 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 -640 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {diode; L=1 for square law} 775 -665 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -520 0 0 {name=MN2 W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -520 0 0 {name=MN2 W=16 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -550 0 1 {name=l29 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 -490 0 1 {name=l30 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 680 -520 0 0 {name=l31 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 -520 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {K=4: 4 fingers of MN1} 775 -545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -380 0 0 {name=RS W=1.41 L=44 model=res_high_po spiceprefix=X mult=1}
+T {K=4: 4x the fingers of MN1} 775 -545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -380 0 0 {name=RS W=2.85 L=45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -410 0 1 {name=l33 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 700 -350 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 -380 0 0 {name=l35 sig_type=std_logic lab=vss}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1420 -610 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 -640 0 0 {name=l54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 -640 0 1 {name=l55 sig_type=std_logic lab=vss}
 T {senses the core: MN1-like, sinks >> 1 uA once vbn is up} 1475 -665 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -520 0 0 {name=MS1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -520 0 0 {name=MS1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -550 0 1 {name=l56 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1420 -490 0 1 {name=l57 sig_type=std_logic lab=ss1}
 C {lab_pin.sym} 1380 -520 0 0 {name=l58 sig_type=std_logic lab=st}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1380 380 0 0 {name=l86 sig_type=std_logic lab=ok2}
 C {lab_pin.sym} 1420 380 0 1 {name=l87 sig_type=std_logic lab=vss}
 T {} 1475 355 0 0 0.2 0.2 {}
 T {MIRROR COPIES of the PMOS unit (gate vbp)} 2080 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=MPRF W=36 L=0.5 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=MPRF W=44 L=0.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -930 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -870 0 1 {name=l89 sig_type=std_logic lab=vb_rf}
 C {lab_pin.sym} 2080 -900 0 0 {name=l90 sig_type=std_logic lab=vbp}
@@ -161,13 +161,13 @@ C {lab_pin.sym} 2120 -750 0 1 {name=l93 sig_type=std_logic lab=vb_lo}
 C {lab_pin.sym} 2080 -780 0 0 {name=l94 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -780 0 1 {name=l95 sig_type=std_logic lab=vdd}
 T {feeds the quad replica} 2175 -805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -660 0 0 {name=MPA W=24 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -660 0 0 {name=MPA W=32 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -690 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -630 0 1 {name=l97 sig_type=std_logic lab=vb_a}
 C {lab_pin.sym} 2080 -660 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -660 0 1 {name=l99 sig_type=std_logic lab=vdd}
 T {feeds the M1a replica} 2175 -685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -540 0 0 {name=MP3 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -540 0 0 {name=MP3 W=12 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -570 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -510 0 1 {name=l101 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2080 -540 0 0 {name=l102 sig_type=std_logic lab=vbp}
@@ -180,125 +180,114 @@ C {lab_pin.sym} 2080 -400 0 0 {name=l106 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2120 -400 0 1 {name=l107 sig_type=std_logic lab=vdd}
 T {vr2 switch: R2 supply, open in power-down} 2175 -425 0 0 0.2 0.2 {}
 T {REPLICAS: same L and finger width as the main devices} 2780 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -1040 0 0 {name=MRCS W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -1070 0 1 {name=l108 sig_type=std_logic lab=vb_rf}
-C {lab_pin.sym} 2820 -1010 0 1 {name=l109 sig_type=std_logic lab=rf_d}
-C {lab_pin.sym} 2780 -1040 0 0 {name=l110 sig_type=std_logic lab=vb_lo}
-C {lab_pin.sym} 2820 -1040 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {quad replica as cascode: M1 replica sees V_DS = dp} 2875 -1065 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -900 0 0 {name=MRRF W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -930 0 1 {name=l112 sig_type=std_logic lab=rf_d}
-C {lab_pin.sym} 2820 -870 0 1 {name=l113 sig_type=std_logic lab=rf_s}
-C {lab_pin.sym} 2780 -900 0 0 {name=l114 sig_type=std_logic lab=vb_rf}
-C {lab_pin.sym} 2820 -900 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -930 0 1 {name=l108 sig_type=std_logic lab=vb_rf}
+C {lab_pin.sym} 2820 -870 0 1 {name=l109 sig_type=std_logic lab=rf_s}
+C {lab_pin.sym} 2780 -900 0 0 {name=l110 sig_type=std_logic lab=vb_rf}
+C {lab_pin.sym} 2820 -900 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {M1 replica 1:16 (one 5 um finger)} 2875 -925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -780 0 0 {name=MRDG1 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -810 0 1 {name=l116 sig_type=std_logic lab=rf_s}
-C {lab_pin.sym} 2820 -750 0 1 {name=l117 sig_type=std_logic lab=dg_m}
-C {lab_pin.sym} 2780 -780 0 0 {name=l118 sig_type=std_logic lab=vb_deg}
-C {lab_pin.sym} 2820 -780 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -810 0 1 {name=l112 sig_type=std_logic lab=rf_s}
+C {lab_pin.sym} 2820 -750 0 1 {name=l113 sig_type=std_logic lab=dg_m}
+C {lab_pin.sym} 2780 -780 0 0 {name=l114 sig_type=std_logic lab=vb_deg}
+C {lab_pin.sym} 2820 -780 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {Mdeg replica 1:16: two 4 um fingers in series} 2875 -805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -660 0 0 {name=MRDG2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -690 0 1 {name=l120 sig_type=std_logic lab=dg_m}
-C {lab_pin.sym} 2820 -630 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 -660 0 0 {name=l122 sig_type=std_logic lab=vb_deg}
-C {lab_pin.sym} 2820 -660 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -690 0 1 {name=l116 sig_type=std_logic lab=dg_m}
+C {lab_pin.sym} 2820 -630 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2780 -660 0 0 {name=l118 sig_type=std_logic lab=vb_deg}
+C {lab_pin.sym} 2820 -660 0 1 {name=l119 sig_type=std_logic lab=vss}
 T {(= one 4 um finger of twice the length, triode)} 2875 -685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -520 0 0 {name=MRLO W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -550 0 1 {name=l124 sig_type=std_logic lab=vb_lo}
-C {lab_pin.sym} 2820 -490 0 1 {name=l125 sig_type=std_logic lab=cs_lo}
-C {lab_pin.sym} 2780 -520 0 0 {name=l126 sig_type=std_logic lab=vb_lo}
-C {lab_pin.sym} 2820 -520 0 1 {name=l127 sig_type=std_logic lab=vss}
-T {quad replica 1:12 (one 5 um finger)} 2875 -545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 -380 0 0 {name=RCS W=1.41 L=45 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2800 -410 0 1 {name=l128 sig_type=std_logic lab=cs_lo}
-C {lab_pin.sym} 2800 -350 0 1 {name=l129 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 -380 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {sets the replica common source} 2875 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -240 0 0 {name=MRA W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -270 0 1 {name=l131 sig_type=std_logic lab=vb_a}
-C {lab_pin.sym} 2820 -210 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 -240 0 0 {name=l133 sig_type=std_logic lab=vb_a}
-C {lab_pin.sym} 2820 -240 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {M1a replica 1:2 (one 1 um finger)} 2875 -265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -520 0 0 {name=MRLO W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -550 0 1 {name=l120 sig_type=std_logic lab=vb_lo}
+C {lab_pin.sym} 2820 -490 0 1 {name=l121 sig_type=std_logic lab=cs_lo}
+C {lab_pin.sym} 2780 -520 0 0 {name=l122 sig_type=std_logic lab=vb_lo}
+C {lab_pin.sym} 2820 -520 0 1 {name=l123 sig_type=std_logic lab=vss}
+T {quad replica (5 um fingers) at half its density} 2875 -545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -380 0 0 {name=MRCSD W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -410 0 1 {name=l124 sig_type=std_logic lab=cs_lo}
+C {lab_pin.sym} 2820 -350 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2780 -380 0 0 {name=l126 sig_type=std_logic lab=cs_lo}
+C {lab_pin.sym} 2820 -380 0 1 {name=l127 sig_type=std_logic lab=vss}
+T {diode near threshold: replica common source, low impedance} 2875 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -240 0 0 {name=MRA W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -270 0 1 {name=l128 sig_type=std_logic lab=vb_a}
+C {lab_pin.sym} 2820 -210 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2780 -240 0 0 {name=l130 sig_type=std_logic lab=vb_a}
+C {lab_pin.sym} 2820 -240 0 1 {name=l131 sig_type=std_logic lab=vss}
+T {M1a replica 1:1 (M1a is one 2 um finger)} 2875 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MR3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -150 0 1 {name=l135 sig_type=std_logic lab=vb_3}
-C {lab_pin.sym} 2820 -90 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 -120 0 0 {name=l137 sig_type=std_logic lab=vb_3}
-C {lab_pin.sym} 2820 -120 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {M3a replica 1:4 (one 1 um finger)} 2875 -145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 20 0 0 {name=RR2A W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2800 -10 0 1 {name=l139 sig_type=std_logic lab=vr2}
-C {lab_pin.sym} 2800 50 0 1 {name=l140 sig_type=std_logic lab=r2_1}
-C {lab_pin.sym} 2780 20 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -150 0 1 {name=l132 sig_type=std_logic lab=vb_3}
+C {lab_pin.sym} 2820 -90 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2780 -120 0 0 {name=l134 sig_type=std_logic lab=vb_3}
+C {lab_pin.sym} 2820 -120 0 1 {name=l135 sig_type=std_logic lab=vss}
+T {M3a replica 1:4 (one 1 um finger of W=4)} 2875 -145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 20 0 0 {name=RR2A W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 -10 0 1 {name=l136 sig_type=std_logic lab=vr2}
+C {lab_pin.sym} 2800 50 0 1 {name=l137 sig_type=std_logic lab=r2_1}
+C {lab_pin.sym} 2780 20 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {R2 replica: four R2 segments in series} 2875 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3150 20 0 0 {name=RR2B W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3150 -10 0 1 {name=l142 sig_type=std_logic lab=r2_1}
-C {lab_pin.sym} 3150 50 0 1 {name=l143 sig_type=std_logic lab=r2_2}
-C {lab_pin.sym} 3130 20 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3150 20 0 0 {name=RR2B W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3150 -10 0 1 {name=l139 sig_type=std_logic lab=r2_1}
+C {lab_pin.sym} 3150 50 0 1 {name=l140 sig_type=std_logic lab=r2_2}
+C {lab_pin.sym} 3130 20 0 0 {name=l141 sig_type=std_logic lab=vss}
 T {} 3225 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3500 20 0 0 {name=RR2C W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3500 -10 0 1 {name=l145 sig_type=std_logic lab=r2_2}
-C {lab_pin.sym} 3500 50 0 1 {name=l146 sig_type=std_logic lab=r2_3}
-C {lab_pin.sym} 3480 20 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3500 20 0 0 {name=RR2C W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3500 -10 0 1 {name=l142 sig_type=std_logic lab=r2_2}
+C {lab_pin.sym} 3500 50 0 1 {name=l143 sig_type=std_logic lab=r2_3}
+C {lab_pin.sym} 3480 20 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {} 3575 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3850 20 0 0 {name=RR2D W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3850 -10 0 1 {name=l148 sig_type=std_logic lab=r2_3}
-C {lab_pin.sym} 3850 50 0 1 {name=l149 sig_type=std_logic lab=vb_deg}
-C {lab_pin.sym} 3830 20 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3850 20 0 0 {name=RR2D W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3850 -10 0 1 {name=l145 sig_type=std_logic lab=r2_3}
+C {lab_pin.sym} 3850 50 0 1 {name=l146 sig_type=std_logic lab=vb_deg}
+C {lab_pin.sym} 3830 20 0 0 {name=l147 sig_type=std_logic lab=vss}
 T {} 3925 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MR3D W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 130 0 1 {name=l151 sig_type=std_logic lab=vb_deg}
-C {lab_pin.sym} 2820 190 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2780 160 0 0 {name=l153 sig_type=std_logic lab=vb_3}
-C {lab_pin.sym} 2820 160 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 130 0 1 {name=l148 sig_type=std_logic lab=vb_deg}
+C {lab_pin.sym} 2820 190 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2780 160 0 0 {name=l150 sig_type=std_logic lab=vb_3}
+C {lab_pin.sym} 2820 160 0 1 {name=l151 sig_type=std_logic lab=vss}
 T {M3a replica 1:4 at vdeg: vb_deg = vr2 - I3a R2} 2875 135 0 0 0.2 0.2 {}
 T {POWER-DOWN: outputs parked at vss} 3480 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -900 0 0 {name=MK1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -930 0 1 {name=l155 sig_type=std_logic lab=vb_rf}
-C {lab_pin.sym} 3520 -870 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -900 0 0 {name=l157 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -900 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 -930 0 1 {name=l152 sig_type=std_logic lab=vb_rf}
+C {lab_pin.sym} 3520 -870 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3480 -900 0 0 {name=l154 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3520 -900 0 1 {name=l155 sig_type=std_logic lab=vss}
 T {park vb_rf} 3575 -925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -780 0 0 {name=MK2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -810 0 1 {name=l159 sig_type=std_logic lab=vb_lo}
-C {lab_pin.sym} 3520 -750 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -780 0 0 {name=l161 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -780 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 -810 0 1 {name=l156 sig_type=std_logic lab=vb_lo}
+C {lab_pin.sym} 3520 -750 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3480 -780 0 0 {name=l158 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3520 -780 0 1 {name=l159 sig_type=std_logic lab=vss}
 T {park vb_lo} 3575 -805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -660 0 0 {name=MK3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -690 0 1 {name=l163 sig_type=std_logic lab=vb_a}
-C {lab_pin.sym} 3520 -630 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -660 0 0 {name=l165 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -660 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 -690 0 1 {name=l160 sig_type=std_logic lab=vb_a}
+C {lab_pin.sym} 3520 -630 0 1 {name=l161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3480 -660 0 0 {name=l162 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3520 -660 0 1 {name=l163 sig_type=std_logic lab=vss}
 T {park vb_a} 3575 -685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -540 0 0 {name=MK4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -570 0 1 {name=l167 sig_type=std_logic lab=vb_3}
-C {lab_pin.sym} 3520 -510 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -540 0 0 {name=l169 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -540 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 -570 0 1 {name=l164 sig_type=std_logic lab=vb_3}
+C {lab_pin.sym} 3520 -510 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3480 -540 0 0 {name=l166 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3520 -540 0 1 {name=l167 sig_type=std_logic lab=vss}
 T {park vb_3} 3575 -565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -420 0 0 {name=MK5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -450 0 1 {name=l171 sig_type=std_logic lab=vb_deg}
-C {lab_pin.sym} 3520 -390 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -420 0 0 {name=l173 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -420 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 -450 0 1 {name=l168 sig_type=std_logic lab=vb_deg}
+C {lab_pin.sym} 3520 -390 0 1 {name=l169 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3480 -420 0 0 {name=l170 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3520 -420 0 1 {name=l171 sig_type=std_logic lab=vss}
 T {park vb_deg} 3575 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -300 0 0 {name=MK6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -330 0 1 {name=l175 sig_type=std_logic lab=rf_d}
-C {lab_pin.sym} 3520 -270 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -300 0 0 {name=l177 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -300 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {park rf_d} 3575 -325 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3520 -330 0 1 {name=l172 sig_type=std_logic lab=rf_s}
+C {lab_pin.sym} 3520 -270 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3480 -300 0 0 {name=l174 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3520 -300 0 1 {name=l175 sig_type=std_logic lab=vss}
+T {park rf_s} 3575 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -180 0 0 {name=MK7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -210 0 1 {name=l179 sig_type=std_logic lab=rf_s}
-C {lab_pin.sym} 3520 -150 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -180 0 0 {name=l181 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -180 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {park rf_s} 3575 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -60 0 0 {name=MK8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -90 0 1 {name=l183 sig_type=std_logic lab=dg_m}
-C {lab_pin.sym} 3520 -30 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -60 0 0 {name=l185 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -60 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {park dg_m} 3575 -85 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3520 -210 0 1 {name=l176 sig_type=std_logic lab=dg_m}
+C {lab_pin.sym} 3520 -150 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3480 -180 0 0 {name=l178 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3520 -180 0 1 {name=l179 sig_type=std_logic lab=vss}
+T {park dg_m} 3575 -205 0 0 0.2 0.2 {}
