@@ -57,6 +57,8 @@ echo "phase10_deg = $&ph10_deg"
 * preset resistance: y to vb_3 with the switch off (pre = 0) and on (pre = 1)
 op
 let v0 = v(xdut.xinj.y) - v(xdut.vb_3)
+let vb3 = v(xdut.vb_3)
+echo "vb_3_v = $&vb3"
 alter iy dc = 1e-6
 op
 let r_off = (v(xdut.xinj.y) - v(xdut.vb_3) - op1.v0) / 1e-6

@@ -113,11 +113,11 @@ mult=1}
 C {lab_pin.sym} 0 220 0 0 {name=l24 lab=y}
 C {lab_pin.sym} 0 280 0 0 {name=l25 lab=vb_3}
 C {lab_pin.sym} -20 250 0 0 {name=l26 lab=vss}
-T {Preset transmission gate across R1: nfet W=4 and pfet W=8 (L=0.15) so R_on <= R1/10 at slow_cold, where an nfet alone is off (review R7); small, for little charge at release} 200 150 0 0 0.2 0.2 {}
+T {Preset transmission gate across R1: nfet W=8 and pfet W=24 (L=0.15), the pfet in its own n-well tied to vb_3 (no body effect): R_on about 0.5 kohm at tt and 5 kohm at slow_cold, where an nfet alone is off (review R7); a larger gate conducts better but steps y at release (small fast capacitance: C1 in series with x)} 200 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 250 0 0 {name=Mpre_n
-W=4
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -133,9 +133,9 @@ C {lab_pin.sym} 230 250 0 0 {name=l28 lab=pre}
 C {lab_pin.sym} 270 280 0 0 {name=l29 lab=y}
 C {lab_pin.sym} 270 250 0 0 {name=l30 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 450 250 0 0 {name=Mpre_p
-W=8
+W=24
 L=0.15
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,7 +149,7 @@ spiceprefix=X
 C {lab_pin.sym} 470 220 0 0 {name=l31 lab=y}
 C {lab_pin.sym} 430 250 0 0 {name=l32 lab=pre_b}
 C {lab_pin.sym} 470 280 0 0 {name=l33 lab=vb_3}
-C {lab_pin.sym} 470 250 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 470 250 0 0 {name=l34 lab=vb_3}
 T {M3a: W=4 L=0.15, 143 uA (gm about 1.3 mS): amplifies y into R2 || Rb2 (about 4 kohm)} 0 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M3a
 W=4
