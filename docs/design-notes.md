@@ -1,0 +1,55 @@
+# Design notes
+
+Each design failure met while building pec-im2-mixer: what failed, its cause, its fix. Figures name the
+run that showed them (`signoff sim signoff/CONFIG.toml BENCH --corner C`, schematic, unless said).
+
+## First cut at typical
+
+1. **Zero RF drive in a two-tone deck.** A scratch two-tone deck showed no tone at the gates. Cause: the
+   deck's sign parameter was called `sgn`, which is ngspice's built-in sign function, so `{sgn*vd}`
+   evaluated to 0. Fix: the benches call it `rfsign`.
+
+2. **Two-tone floor too high after the preset release.** With the record starting 50 ns after the
+   release, the odd 5 MHz bins next to the tones read -71 dBc and IM3 (-60 dBc) came within 10 dB of
+   them (scratch prototype, tt). Cause: the injector's high-pass (C1 (Rb1 + R1) = 50 ns) settles for
+   several time constants after any step, and the slowly changing vdeg modulates the fundamentals.
+   Fix: the record is the last 200 ns of 450 ns (250 ns after the release); the floor then read
+   -95 dBc. The design review's run-time budget (R9) allows it: about 15 s of CPU a record at tt.
+
+3. **IM3 cancellation sharp in the IM2 generator's current.** Sweeping vb_a in the scratch prototype at
+   tt gave IIP3 +6.3 dBm without injection, +10.6 dBm at 98 uA in M1a, +13.4 dBm at about 60 uA, and
+   less again at 50 uA (the injection overshoots, then undershoots). Cause: the cancellation condition
+   (the reference's eq. 15) fixes |D2|, which goes with M1a's g'_m, and the phase at 10 MHz, which the
+   C1-R1 high-pass and the C2 low-pass set. Fix: M1a, M2a at about 62 uA and C2 = 1.4 pF (both sides of
+   IM3 equal): +14.4 dBm in the prototype, with Cdeg raised to 12.2 pF (note 4).
+
+4. **Cdeg below the review's rule.** The first Cdeg (66 x 66 um, 8.75 pF) gave w r_ds Cdeg = 7.7 against
+   5 (1 + gm1 r_ds) = 9.1 (r_ds = 59 ohm, gm1 = 14.1 mS from the operating point at tt). Cause: the
+   plan's "about 8-10 pF" assumed r_ds about 80 ohm. Fix: 78 x 78 um, 12.2 pF (10.9 against 9.1); the
+   rule then holds for any r_ds above 46 ohm. The prototype's IIP3 rose from +13.9 to +14.4 dBm.
+
+5. **IF pole bench read Cdeg's zero.** Driving the RF gates with the quad held, |V_IF/V_gate| rose from
+   2 MHz to a peak near 100 MHz and the -3 dB search read 1.4 GHz (run at tt). Cause: at low frequency
+   r_ds degenerates M1 and above 1/(2 pi r_ds Cdeg) it does not, a zero in the same decade as the IF
+   pole. Fix: the bench drives a differential AC current into the quad's sources (dp, dn) and reads the
+   transimpedance to the IF: 97 MHz at tt.
+
+6. **The IM2 path collapsed when fed from bias_gen.** The injector's band-pass peaked at 1.8 MHz with an
+   upper -3 dB point of 3.5 MHz, against 2.7-38.8 MHz for the same leaf cell on ideal bias sources
+   (injector bench at tt on the first bias_gen). Cause: the IM2 voltage at vdeg is common-mode and the
+   bias outputs were not quiet at 1-40 MHz: vdeg reached vb_deg through Rb2, vb_deg moved the M1
+   replica and so vb_rf, vb_rf moved the RF gates' common mode through RG, and Cc carried that into
+   M1a/M2a: a loop around the injector. With 20 pF on each bias output in a scratch run the band-pass
+   came back (3.0-34.4 MHz). Fix: bias_gen's outputs are decoupled and its replicas no longer carry
+   vb_deg into vb_rf (see the bias_gen notes below).
+
+7. **The preset switch does not conduct at slow_cold.** The first transmission gate (nfet W=4, pfet
+   W=8, pfet well at vdd) measured 38 kohm from y to vb_3 at slow_cold (R1 = 22 kohm there), against
+   R_on <= R1/10 (design review R7). Cause: with vb_3 at 0.9 V and a 1.62 V supply, the nfet's V_GS is
+   0.72 V against a threshold raised by body effect, and the pfet's well at vdd adds 0.7 V of reverse
+   body bias. Fixes tried (injector bench for R_on and a scratch release run for the step at y, both at
+   slow_cold and tt): the pfet's well tied to vb_3 (its own n-well, no body effect): 6.2 kohm; pfet
+   W=40: 2.7 kohm, but y then stepped by -126 mV at release; n=p=16: 6.1 kohm, -13 mV. A larger gate
+   conducts but injects more charge into y, whose fast capacitance is small (C1 in series with node x).
+   Chosen: nfet W=8, pfet W=24 with its well on vb_3; the row stays open while R_on is above R1/10 at
+   slow_cold (see signoff/pending).
