@@ -3,8 +3,14 @@ bias_dc: bias_gen outputs, supply current on and in power-down, loaded like the 
 * bias_gen is fed from its own supply source (vddb) so that its current is read alone; the loads
 * (the core's devices as in the block plan: M1, Mdeg, quad, RL, M1a, M2a, Rb1, M3a, R2, Rb2) are fed
 * from vddl. vr2 is an output of bias_gen that supplies R2 and M3a: its current is read by vamr2 and
-* taken off bias_gen's figure. The bench's own parts (50 ohm sources, 2 pF couplings, ideal caps for
-* C1, C2, Cc, Cdeg) stand for the outside world and for the other blocks' capacitors.
+* taken off bias_gen's figure. The blocks' resistors and capacitors are the kit's devices at the
+* blocks' sizes; only the bench's own parts (25 ohm halves of the 50 ohm sources, the 2 pF couplings,
+* 0.5 pF of next stage on the IF) are ideal: they stand for the outside world.
+* Prints each output's voltage with en high (mean over 2.0-2.9 us), bias_gen's current (ibias_ua) and
+* the whole supply current (idd_on_ua), the power-down current from 1.5 us after en falls (idd_off_na,
+* and the loads' own idd_off_load_na), the time constants of the outputs at the core's devices
+* (tau_*_ns, from small-signal runs), and what the loads then do (M1 current, V_DS of M1 and the quad,
+* the DC across Rb2, which the vb_deg replica should make zero).
 
 vddb vddb 0 {vdd}
 vddl vddl 0 {vdd}
@@ -15,6 +21,14 @@ ren en_src en 50
 
 xdut en vb_rf vb_lo vb_a vb_3 vb_deg vr2 bias_ok vddb 0 bias_gen
 cok bias_ok 0 5f
+
+* wire loads of the bias nets (as spice/wire_loads.spice estimates them)
+cwrf vb_rf 0 20f
+cwlo vb_lo 0 20f
+cwa vb_a 0 20f
+cw3 vb_3 0 20f
+cwdeg vb_deg 0 20f
+cwvr2 vr2 0 20f
 
 * ---- gm_stage load: RG into each M1 gate, the bench's 2 pF to the 50 ohm source ----
 xrg1 gp vb_rf 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
@@ -61,6 +75,8 @@ xrb1 x xtop 0 sky130_fd_pr__res_high_po W=1.41 L=20.5 mult=1 m=1
 xc1 y x sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
 xr1 vb_3 y 0 sky130_fd_pr__res_high_po W=0.69 L=41.5 mult=1 m=1
 * (the preset across R1 is open here: it carries no DC)
+* M3a as four 1 um fingers, the finger width of bias_gen's 1:4 replica (with one 4 um finger the
+* replica is 30% off and Rb2 carries DC: 94 mV across it at tt)
 xm3a vdeg y 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 * vr2 into R2 to vdeg (vamr2 reads its current); Rb2 from vb_deg; C2
 vamr2 vr2 r2top 0

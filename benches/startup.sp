@@ -1,20 +1,30 @@
 startup: bias_gen start-up from an enable edge and from a supply ramp, with wake_seq's kit cells
 * bias_gen (schematic, transistors) with the sequencer's synthesised kit cells at transistor level
-* (build/spice/wake_seq.spice, made by `make logic`), loaded like the core (the loads of bias_dc).
+* (build/spice/wake_seq.spice, made by `make logic`), loaded like the core (the loads of bias_dc and
+* the injector's preset gate across R1, driven by pre).
 * The mirror's output current is the drain current of MPRF, the copy of the constant-gm core that feeds
 * the M1 replica (it sets the transconductor's current). Settling: the last time it is outside 2% of
 * its final value (the mean over the last 0.5 us of each phase), from the event; 0 if never outside.
 *
 * Run 1, one transient:
 *   0-1 us    supply ramp 0 -> vdd with en high (en follows the supply through 50 ohm)
-*   1-3 us    on: settle_ramp_ns from the end of the ramp; pre and ready times from the end of the ramp
+*   1-3 us    on: settle_ramp_ns from the end of the ramp; pre_fall_ramp_ns and ready_rise_ramp_ns from
+*             the ramp's start (the sequence runs before the supply is full: vdd_at_bias_ok_ramp and
+*             vdd_at_pre_fall_ramp say at what supply); bias_ok_clean_ramp = 1 when bias_ok rises once
 *   3-4 us    en low (power-down)
 *   4-6 us    en high (200 ps edge through 50 ohm): settle_en_ns, bias_ok, pre and ready times from 4 us
-* Run 2: en rises at 93.75 ns (the clock phase of run 1's enable); 10 ns after pre falls (the time run 1 measured), en drops for 20 ns;
+* Run 2: en rises at 93.75 ns (the clock phase of run 1's enable); 10 ns after pre falls (at the time
+*   run 1 measured), en drops for 20 ns (pre_low_before_pulse = 1 checks that it was low then);
 *   pre must be 1 again after the pulse (pre_after_pulse = 1) and the sequence restarts (pre and
 *   ready times from the pulse's rising edge).
-* The clock is 32 MHz through 50 ohm with 200 ps edges throughout.
-* Prints settle_ns, the later of settle_en_ns and settle_ramp_ns (limit bias_startup: <= 100 ns).
+* Runs 3 and 4 (clock stopped, en high with the supply): a 20 us and a 10 ns supply ramp; the mirror
+*   current after them over its final value of run 1 (on_after_20us_ramp, on_after_10ns_ramp: about 1,
+*   where 0 would be the self-biased loop's zero-current state).
+* The clock is 32 MHz through 50 ohm with 200 ps edges in runs 1 and 2.
+* Prints settle_ns, the later of settle_en_ns and settle_ramp_ns (limit bias_startup: <= 100 ns);
+* settle_core_en_ns is the same measure on the core's own diode MP2, for comparison.
+* Under signoff the kit library line below is replaced by the kit cells that the deck uses, and
+* $ROOT/build/spice/wake_seq.spice is read in place.
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/spice/wake_seq.spice
@@ -31,6 +41,14 @@ xseq clk en bias_ok pre ready vdd 0 wake_seq
 * ready leaves the IP
 cpre pre 0 10f
 crdy ready 0 20f
+
+* wire loads of the bias nets (as spice/wire_loads.spice estimates them)
+cwrf vb_rf 0 20f
+cwlo vb_lo 0 20f
+cwa vb_a 0 20f
+cw3 vb_3 0 20f
+cwdeg vb_deg 0 20f
+cwvr2 vr2 0 20f
 
 * ---- gm_stage load: RG into each M1 gate, the bench's 2 pF to the 50 ohm source ----
 xrg1 gp vb_rf 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
@@ -80,6 +98,8 @@ xr1 vb_3 y 0 sky130_fd_pr__res_high_po W=0.69 L=41.5 mult=1 m=1
 xpreb pre 0 0 vdd vdd pre_b sky130_fd_sc_hd__inv_1
 xpren vb_3 pre y 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xprep vb_3 pre_b y vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+* M3a as four 1 um fingers, the finger width of bias_gen's 1:4 replica (with one 4 um finger the
+* replica is 30% off and Rb2 carries DC: 94 mV across it at tt)
 xm3a vdeg y 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 * vr2 into R2 to vdeg (vamr2 reads its current); Rb2 from vb_deg; C2
 vamr2 vr2 r2top 0
@@ -107,6 +127,14 @@ end
 meas tran t_pre_r when v(pre)=vh fall=1 from=1n
 meas tran t_rdy_r when v(ready)=vh rise=1 from=1n
 meas tran vdd_at_pre find v(vdd) when v(pre)=vh fall=1 from=1n
+meas tran vdd_at_ok find v(vdd) when v(bias_ok)=vh rise=1 from=1n
+* bias_ok during the ramp, against the ramping supply's own half once the supply is above 1.0 V (below it
+* the kit cells are not defined): it must rise
+* once and stay up (bias_ok_clean_ramp = 1); a fall after its first rise before 2 us is a false start.
+let okhi = (v(bias_ok) gt (v(vdd) / 2)) * (v(vdd) gt 1.0)
+meas tran t_ok_r when okhi=0.5 rise=1
+let okafter = okhi + (time lt t_ok_r + 1n) + (time gt 2u)
+let bias_ok_clean_ramp = vecmin(okafter) gt 0.5
 let pre_fall_ramp_ns = t_pre_r * 1e9
 let ready_rise_ramp_ns = t_rdy_r * 1e9
 * ---- enable edge at 4 us ----
@@ -148,6 +176,8 @@ echo "pre_fall_ns = $&pre_fall_ns"
 echo "ready_rise_ns = $&ready_rise_ns"
 echo "pre_fall_ramp_ns = $&pre_fall_ramp_ns"
 echo "ready_rise_ramp_ns = $&ready_rise_ramp_ns"
+echo "vdd_at_bias_ok_ramp = $&vdd_at_ok"
+echo "bias_ok_clean_ramp = $&bias_ok_clean_ramp"
 echo "vdd_at_pre_fall_ramp = $&vdd_at_pre"
 echo "settle_ns = $&settle_ns"
 * ---- run 2: a 20 ns en-low pulse 10 ns after pre falls ----
@@ -156,6 +186,8 @@ let tp2 = tp1 + 0.2n
 let tp3 = tp1 + 20n
 let tp4 = tp3 + 0.2n
 set tp1v = "$&tp1"
+set ifv = "$&ifin_e"
+set vddv = "$&vdd_f"
 set tp4v = "$&tp4"
 set vhv = "$&vh"
 alter @vsup[pwl] = [ 0 $&vdd_f 1 $&vdd_f ]
@@ -174,5 +206,21 @@ echo "pre_low_before_pulse = $&pre_low_before_pulse"
 echo "pre_after_pulse = $&pre_after_pulse"
 echo "pre_fall_pulse_ns = $&pre_fall_pulse_ns"
 echo "ready_rise_pulse_ns = $&ready_rise_pulse_ns"
+* ---- runs 3 and 4: no zero-current state from a slow or a fast ramp (clock stopped, en high) ----
+alter @vclk[pulse] = [ 0 0 0 1n 1n 1n 2n ]
+alter @vsup[pwl] = [ 0 0 20u $vddv ]
+alter @ven[pwl] = [ 0 0 20u $vddv ]
+tran 10n 21u 0 20n
+let imir3 = @m.xdut.xmprf.msky130_fd_pr__pfet_01v8[id]
+meas tran i_slow avg imir3 from=20.5u to=21u
+let on_slow_ramp = i_slow / $ifv
+echo "on_after_20us_ramp = $&on_slow_ramp"
+alter @vsup[pwl] = [ 0 0 10n $vddv ]
+alter @ven[pwl] = [ 0 0 10n $vddv ]
+tran 0.1n 1u 0 1n
+let imir4 = @m.xdut.xmprf.msky130_fd_pr__pfet_01v8[id]
+meas tran i_fast avg imir4 from=0.9u to=1u
+let on_fast_ramp = i_fast / $ifv
+echo "on_after_10ns_ramp = $&on_fast_ramp"
 .endc
 .end
