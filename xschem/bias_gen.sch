@@ -236,19 +236,19 @@ C {lab_pin.sym} 2820 -520 0 1 {name=l137 sig_type=std_logic lab=vss}
 T {quad replica: two 5 um fingers, 44 uA (below the quad density: margin for M1 V_DS)} 2875 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -380 0 0 {name=MRCSD W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -410 0 1 {name=l138 sig_type=std_logic lab=cs_lo}
-C {lab_pin.sym} 2820 -350 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -350 0 1 {name=l139 sig_type=std_logic lab=slo_sw}
 C {lab_pin.sym} 2780 -380 0 0 {name=l140 sig_type=std_logic lab=cs_lo}
 C {lab_pin.sym} 2820 -380 0 1 {name=l141 sig_type=std_logic lab=vss}
 T {12 x 5 um diode near threshold sets the common source (0.62 V at tt) at low impedance} 2875 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -240 0 0 {name=MRA W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -240 0 0 {name=MRA W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -270 0 1 {name=l142 sig_type=std_logic lab=vb_a}
 C {lab_pin.sym} 2820 -210 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 -240 0 0 {name=l144 sig_type=std_logic lab=vb_a}
 C {lab_pin.sym} 2820 -240 0 1 {name=l145 sig_type=std_logic lab=vss}
-T {M1a replica 1:1 (M1a is one 2 um finger)} 2875 -265 0 0 0.2 0.2 {}
+T {M1a replica 1:1 (M1a is one 5 um finger: about 63 uA at V_ov near 0.1 V, where g_m' is largest for the current)} 2875 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MR3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -150 0 1 {name=l146 sig_type=std_logic lab=vb_3}
-C {lab_pin.sym} 2820 -90 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -90 0 1 {name=l147 sig_type=std_logic lab=s3_sw}
 C {lab_pin.sym} 2780 -120 0 0 {name=l148 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2820 -120 0 1 {name=l149 sig_type=std_logic lab=vss}
 T {M3a replica 1:4 (one 1 um finger; M3a drawn 4 x 1 um)} 2875 -145 0 0 0.2 0.2 {}
@@ -313,24 +313,24 @@ C {lab_pin.sym} 3520 -870 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 -900 0 0 {name=l177 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3520 -900 0 1 {name=l178 sig_type=std_logic lab=vss}
 T {park vb_rf} 3575 -925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -780 0 0 {name=MK2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -810 0 1 {name=l179 sig_type=std_logic lab=vb_lo}
-C {lab_pin.sym} 3520 -750 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -780 0 0 {name=l181 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -780 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {park vb_lo} 3575 -805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -780 0 0 {name=MU2 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -810 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3520 -750 0 1 {name=l180 sig_type=std_logic lab=vb_lo}
+C {lab_pin.sym} 3480 -780 0 0 {name=l181 sig_type=std_logic lab=enbuf}
+C {lab_pin.sym} 3520 -780 0 1 {name=l182 sig_type=std_logic lab=vdd}
+T {park vb_lo at vdd (pfet L=0.25 for low leakage): the node then only falls at enable, through its diode} 3575 -805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -660 0 0 {name=MK3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -690 0 1 {name=l183 sig_type=std_logic lab=vb_a}
 C {lab_pin.sym} 3520 -630 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 -660 0 0 {name=l185 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3520 -660 0 1 {name=l186 sig_type=std_logic lab=vss}
 T {park vb_a} 3575 -685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -540 0 0 {name=MK4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -570 0 1 {name=l187 sig_type=std_logic lab=vb_3}
-C {lab_pin.sym} 3520 -510 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -540 0 0 {name=l189 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -540 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {park vb_3} 3575 -565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -540 0 0 {name=MU4 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -570 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3520 -510 0 1 {name=l188 sig_type=std_logic lab=vb_3}
+C {lab_pin.sym} 3480 -540 0 0 {name=l189 sig_type=std_logic lab=enbuf}
+C {lab_pin.sym} 3520 -540 0 1 {name=l190 sig_type=std_logic lab=vdd}
+T {park vb_3 at vdd (pfet L=0.25 for low leakage): the node then only falls at enable, through its diode} 3575 -565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -420 0 0 {name=MK5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -450 0 1 {name=l191 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 3520 -390 0 1 {name=l192 sig_type=std_logic lab=vss}
@@ -349,3 +349,15 @@ C {lab_pin.sym} 3520 -150 0 1 {name=l200 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 -180 0 0 {name=l201 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3520 -180 0 1 {name=l202 sig_type=std_logic lab=vss}
 T {park dg_m} 3575 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -540 0 0 {name=MSW3 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 -570 0 1 {name=l_MSW3_d lab=s3_sw}
+C {lab_pin.sym} 4420 -510 0 1 {name=l_MSW3_s lab=vss}
+C {lab_pin.sym} 4380 -540 0 0 {name=l_MSW3_g lab=enbuf}
+C {lab_pin.sym} 4420 -540 0 1 {name=l_MSW3_b lab=vss}
+T {MSW3: opens MR3's diode in power-down, when vb_3 sits at vdd; W=8 so its drop at 24 uA is under 4 mV} 4475 -565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -780 0 0 {name=MSWLO W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 -810 0 1 {name=l_MSWLO_d lab=slo_sw}
+C {lab_pin.sym} 4420 -750 0 1 {name=l_MSWLO_s lab=vss}
+C {lab_pin.sym} 4380 -780 0 0 {name=l_MSWLO_g lab=enbuf}
+C {lab_pin.sym} 4420 -780 0 1 {name=l_MSWLO_b lab=vss}
+T {MSWLO: opens the vb_lo diode stack in power-down, when vb_lo sits at vdd; W=20, a few mV at the stack's current} 4475 -805 0 0 0.2 0.2 {}

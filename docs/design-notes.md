@@ -53,3 +53,25 @@ run that showed them (`signoff sim signoff/CONFIG.toml BENCH --corner C`, schema
    conducts but injects more charge into y, whose fast capacitance is small (C1 in series with node x).
    Chosen: nfet W=8, pfet W=24 with its well on vb_3; the row stays open while R_on is above R1/10 at
    slow_cold (see signoff/pending).
+
+8. **Wake too slow at slow_cold: C1's charge and the LO couplings had to come through weak bias
+   outputs.** In the system bench at slow_cold, 130 ns after enable vb_3 was 0.49 V (final 0.90 V),
+   vb_deg and vdeg sat at vdd and vb_lo at 1.07 V (final 1.51 V); cm_error_mv read 101 mV and
+   tone_error_db 1.35 dB (scratch probe of the system bench). Cause: in power-down x sits at vdd and y
+   (through the preset) at vb_3 = vss; at enable C1's voltage moves by about 1.6 V, and during the
+   preset that charge (3.2 pC) has to come from vb_3, whose diode branch can only sink and whose mirror
+   copy sources 24 uA; vb_lo likewise had to charge the LO's 2 pF couplings from about 30 uA. Fix:
+   bias_gen parks vb_3 and vb_lo at vdd in power-down (pfets MU4, MU2; their diodes opened by MSW3 and
+   MSWLO, so no current flows), so C1 moves by only about 0.2 V and both nodes only fall at enable,
+   through their diodes. The same probe then read cm_error_mv 10.6 mV and tone_error_db 0.14 dB.
+   Power-down current at fast_hot: 4.5 nA.
+
+9. **IIP3 at tt fell from +11.3 to +7.0 dBm with the final bias_gen.** Cause: the vb_deg replica
+   (I3a about 111 uA, chosen so that Mdeg stays in triode at slow_hot) puts vdeg at 1.20 V at tt, where
+   Mdeg is deeper in triode (r_ds 45 ohm, g_m,deg 2.5 mS), so the injected term (g_m,deg r_ds D2 in the
+   reference's eq. 11) is weaker. vdeg cannot simply be lowered: it follows vdd (vr2 - I3a R2), and R2
+   20% larger raised IIP3 at tt to +7.8 dBm but cut the slow_hot conversion gain from 11.3 to 10.0 dB
+   (40% larger: 5.6 dB, Mdeg saturated); scratch variants of the twotone and conversion benches. Fix:
+   M1a/M2a (and their replica) W=5 at the same current, which raises g'_m1a at lower V_ov, and C2 from
+   1.4 to 2.3 pF to balance the two IM3 sides: +11.0/+11.8 dBm (lower/upper) at tt. A Mdeg gate bias
+   that follows the threshold rather than vdd is the better cure; not built.
