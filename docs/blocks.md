@@ -35,38 +35,38 @@ Every nfet body is vss; every pfet body is vdd. `en` = 1 is on. `pre` = 1 shorts
 `clk` is 32 MHz at most: the preset and ready times are a fixed number of clock periods, so another
 frequency needs N_PRE and N_RDY worked out again from the minimum times in ns.
 
-## Device plan (targets at tt)
+## Device plan (the first cut; operating point at tt from a scratch .op of im2_core)
 
-| device | size | operating point | reason |
+| device | size | operating point at tt | reason |
 |---|---|---|---|
-| M1, M2 | nfet_01v8 W=80 (16 x 5 um) L=0.15 | 1.25 mA each, V_DS >= 0.35 V | gm about 14 mS at gm/I about 11 |
-| Mdeg1, Mdeg2 | nfet_01v8 W=32 (8 x 4 um) L=0.15 | gate vdeg about 1.1 V, V_DS about 0.1 V, r_ds about 75 ohm | triode degeneration; g_m,deg about 4 mS |
-| Cdeg1, Cdeg2 | cap_mim_m3_1 78 x 78 um, 12.2 pF | | w r Cdeg >= 5 (1 + gm1 r) at 2.4 GHz |
-| RG | res_high_po about 5 kohm | | with the bench's 2 pF, tau about 11 ns |
-| M3..M6 | nfet_01v8 W=60 (12 x 5 um) L=0.15 | 0.625 mA each with the LO off | minimum length switches |
-| RLO | res_high_po about 5 kohm | | tau about 11 ns with 2 pF |
-| RL | res_high_po about 450 ohm | 0.55 V drop | (2/pi) gm RL about 12 dB |
-| CL | cap_mim_m3_1 about 1.5 pF, ifp to ifn | | IF pole about 90 MHz with 0.5 pF a side |
-| M1a, M2a | nfet_01v8 W=2 L=0.15 nf=1 | about 62 uA each (vb_a about 0.875 V at tt), gate bias vb_a through Ra (4.9 kohm) | square-law IM2 generator; its current sets the injection depth |
-| Cc | cap_mim_m3_1 about 0.5 pF | | couples RF to M1a/M2a |
-| Rb1 | res_high_po about 5 kohm | | 5 Rb1 C1 = 50 ns fits the preset |
-| C1, R1 | about 2 pF, about 20 kohm | | high-pass from x to y, corner about 3 MHz (phase of D2) |
-| M3a | nfet_01v8 W=4 L=0.15 nf=1 | about 0.14 mA, gate y at vb_3 (about 0.86 V at tt) | IM2 amplifier into vdeg |
-| R2, Rb2, C2 | 4.9 k (W=1.41 L=20), 19 k (W=0.69 L=40), 1.4 pF | vdeg = vr2 - I3a R2 = vb_deg | low-pass, upper corner about 30 MHz |
-| preset | nfet + pfet transmission gate across R1 | R_on <= R1/10 at slow_cold | review R7 |
+| M1, M2 | nfet_01v8 W=80 (16 x 5 um) L=0.15 | 1.24 mA each, gm 15.4 mS, V_DS 0.51 V | gm/I about 12; minimum L for 2.4 GHz |
+| Mdeg1, Mdeg2 | nfet_01v8 W=32 (8 x 4 um) L=0.15 | gate vdeg 1.20 V, V_DS 61 mV, r_ds 45 ohm, g_m,deg 2.5 mS | triode degeneration |
+| Cdeg1, Cdeg2 | cap_mim_m3_1 82 x 82 um, 13.5 pF | | w r Cdeg >= 5 (1 + gm1 r) at 2.4 GHz for r_ds >= 40 ohm |
+| RG | res_high_po W=1.41 L=20, 4.9 kohm | | with the bench's 2 pF, tau about 11 ns |
+| M3..M6 | nfet_01v8 W=60 (12 x 5 um) L=0.15 | 0.62 mA each with the LO off | minimum length switches |
+| RLO | res_high_po W=1.41 L=20, 4.9 kohm | | tau about 11 ns with 2 pF |
+| RL | res_high_po W=2.85 L=2.7, about 450 ohm | 0.56 V drop | (2/pi) gm RL about 13 dB before losses |
+| CL | cap_mim_m3_1 27 x 27 um, 1.46 pF, ifp to ifn | | IF pole about 97 MHz with 0.5 pF a side |
+| M1a, M2a | nfet_01v8 W=5 L=0.15 nf=1 | 75 uA each, gate bias vb_a (0.78 V) through Ra (4.9 kohm) | square-law IM2 generator; its g'_m sets the injection depth |
+| Cc | cap_mim_m3_1 15 x 15 um, 0.45 pF | | couples RF to M1a/M2a |
+| Rb1 | res_high_po W=1.41 L=20.5, 5 kohm | x at 1.05 V | 5 Rb1 C1 = 50 ns fits the preset |
+| C1, R1 | 32 x 32 um (2.05 pF), W=0.69 L=41.5 (20 kohm) | | high-pass from x to y, corner about 3.2 MHz (phase of D2) |
+| M3a | nfet_01v8 W=4 (4 x 1 um) L=0.15 | 114 uA, gate y at vb_3 (0.87 V) | IM2 amplifier into vdeg |
+| R2, Rb2, C2 | 4.9 k (W=1.41 L=20), 19 k (W=0.69 L=40), 34 x 34 um (2.3 pF) | vdeg = vr2 - I3a R2 = vb_deg | low-pass, upper corner about 17 MHz |
+| preset | nfet W=8 + pfet W=24 (its n-well on vb_3) transmission gate across R1 | R_on 0.5 kohm at tt | design review R7 |
 
-## Bias generator outputs (targets at tt)
+## Bias generator outputs (bias_dc bench at tt)
 
-| output | on | power-down (en = 0) | how |
+| output | on, tt | power-down (en = 0) | how |
 |---|---|---|---|
-| vb_rf | about 1.0 V | vss | diode replica of M1 (1:16) over a replica Mdeg whose gate is vb_deg |
-| vb_lo | about 1.25 V | vss | puts the quad's common source near 0.5 V |
-| vb_a | about 0.875 V | vss | diode replica of M1a at its current (62 uA in M1a) |
-| vb_3 | sets I3a | vss | diode replica of M3a |
-| vb_deg | vdd - I3a R2 | vss | replica of R2 and M3a: vdeg equals vb_deg, Rb2 carries no DC |
-| vr2 | vdd through a pfet | open | R2's supply; open in power-down (review R1) |
-| bias_ok | 1 once the core runs | 0 | from the start-up circuit |
+| vb_rf | 0.88 V | vss | diode replica of M1 (1:16) over two Mdeg fingers whose gates are vb_deg |
+| vb_lo | 1.41 V | vdd (diode stack opened) | quad replica over a replica of the quad's common source |
+| vb_a | 0.78 V | vss | diode replica of M1a (1:1) |
+| vb_3 | 0.87 V | vdd (diode opened) | diode replica of M3a (1:4, 1 um fingers) |
+| vb_deg | vr2 - I3a R2, 1.20 V | vss | replica of R2 (4 x R2) and M3a: vdeg equals vb_deg, Rb2 carries no DC |
+| vr2 | vdd through a pfet | open (0 V through the R2 replica) | R2's supply; open in power-down (review R1) |
+| bias_ok | 1 once the core runs | 0 | a run detector on one mirror finger |
 
 In power-down no resistor joins two nodes held at different potentials (review R1): vr2 is open, vb_deg
-and vdeg sit at vss, M1, M1a, M2a, M3a and the quad are off, and x rises to vdd through Rb1 with no
-current.
+and vdeg sit at vss, M1, M1a, M2a and the quad carry no current, x rises to vdd through Rb1, and y sits
+at vb_3 = vdd through the preset, so C1 holds nearly its operating voltage and the wake is fast.
