@@ -61,8 +61,8 @@ xm1 dp gp sp 0 sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad='int((nf+1)/2)*W/nf*
 xm2 dn gn sn 0 sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xmdeg1 sp vdeg 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xmdeg2 sn vdeg 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-xcdeg1 sp 0 sky130_fd_pr__cap_mim_m3_1 W=78 L=78 MF=1 m=1
-xcdeg2 sn 0 sky130_fd_pr__cap_mim_m3_1 W=78 L=78 MF=1 m=1
+xcdeg1 sp 0 sky130_fd_pr__cap_mim_m3_1 W=82 L=82 MF=1 m=1
+xcdeg2 sn 0 sky130_fd_pr__cap_mim_m3_1 W=82 L=82 MF=1 m=1
 
 * ---- quad load: RLO into each LO side, the bench's 2 pF; LO off; RL and CL ----
 xrlo1 lop vb_lo 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
@@ -87,8 +87,8 @@ xcc1 gap rfsp sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 xcc2 gan rfsn sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 xra1 gap vb_a 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
 xra2 gan vb_a 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
-xm1a x gap 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-xm2a x gan 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xm1a x gap 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+xm2a x gan 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 vamx vdd xtop 0
 xrb1 x xtop 0 sky130_fd_pr__res_high_po W=1.41 L=20.5 mult=1 m=1
 * vb_3 through R1 to y, the M3a gate; C1 from x to y
@@ -105,7 +105,7 @@ xm3a vdeg y 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad='int((nf+1)/2)*W/nf*0
 vamr2 vr2 r2top 0
 xr2 vdeg r2top 0 sky130_fd_pr__res_high_po W=1.41 L=20 mult=1 m=1
 xrb2 vb_deg vdeg 0 sky130_fd_pr__res_high_po W=0.69 L=40 mult=1 m=1
-xc2 vdeg 0 sky130_fd_pr__cap_mim_m3_1 W=26.5 L=26.5 MF=1 m=1
+xc2 vdeg 0 sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1 m=1
 
 .control
 set num_threads=1

@@ -197,7 +197,7 @@ C {lab_pin.sym} 2120 -630 0 1 {name=l111 sig_type=std_logic lab=vb_a}
 C {lab_pin.sym} 2080 -660 0 0 {name=l112 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -660 0 1 {name=l113 sig_type=std_logic lab=vdd}
 T {8 fingers: M1a replica (63 uA)} 2175 -685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -540 0 0 {name=MP3 W=12 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -540 0 0 {name=MP3 W=48 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -570 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -510 0 1 {name=l115 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2080 -540 0 0 {name=l116 sig_type=std_logic lab=vbp}
@@ -246,24 +246,24 @@ C {lab_pin.sym} 2820 -210 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 -240 0 0 {name=l144 sig_type=std_logic lab=vb_a}
 C {lab_pin.sym} 2820 -240 0 1 {name=l145 sig_type=std_logic lab=vss}
 T {M1a replica 1:1 (M1a is one 5 um finger: about 63 uA at V_ov near 0.1 V, where g_m' is largest for the current)} 2875 -265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MR3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MR3 W=4 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -150 0 1 {name=l146 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2820 -90 0 1 {name=l147 sig_type=std_logic lab=s3_sw}
 C {lab_pin.sym} 2780 -120 0 0 {name=l148 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2820 -120 0 1 {name=l149 sig_type=std_logic lab=vss}
-T {M3a replica 1:4 (one 1 um finger; M3a drawn 4 x 1 um)} 2875 -145 0 0 0.2 0.2 {}
+T {M3a replica 1:1 (4 x 1 um fingers, as M3a): low impedance at vb_3, so y's settling through R1 barely moves it} 2875 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 20 0 0 {name=RR2A W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -10 0 1 {name=l150 sig_type=std_logic lab=vr2}
 C {lab_pin.sym} 2800 50 0 1 {name=l151 sig_type=std_logic lab=r2_1}
 C {lab_pin.sym} 2780 20 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {R2 replica: four R2 segments in series} 2875 -5 0 0 0.2 0.2 {}
+T {R2 replica: two series pairs of R2 segments in parallel, = R2} 2875 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3150 20 0 0 {name=RR2B W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3150 -10 0 1 {name=l153 sig_type=std_logic lab=r2_1}
-C {lab_pin.sym} 3150 50 0 1 {name=l154 sig_type=std_logic lab=r2_2}
+C {lab_pin.sym} 3150 50 0 1 {name=l154 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 3130 20 0 0 {name=l155 sig_type=std_logic lab=vss}
 T {} 3225 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3500 20 0 0 {name=RR2C W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3500 -10 0 1 {name=l156 sig_type=std_logic lab=r2_2}
+C {lab_pin.sym} 3500 -10 0 1 {name=l156 sig_type=std_logic lab=vr2}
 C {lab_pin.sym} 3500 50 0 1 {name=l157 sig_type=std_logic lab=r2_3}
 C {lab_pin.sym} 3480 20 0 0 {name=l158 sig_type=std_logic lab=vss}
 T {} 3575 -5 0 0 0.2 0.2 {}
@@ -272,12 +272,12 @@ C {lab_pin.sym} 3850 -10 0 1 {name=l159 sig_type=std_logic lab=r2_3}
 C {lab_pin.sym} 3850 50 0 1 {name=l160 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 3830 20 0 0 {name=l161 sig_type=std_logic lab=vss}
 T {} 3925 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MR3D W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MR3D W=4 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 130 0 1 {name=l162 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 2820 190 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 160 0 0 {name=l164 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2820 160 0 1 {name=l165 sig_type=std_logic lab=vss}
-T {M3a replica 1:4 at V_DS = vdeg: vb_deg = vr2 - I3a R2} 2875 135 0 0 0.2 0.2 {}
+T {M3a replica 1:1 at V_DS = vdeg: vb_deg = vr2 - I3a R2} 2875 135 0 0 0.2 0.2 {}
 T {WIRE LOADS (estimates, about 0.2 fF/um of route)} 4180 -1000 0 0 0.3 0.3 {}
 C {devices/parax_cap.sym} 4200 -900 0 0 {name=CWVBP gnd=vss value=20f m=1}
 C {lab_pin.sym} 4200 -910 0 1 {name=l166 sig_type=std_logic lab=vbp}
@@ -349,12 +349,12 @@ C {lab_pin.sym} 3520 -150 0 1 {name=l200 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 -180 0 0 {name=l201 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3520 -180 0 1 {name=l202 sig_type=std_logic lab=vss}
 T {park dg_m} 3575 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 -540 0 0 {name=MSW3 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -540 0 0 {name=MSW3 W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 -570 0 1 {name=l_MSW3_d lab=s3_sw}
 C {lab_pin.sym} 4420 -510 0 1 {name=l_MSW3_s lab=vss}
 C {lab_pin.sym} 4380 -540 0 0 {name=l_MSW3_g lab=enbuf}
 C {lab_pin.sym} 4420 -540 0 1 {name=l_MSW3_b lab=vss}
-T {MSW3: opens MR3's diode in power-down, when vb_3 sits at vdd; W=8 so its drop at 24 uA is under 4 mV} 4475 -565 0 0 0.2 0.2 {}
+T {MSW3: opens MR3's diode in power-down, when vb_3 sits at vdd; W=20: about 4 mV at 110 uA; vb_deg still equals vdeg, as MR3D and M3a both have their sources on vss} 4475 -565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -780 0 0 {name=MSWLO W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 -810 0 1 {name=l_MSWLO_d lab=slo_sw}
 C {lab_pin.sym} 4420 -750 0 1 {name=l_MSWLO_s lab=vss}
