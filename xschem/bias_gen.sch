@@ -191,12 +191,12 @@ C {lab_pin.sym} 2120 -750 0 1 {name=l107 sig_type=std_logic lab=vb_lo}
 C {lab_pin.sym} 2080 -780 0 0 {name=l108 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -780 0 1 {name=l109 sig_type=std_logic lab=vdd}
 T {6 fingers: quad replica (44 uA)} 2175 -805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -660 0 0 {name=MPA W=32 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -660 0 0 {name=MPA W=56 L=0.5 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -690 0 1 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -630 0 1 {name=l111 sig_type=std_logic lab=vb_a}
 C {lab_pin.sym} 2080 -660 0 0 {name=l112 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -660 0 1 {name=l113 sig_type=std_logic lab=vdd}
-T {8 fingers: M1a replica (63 uA)} 2175 -685 0 0 0.2 0.2 {}
+T {14 fingers: M1a replica (about 105 uA; sets the injection depth, tuned at tt)} 2175 -685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -540 0 0 {name=MP3 W=48 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -570 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -510 0 1 {name=l115 sig_type=std_logic lab=vb_3}

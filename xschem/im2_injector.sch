@@ -6,13 +6,13 @@ S {}
 E {}
 T {im2_injector: all-nMOS IM2 generator, phase network and coupling low-pass of pec-im2-mixer
 M1a/M2a (gates AC-coupled from rfp/rfn by Cc, biased at vb_a) have their drains joined at x, so their
-fundamentals cancel and their square-law (even-order) currents add: i_x = 2 g'_m1a v_in^2 (75 uA each at tt).
+fundamentals cancel and their square-law (even-order) currents add: i_x = 2 g'_m1a v_in^2 (about 105 uA each at tt).
 Rb1 turns it into a voltage at x; C1 and R1 (to vb_3) form the high-pass that sets the phase of D2
 (corner 1 / (2 pi C1 (Rb1 + R1)) about 3.2 MHz); M3a amplifies y into vdeg, where R2 || Rb2 with C2 is the
-coupling low-pass (corner about 17 MHz) that keeps 2 f_RF off the Mdeg gates. D2 as in the reference's eq. 16.
+coupling low-pass (corner about 21 MHz) that keeps 2 f_RF off the Mdeg gates. D2 as in the reference's eq. 16.
 Preset (pre = 1): a transmission gate shorts R1, so y sits at vb_3 and C1 charges through Rb1
 (tau = Rb1 C1 = 10 ns) while the bias starts; released, y holds vb_3 with no step (design review R7).
-DC at tt: x 1.05 V, y = vb_3 0.87 V, vdeg = vb_deg 1.20 V; currents 2 x 75 uA + 114 uA.
+DC at tt: x 0.74 V, y = vb_3 0.87 V, vdeg = vb_deg 1.17 V; currents 2 x 105 uA + 114 uA.
 Power-down: vb_a, vb_3, vb_deg at vss and vr2 open, so every resistor sits between equal potentials (review R1).
 Layout: mirrored about the axis of the differential pair (M1a/M2a, Cc1/Cc2, Ra1/Ra2 in mirror); x and y are sensitive.} -400 -720 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -300 0 0 {name=p_rfp lab=rfp}
@@ -52,7 +52,7 @@ mult=1}
 C {lab_pin.sym} -150 -80 0 0 {name=l8 lab=vb_a}
 C {lab_pin.sym} -150 -20 0 0 {name=l9 lab=gb}
 C {lab_pin.sym} -170 -50 0 0 {name=l10 lab=vss}
-T {M1a/M2a: W=5 L=0.15 (one finger, as bias_gen's 1:1 replica), 75 uA at V_DSAT about 90 mV: near moderate inversion, where g'_m is largest for the current; its current sets the injection depth (tuned with C2 at tt)} 0 -150 0 0 0.2 0.2 {}
+T {M1a/M2a: W=5 L=0.15 (one finger, as bias_gen's 1:1 replica), about 105 uA, V_DSAT 0.11 V: near moderate inversion, where g'_m is largest for the current; its current sets the injection depth (tuned with C2 at tt)} 0 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1a
 W=5
 L=0.15
@@ -188,7 +188,7 @@ mult=1}
 C {lab_pin.sym} 450 450 0 0 {name=l42 lab=vdeg}
 C {lab_pin.sym} 450 510 0 0 {name=l43 lab=vb_deg}
 C {lab_pin.sym} 430 480 0 0 {name=l44 lab=vss}
-T {C2: 34 x 34 um MIM, 2.3 pF: low-pass corner 1 / (2 pi (R2 || Rb2) C2) about 17 MHz; its lag against the high-pass lead sets the phase of D2, tuned at tt so that both IM3 sides cancel alike} 650 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 480 0 0 {name=C2 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+T {C2: 30 x 30 um MIM, 1.8 pF: low-pass corner 1 / (2 pi (R2 || Rb2) C2) about 21 MHz; its lag against the high-pass lead sets the phase of D2, tuned at tt so that both IM3 sides cancel alike} 650 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 480 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 650 450 0 0 {name=l45 lab=vdeg}
 C {lab_pin.sym} 650 510 0 0 {name=l46 lab=vss}

@@ -75,3 +75,55 @@ run that showed them (`signoff sim signoff/CONFIG.toml BENCH --corner C`, schema
    M1a/M2a (and their replica) W=5 at the same current, which raises g'_m1a at lower V_ov, and C2 from
    1.4 to 2.3 pF to balance the two IM3 sides: +11.0/+11.8 dBm (lower/upper) at tt. A Mdeg gate bias
    that follows the threshold rather than vdd is the better cure; not built.
+
+10. **bias_startup regressed at slow_hot (92.8 to 153.7 ns from the end of the supply ramp) after
+    notes 8 and 9.** The mirror copy that feeds the M1 replica (MPRF) left saturation at the end of
+    the ramp: vb_rf stood at 1.56 V because vb_deg (the replica Mdeg gates) was 0.18 V low, and vb_deg
+    was low because vb_3 was 15 mV high and the 1:4 M3a replica turned that into 88 mV through 4 R2
+    (startup bench at slow_hot, waveforms probed in a scratch copy). vb_3 was slow because the
+    injector's y, still settling through C1 after the preset's release, pulls on it through R1, and a
+    1:4 diode (3 kohm) gives way. Fix: the vb_3 diode and the vb_deg replica are 1:1 with M3a (R2
+    replica = R2), four times lower impedance at vb_3, for about 0.17 mA more: 96.8 ns at slow_hot;
+    the system bench's cm_error_mv at slow_cold fell from 17.5 to 13.4 mV.
+    It also moved vdeg and cut IIP3 at tt from +11.3 to +8.3 dBm (sign-off run); retuned in scratch
+    variants of the twotone bench: M1a's current from 75 to 105 uA (MPA 14 fingers) and C2 from 2.3 to
+    1.8 pF gave +10.4/+11.4 dBm (lower/upper side) at tt, with slow_hot conversion gain 11.5 dB.
+
+11. **Wake common mode still 13 mV at slow_cold (limit 10 mV).** Three recorded attempts: the first
+    bias_gen read 103 mV; parking vb_3 and vb_lo at vdd (note 8) 17.5 mV; the 1:1 vb_3 replica (note
+    10) 13.4 mV (system bench at slow_cold). What is left: at the preset's release (141.7 ns after
+    enable) x is still 21 mV from final and y 10 mV above vb_3; after the release y settles with the
+    high-pass time constant C1 (R1 + Rb1) = 50 ns and moves vdeg through M3a, which is 27 mV low at
+    250 ns and shifts the transconductor's current. Not fixed yet; candidates: a shorter high-pass time
+    constant with the phase moved to C2 (costs injector low-pass margin), or a Mdeg bias that does not
+    follow y's tail. The row stays open in signoff/pending with its best figure.
+
+## Blocks built by the helpers (their failures, as reported by each)
+
+bias_gen (constant-gm mirror, start-up, bias_ok, power-down):
+
+- An L=0.15 pfet leaks 0.44 uA per 10 um at fast_hot with V_SG = 0: every pfet is L >= 0.25.
+- The M1 replica's current was 20% low at a larger V_DS than M1; a quad-replica cascode fixed it but
+  made vb_rf wait for the slow vb_lo. Back to a plain diode, with 11 mirror fingers (1.23 mA at tt).
+- tau of vb_lo was 61 ns with a 10.6 kohm resistor setting the replica common source; a 12 x 5 um diode
+  gives 20 ns at tt.
+- The start-up kick overshot 6x; a weak kick and doubled core fingers cured it.
+- With I3a at 136 uA, vdeg at slow_hot was 0.85 V and Mdeg saturated (settle 552 ns); I3a 111 uA.
+- bias_ok taken from the start-up node read high at 0.6 V on a fast_hot supply ramp (ready rose, then
+  the sequence reset): a separate run detector now makes it; its pull-down, four L=8 nfets in series
+  (two of L=20 fail the operating point at ss), with 50 fF to hold the node against ramp coupling.
+- nfet_01v8 W=0.42 with L=15 or 20 fails the operating point at ss (singular matrix); L=8 works.
+
+wake_seq (logic, synthesis, d_cosim view):
+
+- Yosys scripts read no environment variable: the make fragment links the kit's Liberty into build/.
+- iopadmap left pre and ready undriven until the kit cells' pin directions were read
+  (read_liberty -lib first).
+- The d_cosim view was 0.9 ns late against the transistor cells: adc_bridge's default 1 ns delay; set
+  to 1 ps. Separate in_low/in_high thresholds could pass a clock edge through "unknown", which Verilog
+  counts as two edges: both thresholds are vdd/2.
+
+IIP3 extraction:
+
+- A scratch cubic written with `^` in a B-source made no IM3: ngspice evaluates x^3 as |x|^3 for
+  negative x. Test signals are built in Python; decks write x*x*x.
