@@ -6,13 +6,13 @@ S {}
 E {}
 T {gm_stage: source-degenerated differential transconductor of pec-im2-mixer
 M1/M2 carry 1.25 mA each at tt (set by bias_gen's 1:16 replica through vb_rf), gm about 14 mS.
-Mdeg1/Mdeg2 are triode degeneration (r_ds about 45 ohm at vdeg = 1.2 V, V_DS about 61 mV);
+Mdeg1/Mdeg2 are triode degeneration (r_ds about 48 ohm at vdeg = 1.17 V, V_DS about 64 mV);
 their common gate vdeg carries the injected IM2 voltage from im2_injector.
 At the IM2 frequency (10 MHz) r_ds degenerates; at RF and 2 f_RF, Cdeg shorts the source:
-w r_ds Cdeg = 2 pi 2.4G x 45 x 13.5p = 9.2 >= 5 (1 + gm1 r_ds) = 5 x 1.69 = 8.4 at tt (design review R5);
+w r_ds Cdeg = 2 pi 2.4G x 48 x 13.5p = 9.8 >= 5 (1 + gm1 r_ds) = 5 x 1.74 = 8.7 at tt (design review R5);
 the rule holds for r_ds >= 5 / (w Cdeg - 5 gm1) = 40 ohm: at the fast corners (vdeg follows vdd, r_ds lower) it does not.
 Layout: M1/M2 common-centroid, Mdeg1/Mdeg2 common-centroid; nodes s1/s2 are sensitive (short wide wires to Cdeg).
-Node voltages at tt: rfp/rfn 0.88 V, s1/s2 0.061 V, dp/dn 0.57 V (V_DS of M1 about 0.51 V); gm1 15.4 mS at 1.24 mA.} -400 -620 0 0 0.3 0.3 {}
+Node voltages at tt: rfp/rfn 0.88 V, s1/s2 0.064 V, dp/dn 0.57 V (V_DS of M1 about 0.51 V); gm1 15.4 mS at 1.24 mA.} -400 -620 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=rfp}
 C {ipin.sym} -600 -260 0 0 {name=p2 lab=rfn}
 C {iopin.sym} -600 -220 0 0 {name=p3 lab=dp}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=dn}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=rfn}
 C {lab_pin.sym} 320 30 0 0 {name=l13 lab=s2}
 C {lab_pin.sym} 320 0 0 0 {name=l14 lab=vss}
-T {Mdeg1/Mdeg2: W=32 (8 x 4 um) L=0.15 in triode: r_ds about 45 ohm, g_m,deg about 2.5 mS at vdeg = 1.2 V} 0 130 0 0 0.2 0.2 {}
+T {Mdeg1/Mdeg2: W=32 (8 x 4 um) L=0.15 in triode: r_ds about 48 ohm, g_m,deg about 2.7 mS at vdeg = 1.17 V} 0 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mdeg1
 W=32
 L=0.15

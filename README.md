@@ -29,7 +29,47 @@ yet, and the model, the logic's own bench and flow, and the datasheet are still 
       └─► wake_seq (clk from the bench; reset = !en | !bias_ok) ─► pre, ready
 ```
 
-RESULTS_TABLE
+## Results (schematic, first cut)
+
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit 0d7ce27 with an empty
+HOME, which ran `signoff run signoff/mixer.toml` whole (SIGNOFF OPEN: every failure is on the pending
+list). All are **schematic** figures (xschem netlists with estimated wire loads; no block is drawn or
+extracted yet). Transistor rows name the bench; "model" rows wait for the model.
+
+| figure | limit | result | where (bench, corner) |
+|---|---|---|---|
+| conversion gain, differential gate to IF, 20 MHz IF | >= 8 dB | 11.52 dB at tt; 9.85 dB worst | conversion, tt; fast_hot worst of 5 corners |
+| IIP3, with IM2 injection | >= +5 dBm at tt | **+10.4 dBm** (lower side; upper +11.4) | twotone, tt |
+| IIP3, the same leaf cells without injection | reported | +5.0 dBm | twotone_conv, tt |
+| IIP3, every fixed-seed mismatch sample | >= +5 dBm | +8.4 dBm worst of 8 (8.4 to 11.1) | twotone, tt, 8 samples |
+| IM3 slope between -15 and -25 dBm per tone | 3 (reported) | 3.05 lower, 3.08 upper | slope, tt |
+| whole IP from power-down, conversion gain | >= 8 dB | 11.48 dB at tt; 9.84 dB worst | system, tt; fast_hot worst |
+| preset released by 250 ns (pre high then low, ready high) | 1 | 1 at every corner; pre falls 110-142 ns, ready 173-204 ns | system, 5 corners |
+| wake: IF common mode 250 ns after enable | <= 10 mV | **12.6 mV: unmet** (3.2 mV at tt) | system, slow_cold |
+| wake: 20 MHz tone over 200-250 ns | <= 1 dB | 0.16 dB | system, slow_cold |
+| power after wake-up | <= 10 mW | 6.17 mW | system, tt |
+| power-down supply current | <= 1 uA | 5.9 nA (bias_gen 2.4, logic 2.1, injector 0.9, load 0.5 nA) | powerdown, fast_hot |
+| bias start-up, mirror current within 2% | <= 100 ns | 60 ns worst (from enable; 47 ns from the supply ramp's end) | startup, slow_hot |
+| IF pole, quad held | >= 40 MHz | 99.9 MHz at tt; 76.5 MHz worst | ifpole, tt; slow_hot |
+| injector low-pass, upper -3 dB | >= 10 MHz | 28.4 MHz at tt; 16.4 MHz worst | injector, tt; slow_hot |
+| preset switch, R1 / R_on (design review R7) | >= 10 | 40 at tt; **4.5 at slow_cold: unmet** | injector |
+| IF offset, untrimmed, 3 sigma of 8 samples | reported | 30 mV | conversion, tt |
+| IIP3 at every corner, noise figure, model agreement | model rows | not built yet | model |
+
+Headroom (design review R2; conversion bench, V_DS over the record less V_DSAT): M1 0.28-0.50 V, quad
+-0.003 V at slow_hot (0.11-0.45 V elsewhere), Mdeg in triode by 0.06-0.17 V. Not gating but seen in the
+same run: at slow_hot the wake common mode is 98 mV and the tone 0.67 dB from final (the wake rows are
+set at slow_cold only).
+
+Gain line at tt (design review R5): (2/pi) gm1 RL = (2/pi) x 15.4 mS x 450 ohm = 4.41, 12.9 dB;
+measured 11.5 dB, so switching (the 3 dBm sine LO), Cdeg's H1 loss and the IF pole at 20 MHz take
+1.4 dB together. Cdeg = 13.5 pF meets w r_ds Cdeg >= 5 (1 + gm1 r_ds) at tt (9.8 against 8.7 with
+r_ds = 48 ohm); at the fast corners, where vdeg follows the higher supply and r_ds falls, it does not.
+
+Run times of that CI run (R9; CPU seconds, one thread a run, 8 cores): whole CI 519 s (8.6 min), of
+which the sign-off 474 s; startup 1054 s over 5 runs (longest 220 s), twotone 754 s over 9 (91 s),
+conversion 551 s over 13, system 418 s over 5, slope 154 s, twotone_conv 66 s, powerdown, ifpole and
+injector under 5 s each.
 
 ## Set up and run
 
