@@ -103,7 +103,7 @@ T {C1: 32 x 32 um MIM, 2.05 pF; top plate on y, bottom plate on x (the low-imped
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -50 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -80 0 0 {name=l22 lab=y}
 C {lab_pin.sym} 600 -20 0 0 {name=l23 lab=x}
-T {R1: about 20 kohm, y to vb_3: with C1 the high-pass whose phase lead sets the phase of D2 at 10 MHz} 0 150 0 0 0.2 0.2 {}
+T {R1: about 20 kohm, y to vb_3: with C1 the high-pass whose phase advance sets the phase of D2 at 10 MHz} 0 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R1
 W=0.69
 L=41.5
@@ -188,7 +188,7 @@ mult=1}
 C {lab_pin.sym} 450 450 0 0 {name=l42 lab=vdeg}
 C {lab_pin.sym} 450 510 0 0 {name=l43 lab=vb_deg}
 C {lab_pin.sym} 430 480 0 0 {name=l44 lab=vss}
-T {C2: 30 x 30 um MIM, 1.8 pF: low-pass corner 1 / (2 pi (R2 || Rb2) C2) about 21 MHz; its lag against the high-pass lead sets the phase of D2, tuned at tt so that both IM3 sides cancel alike} 650 380 0 0 0.2 0.2 {}
+T {C2: 30 x 30 um MIM, 1.8 pF: low-pass corner 1 / (2 pi (R2 || Rb2) C2) about 21 MHz; its lag against the high-pass advance sets the phase of D2, tuned at tt so that both IM3 sides cancel alike} 650 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 480 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 650 450 0 0 {name=l45 lab=vdeg}
 C {lab_pin.sym} 650 510 0 0 {name=l46 lab=vss}
