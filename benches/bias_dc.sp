@@ -1,4 +1,6 @@
 bias_dc: bias_gen outputs, supply current on and in power-down, loaded like the core
+* Its loads are copies of the other blocks written into this deck (a design aid, not a sign-off bench):
+* they can fall behind the leaf cells; startup, the locked start-up bench, runs the IP itself instead.
 * Part sizes of the loads are those of the block plan (the core's schematics of the same date).
 * bias_gen is fed from its own supply source (vddb) so that its current is read alone; the loads
 * (the core's devices as in the block plan: M1, Mdeg, quad, RL, M1a, M2a, Rb1, M3a, R2, Rb2) are fed

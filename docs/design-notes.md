@@ -127,3 +127,16 @@ IIP3 extraction:
 
 - A scratch cubic written with `^` in a B-source made no IM3: ngspice evaluates x^3 as |x|^3 for
   negative x. Test signals are built in Python; decks write x*x*x.
+
+12. **The start-up bench judged bias_gen against stale copies of its loads.** The first startup deck
+    carried hand copies of gm_stage, quad, if_load and the injector; by the end of the first cut they
+    no longer matched the leaf cells (a transmission gate of nfet W=4/pfet W=8 with the well on vdd,
+    C2 2.3 pF, no wire loads) and it read bias_startup 60 ns worst (CI run of 0d7ce27). Cause: the
+    same circuit written twice. Fix: startup simulates im2_mixer itself, with the quiet bench ports.
+    It then reads 159 ns at slow_hot from the end of the supply ramp (46-59 ns from enable at every
+    corner; within 100 ns at the other four corners from the ramp). Cause, not fixed yet: bias_ok rises
+    at 1.12 V on the ramp and the preset is released at 1.29 V (pre falls 798 ns into the 1 us ramp),
+    so the injector's high-pass (C1 (R1 + Rb1) = 50 ns) is still settling to the rising supply when
+    the ramp ends, and through vb_3 and the vb_deg replica it moves vb_rf and the M1 replica's mirror
+    current. A supply-level condition on bias_ok (hold the preset until vdd is near its final value)
+    is the candidate. The row stays open in signoff/pending.
