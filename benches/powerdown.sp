@@ -6,7 +6,8 @@ powerdown: supply current of pec-im2-mixer with enable low, the LO off, the RF i
 * termination, clk and en held low through 50 ohm, 0.5 pF of next stage a side.
 * Current by block (design review R1): the same blocks again, wired as in im2_core and im2_mixer, each
 * block that has a vdd pin on a supply source of its own (the transconductor and the quad draw through
-* if_load, so they are in if_load's figure).
+* if_load, so they are in if_load's figure). That copy repeats im2_core's wiring, so by_block_error_pct
+* (the sum by block against the IP's figure) is held by a row: a copy that falls behind fails it.
 
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/im2_core.spice
@@ -72,6 +73,8 @@ let logic_ua = -1e6*i_logic
 let sum_ua = load_ua + inj_ua + bias_ua + logic_ua
 echo "idd_ua = $&idd_ua"
 echo "by_block_sum_ua = $&sum_ua"
+let err_pct = 100*abs(sum_ua - idd_ua)/idd_ua
+echo "by_block_error_pct = $&err_pct"
 echo "load_quad_gm_ua = $&load_ua"
 echo "injector_ua = $&inj_ua"
 echo "bias_gen_ua = $&bias_ua"
