@@ -31,7 +31,7 @@ yet, and the model, the logic's own bench and flow, and the datasheet are still 
 
 ## Results (schematic, first cut)
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit 0d7ce27 with an empty
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit 5d14518 with an empty
 HOME, which ran `signoff run signoff/mixer.toml` whole (SIGNOFF OPEN: every failure is on the pending
 list). All are **schematic** figures (xschem netlists with estimated wire loads; no block is drawn or
 extracted yet). Transistor rows name the bench; "model" rows wait for the model.
@@ -48,8 +48,8 @@ extracted yet). Transistor rows name the bench; "model" rows wait for the model.
 | wake: IF common mode 250 ns after enable | <= 10 mV | **12.6 mV: unmet** (3.2 mV at tt) | system, slow_cold |
 | wake: 20 MHz tone over 200-250 ns | <= 1 dB | 0.16 dB | system, slow_cold |
 | power after wake-up | <= 10 mW | 6.17 mW | system, tt |
-| power-down supply current | <= 1 uA | 5.9 nA (bias_gen 2.4, logic 2.1, injector 0.9, load 0.5 nA) | powerdown, fast_hot |
-| bias start-up, mirror current within 2% | <= 100 ns | 60 ns worst (from enable; 47 ns from the supply ramp's end) | startup, slow_hot |
+| power-down supply current | <= 1 uA | 5.9 nA (bias_gen 2.4, logic 2.1, injector 0.9, load 0.5 nA; the by-block copy agrees to 0.0006%) | powerdown, fast_hot |
+| bias start-up, mirror current within 2% | <= 100 ns | 38-59 ns from enable; from the end of the supply ramp **159 ns at slow_hot: unmet** (0 at the other corners) | startup (the IP itself), 5 corners |
 | IF pole, quad held | >= 40 MHz | 99.9 MHz at tt; 76.5 MHz worst | ifpole, tt; slow_hot |
 | injector low-pass, upper -3 dB | >= 10 MHz | 28.4 MHz at tt; 16.4 MHz worst | injector, tt; slow_hot |
 | preset switch, R1 / R_on (design review R7) | >= 10 | 40 at tt; **4.5 at slow_cold: unmet** | injector |
@@ -66,10 +66,9 @@ measured 11.5 dB, so switching (the 3 dBm sine LO), Cdeg's H1 loss and the IF po
 1.4 dB together. Cdeg = 13.5 pF meets w r_ds Cdeg >= 5 (1 + gm1 r_ds) at tt (9.8 against 8.7 with
 r_ds = 48 ohm); at the fast corners, where vdeg follows the higher supply and r_ds falls, it does not.
 
-Run times of that CI run (R9; CPU seconds, one thread a run, 8 cores): whole CI 519 s (8.6 min), of
-which the sign-off 474 s; startup 1054 s over 5 runs (longest 220 s), twotone 754 s over 9 (91 s),
-conversion 551 s over 13, system 418 s over 5, slope 154 s, twotone_conv 66 s, powerdown, ifpole and
-injector under 5 s each.
+Run times of that CI run (R9; CPU seconds, one thread a run, 8 cores): whole CI 459 s (7.7 min);
+startup 920 s over 5 runs (longest 191 s), twotone 655 s over 9 (78 s), conversion 484 s over 13,
+system 338 s over 5, slope 140 s, twotone_conv 57 s, powerdown, ifpole and injector under 5 s each.
 
 ## Set up and run
 
