@@ -14,12 +14,17 @@ BENCH      ?= conversion
 CORNER     ?= tt
 PYTHON     ?= python3
 
-.PHONY: all build netlists test sim signoff clean
+.PHONY: all build netlists layouts test sim signoff clean
 all: build
 
 include scripts/logic.mk
+# each drawn block's make fragment (layout/BLOCK.mk) adds its built layout to LAYOUTS
+LAYOUTS :=
+include $(wildcard layout/*.mk)
 
-build: netlists logic
+build: netlists logic layouts
+
+layouts: $(LAYOUTS)
 
 netlists: $(NETLISTS)
 
