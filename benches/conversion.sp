@@ -1,6 +1,6 @@
 conversion: voltage conversion gain of pec-im2-mixer, one tone at 2.420 GHz against a 2.400 GHz LO
 * Bench conventions (architecture, Bench conventions): the RF and LO come from 50 ohm differential
-* sources (two antiphase 25 ohm halves) through the bench's 2 pF; a 50 ohm termination across the RF
+* sources (two antiphase 25 ohm halves) through the bench's RF match (benches/rf_match.spice); a 50 ohm termination across the RF
 * gates; the LO is 3 dBm available, unterminated; 0.5 pF of next stage on each IF output; pre comes
 * from a bench source through 50 ohm with 200 ps edges (preset for the first 50 ns, then released).
 * The transient starts from the operating point with the preset on; RF and LO start at t = 0; the
@@ -8,6 +8,7 @@ conversion: voltage conversion gain of pec-im2-mixer, one tone at 2.420 GHz agai
 * Prints: cg_db = |V_IF(20 MHz)| / |V_gate(2.42 GHz)| (both differential), if_offset_mv (mean
 * differential IF over the record, untrimmed), V_DS - V_DSAT margins (design review R2) and supply power.
 
+.include $ROOT/benches/rf_match.spice
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/im2_core.spice
 
@@ -28,9 +29,7 @@ vrfp rfs_p 0 dc 0 sin(0 {vrf/2} 2.42e9)
 vrfn rfs_n 0 dc 0 sin(0 {-vrf/2} 2.42e9)
 rrfp rfs_p rfa_p 25
 rrfn rfs_n rfa_n 25
-crfp rfa_p rfp 2p
-crfn rfa_n rfn 2p
-rterm rfp rfn 50
+xmatch rfa_p rfa_n rfp rfn rf_match
 
 * LO: two antiphase 25 ohm halves, unterminated
 vlop los_p 0 dc 0 sin(0 {vlo/2} 2.4e9)

@@ -5,8 +5,9 @@ ifpole: -3 dB frequency of pec-im2-mixer's IF output, quad held in one switch st
 * (dp, dn: the transconductor's drains stay connected and load them as in operation) and reaches
 * ifp/ifn through the static quad. The -3 dB point of |V_IF / I| against its value at 2 MHz is the IF
 * pole. (Driving the gates instead would mix in Cdeg's zero, near the same frequency.) The RF gates
-* see the quiet 50 ohm source through the bench's 2 pF and the termination. Next stage: 0.5 pF a side.
+* see the quiet 50 ohm source through the bench's RF match (benches/rf_match.spice) and the termination. Next stage: 0.5 pF a side.
 
+.include $ROOT/benches/rf_match.spice
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/im2_core.spice
 
@@ -20,9 +21,7 @@ vrfp rfs_p 0 dc 0
 vrfn rfs_n 0 dc 0
 rrfp rfs_p rfa_p 25
 rrfn rfs_n rfa_n 25
-crfp rfa_p rfp 2p
-crfn rfa_n rfn 2p
-rterm rfp rfn 50
+xmatch rfa_p rfa_n rfp rfn rf_match
 
 vlop los_p 0 dc 1.7
 vlon los_n 0 dc 0.8

@@ -9,6 +9,7 @@ injector: the IM2 path of pec-im2-mixer's im2_injector, from the generator's out
 * source resistance, common to both). preset_ron_kohm is the gate's on-resistance from the two, and
 * r1_over_ron must be at least 10.
 
+.include $ROOT/benches/rf_match.spice
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/im2_core.spice
 
@@ -18,12 +19,10 @@ ren en_s en 50
 vpre pre_s 0 0
 rpre pre_s pre 50
 
-* RF ports quiet: the 50 ohm source through the bench's 2 pF, the termination; LO quiet likewise
+* RF ports quiet: the 50 ohm source through the bench's RF match (benches/rf_match.spice), the termination; LO quiet likewise
 rrfp rfp_a 0 25
 rrfn rfn_a 0 25
-crfp rfp_a rfp 2p
-crfn rfn_a rfn 2p
-rterm rfp rfn 50
+xmatch rfp_a rfn_a rfp rfn rf_match
 rlop lop_a 0 25
 rlon lon_a 0 25
 clop lop_a lop 2p

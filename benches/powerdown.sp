@@ -2,13 +2,14 @@ powerdown: supply current of pec-im2-mixer with enable low, the LO off, the RF i
 * The IP (im2_mixer: the analog blocks and the sequencer's kit cells at transistor level) from the
 * power-down operating point; the current is the mean over 100-200 ns of a transient (kit-notes: a
 * failed operating point silently becomes a transient one, so the figure never comes from .op alone).
-* Sources as in operation but quiet: RF and LO 50 ohm halves through the bench's 2 pF, the RF
+* Sources as in operation but quiet: RF and LO 50 ohm halves through the bench's RF match (benches/rf_match.spice), the RF
 * termination, clk and en held low through 50 ohm, 0.5 pF of next stage a side.
 * Current by block (design review R1): the same blocks again, wired as in im2_core and im2_mixer, each
 * block that has a vdd pin on a supply source of its own (the transconductor and the quad draw through
 * if_load, so they are in if_load's figure). That copy repeats im2_core's wiring, so by_block_error_pct
 * (the sum by block against the IP's figure) is held by a row: a copy that falls behind fails it.
 
+.include $ROOT/benches/rf_match.spice
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/im2_core.spice
 .include $ROOT/build/spice/wake_seq.spice
@@ -22,9 +23,7 @@ rclk clk_s clk 50
 
 rrfp rfp_a 0 25
 rrfn rfn_a 0 25
-crfp rfp_a rfp 2p
-crfn rfn_a rfn 2p
-rterm rfp rfn 50
+xmatch rfp_a rfn_a rfp rfn rf_match
 rlop lop_a 0 25
 rlon lon_a 0 25
 clop lop_a lop 2p
@@ -39,9 +38,7 @@ vdd_load vdd_l 0 {vdd}
 vdd_inj vdd_i 0 {vdd}
 vdd_bias vdd_b 0 {vdd}
 vdd_logic vdd_d 0 {vdd}
-crfp2 rfp_a rfp2 2p
-crfn2 rfn_a rfn2 2p
-rterm2 rfp2 rfn2 50
+xmatch2 rfp_a rfn_a rfp2 rfn2 rf_match
 clop2 lop_a lop2 2p
 clon2 lon_a lon2 2p
 cifp2 ifp2 0 0.5p

@@ -25,6 +25,7 @@ startup: bias_gen start-up from an enable edge and from a supply ramp, with wake
 * settle_core_en_ns is the same measure on the core's own diode MP2, for comparison.
 * signoff supplies the kit cells that the netlist uses (wake_seq's and im2_core's inverters).
 
+.include $ROOT/benches/rf_match.spice
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/im2_core.spice
 .include $ROOT/build/spice/wake_seq.spice
@@ -38,14 +39,12 @@ rclk clk_src clk 50
 
 * The IP itself, so bias_gen starts against its real loads (gm_stage, quad, if_load, im2_injector with
 * its preset, the wire-load estimates) and the sequencer's kit cells; the RF and LO ports see the
-* quiet bench: 25 ohm halves through the bench's 2 pF, the RF termination; 0.5 pF of next stage.
+* quiet bench: 25 ohm halves through the bench's RF match (benches/rf_match.spice), the RF termination; 0.5 pF of next stage.
 xdut rfp rfn lop lon ifp ifn en clk ready vdd 0 im2_mixer
 crdy ready 0 20f
 rrfp rfs_p 0 25
 rrfn rfs_n 0 25
-crfp rfs_p rfp 2p
-crfn rfs_n rfn 2p
-rterm rfp rfn 50
+xmatch rfs_p rfs_n rfp rfn rf_match
 rlop los_p 0 25
 rlon los_n 0 25
 clop los_p lop 2p

@@ -4,7 +4,7 @@ system: the whole pec-im2-mixer from power-down: enable, sequencer, bias start, 
 * wake_seq onto that view, so im2_mixer's own wiring of pre, ready and bias_ok is what runs.
 * Stimulus: the transient starts at the power-down operating point (en = 0); en rises at 20 ns through
 * 50 ohm with a 200 ps edge; the 32 MHz clock runs through 50 ohm with 200 ps edges; one RF tone at
-* 2.420 GHz (-30 dBm available) and the LO (3 dBm available) run from t = 0 through the bench's 2 pF.
+* 2.420 GHz (-30 dBm available) and the LO (3 dBm available) run from t = 0 through the bench's RF match (benches/rf_match.spice).
 * Settled reference (a second copy of im2_core in the same run): enabled and with pre low from its
 * operating point, with the same LO and RF on its own sources; it gives the final IF common mode and the
 * settled 20 MHz amplitude, and its drift between two windows shows it is steady.
@@ -16,6 +16,7 @@ system: the whole pec-im2-mixer from power-down: enable, sequencer, bias start, 
 *   preset_released  1 if pre at im2_core's pin went high and then low, and ready is high, by t_en+250 ns
 *   pre_fall_ns, ready_rise_ns (from t_en), ref_cm_drift_mv, ref_tone_drift_db (the reference's steadiness)
 
+.include $ROOT/benches/rf_match.spice
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/im2_core.spice
 .include $ROOT/spice/wake_seq_cosim.spice
@@ -45,9 +46,7 @@ vlon los_n 0 dc 0 sin(0 {-vlo/2} 2.4e9)
 * ---- the IP ----
 rrfp rfs_p rfa_p 25
 rrfn rfs_n rfa_n 25
-crfp rfa_p rfp 2p
-crfn rfa_n rfn 2p
-rterm rfp rfn 50
+xmatch rfa_p rfa_n rfp rfn rf_match
 rlop los_p loa_p 25
 rlon los_n loa_n 25
 clop loa_p lop 2p
@@ -65,9 +64,7 @@ vprer prer_s 0 0
 rprer prer_s prer 50
 rrfpr rfs_p rfa_pr 25
 rrfnr rfs_n rfa_nr 25
-crfpr rfa_pr rfpr 2p
-crfnr rfa_nr rfnr 2p
-rtermr rfpr rfnr 50
+xmatchr rfa_pr rfa_nr rfpr rfnr rf_match
 rlopr los_p loa_pr 25
 rlonr los_n loa_nr 25
 clopr loa_pr lopr 2p

@@ -1,9 +1,10 @@
 * twotone_ports: the two-tone benches' stimulus and loads (twotone, slope, twotone_conv), one copy.
 * Bench conventions (architecture): supply and en from the bench; RF tones 2.420 and 2.430 GHz, each
-* antiphase 25 ohm half carrying both in series, through the bench's 2 pF, with the 50 ohm termination
+* antiphase 25 ohm half carrying both in series, through the bench's RF match (benches/rf_match.spice), with the 50 ohm termination
 * across the gates; rfsign = -1 inverts the RF drive (design review R3); the LO at 3 dBm available,
 * unterminated, through 2 pF; 0.5 pF of next stage a side. The deck sets pav_dbm and rfsign with
 * alterparam and instantiates the mixer on rfp rfn lop lon ifp ifn en.
+.include $ROOT/benches/rf_match.spice
 .param pav_dbm=-15 rfsign=1
 * open-circuit differential amplitude per tone for pav_dbm available from 50 ohm
 .param vrf={rfsign*2*sqrt(2*50*1e-3*pow(10,pav_dbm/10))}
@@ -20,9 +21,7 @@ vrf1n rf1_n 0 dc 0 sin(0 {-vrf/2} 2.42e9)
 vrf2n rfs_n rf1_n dc 0 sin(0 {-vrf/2} 2.43e9)
 rrfp rfs_p rfa_p 25
 rrfn rfs_n rfa_n 25
-crfp rfa_p rfp 2p
-crfn rfa_n rfn 2p
-rterm rfp rfn 50
+xmatch rfa_p rfa_n rfp rfn rf_match
 
 vlop los_p 0 dc 0 sin(0 {vlo/2} 2.4e9)
 vlon los_n 0 dc 0 sin(0 {-vlo/2} 2.4e9)

@@ -1,0 +1,266 @@
+# quad: layout of pec-im2-mixer's Gilbert switching quad (xschem/quad.sch), drawn with the kit's
+# Magic device generators and hand-placed straight metal. Writes build/layout/quad.gds.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/quad.tcl
+#
+# Floor plan (um, origin at the centre of the switch array):
+#   M3..M6 are one common-centroid array of 2 rows x 4 finger groups (each device: 2 groups of
+#   NF_SW/2 fingers). Top row M3 M5 M6 M4, bottom row M4 M6 M5 M3: every device has one group in
+#   each row at mirrored columns, so each device's centroid is the array's centre. The array is the
+#   mirror image of itself about x = 0 with lop<->lon and ifp<->ifn exchanged (M3<->M4, M5<->M6).
+#   Right-half groups are drawn flipped, so the two halves are mirror images finger by finger.
+#   A dummy group (NF_DUMMY fingers, gate, source and drain on vss) ends each row; a p-tap ring
+#   (vss) surrounds the array.
+#   Sources and drains: each row has four metal2 tracks over its fingers (top row from the top:
+#   dp ifp ifn dn, so that the IF tracks keep dp and dn apart; the bottom row the same turned by
+#   180 degrees), joined row to row by metal3 trunks at both row ends, so every one of these nets
+#   has the same length of wire. Ports: ifp (left) and ifn (right) at the top ends of the outer
+#   trunks, dp (left) and dn (right) at the bottom ends of the third trunks from the ring.
+#   Gates: each group's fingers are contacted alternately at top and bottom (L = 0.15); a metal1
+#   strap along each end, joined by a metal1 side bar, and a metal1 stub from the inner strap to
+#   one of two metal2 buses between the rows (lop above, lon below). Each of lop and lon has two
+#   short and two long stubs.
+#   RLO1 (vb_lo to lop) left of the array, RLO2 (vb_lo to lon) right of it; vb_lo joins their
+#   lower ends under the array.
+
+# ---- sizes (change here; placement follows from the generated devices) ----
+set W_SW     80      ;# M3..M6 total width, um
+set L_SW     0.15    ;# M3..M6 length, um
+set NF_SW    16      ;# M3..M6 fingers (two groups of NF_SW/2 per device)
+set NF_DUMMY 2       ;# fingers of each row-end dummy group
+set RLO_W    1.41    ;# RLO1, RLO2 (res_high_po_1p41)
+set RLO_L    20
+
+# ---- spacings of the hand-drawn metal (um) ----
+set GAP_UNIT   0.25  ;# metal1 gap between a group's side bar and the next group's outer stripe
+set TRUNK_W    1.0   ;# metal3 trunk width (two via2 cuts a track)
+set TRUNK_P    1.4   ;# metal3 trunk pitch
+set BUS_W      0.5   ;# metal2 gate bus width
+set BUS_Y      0.4   ;# gate bus centres at +-BUS_Y
+set M1_GAP     0.3   ;# clearance used for metal1 and metal2 around hand-drawn shapes
+
+set out_dir [file normalize build/layout]
+file mkdir $out_dir
+
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] \
+               [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+# a contact (via1, via2) of size w x h centred at x y
+proc cut {layer x y w h} {
+    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
+}
+# place an instance of cell so that its origin is at x y
+proc place {cell inst x y {orient 0}} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $cell $orient child 0 0 parent [u $x] [u $y]
+    identify $inst
+}
+proc port_label {name layer x1 y1 x2 y2 idx} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make $idx
+}
+
+drc off
+units internal
+snap internal
+cellname create quad
+load quad
+box values 0 0 0 0
+
+# ---- the kit's generated devices ----
+set FW [expr {double($W_SW) / $NF_SW}]
+set UNF [expr {$NF_SW / 2}]
+set ucell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w $FW l $L_SW nf $UNF guard 0 topc 1 botc 1 full_metal 1]
+set dcell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w $FW l $L_SW nf $NF_DUMMY guard 0 topc 1 botc 1 full_metal 1]
+set rcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+    w $RLO_W l $RLO_L guard 1 full_metal 1]
+
+# half sizes of a group and a dummy, from their bounding boxes (cells are centred on their origin)
+proc half_size {cell} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+    set bb [box values]
+    delete
+    return [list [expr {([lindex $bb 2] - [lindex $bb 0]) / 400.0}] \
+                 [expr {([lindex $bb 3] - [lindex $bb 1]) / 400.0}]]
+}
+lassign [half_size $ucell] HW HH
+lassign [half_size $dcell] DHW DHH
+lassign [half_size $rcell] RHW RHH
+# contact stripes: first at 0.145 um inside the diffusion edge, NF + 1 of them
+set SPITCH [expr {(2.0 * $HW - 0.29) / $UNF}]
+# gate contact pads (metal1) lie between HH - 0.28 and HH - 0.05 at both ends
+set STRAP_LO [expr {$HH - 0.28}]
+set STRAP_HI [expr {$HH - 0.05}]
+# side bar outside the outer stripe (stripes are 0.23 wide)
+set BAR_IN  [expr {$HW + 0.16}]
+set BAR_OUT [expr {$HW + 0.39}]
+set PITCH [expr {2.0 * $HW + 0.36 + $GAP_UNIT}]
+set PITCH [expr {round($PITCH * 100.0) / 100.0}]
+
+# ---- rows: centres, group order, nets ----
+# row centre: inner strap's lower edge (y = row - STRAP_HI) sits M1_GAP above the upper bus
+set Y1 [expr {round(($BUS_Y + $BUS_W/2.0 + $M1_GAP + $STRAP_HI) * 100.0) / 100.0}]
+set Y2 [expr {-$Y1}]
+# device: {gate source drain}
+array set DEV {M3 {lop dp ifp} M4 {lon dp ifn} M5 {lop dn ifn} M6 {lon dn ifp}}
+set ROW1 {M3 M5 M6 M4}
+set ROW2 {M4 M6 M5 M3}
+# metal2 tracks over each row (row centre + offset); top row from the top: dp ifp ifn dn (the IF
+# tracks keep dp and dn apart), bottom row the same turned by 180 degrees
+set TP [expr {($FW - 0.2) / 4.0}]
+set TW [expr {$TP - 0.4}]
+array set TRK1 [list dp [expr {1.5*$TP}] ifp [expr {0.5*$TP}] ifn [expr {-0.5*$TP}] dn [expr {-1.5*$TP}]]
+array set TRK2 [list dn [expr {1.5*$TP}] ifn [expr {0.5*$TP}] ifp [expr {-0.5*$TP}] dp [expr {-1.5*$TP}]]
+set VIA1_H [expr {min(0.6, $TW - 0.2)}]
+
+set NCOL [llength $ROW1]
+# column centres, symmetric about x = 0
+for {set c 0} {$c < $NCOL} {incr c} {
+    set XC($c) [expr {($c - ($NCOL - 1) / 2.0) * $PITCH}]
+}
+
+# draw one finger group: instance, gate straps and side bar, source/drain vias to the row's tracks,
+# and the gate stub to its bus. side = -1: side bar on the left (left half), +1: on the right (flipped)
+proc draw_group {name inst x y side row} {
+    global ucell HW HH UNF SPITCH STRAP_LO STRAP_HI BAR_IN BAR_OUT DEV TRK1 TRK2 VIA1_H BUS_Y BUS_W
+    if {$side < 0} { place $ucell $inst $x $y 0 } else { place $ucell $inst $x $y h }
+    lassign $DEV($name) g s d
+    # straps along both ends (metal1 over the alternating gate pads) and the side bar
+    set xb [expr {$x + $side * $BAR_OUT}]
+    set xf [expr {$x - $side * ($HW - 0.05)}]
+    rect metal1 $xb [expr {$y + $STRAP_LO}] $xf [expr {$y + $STRAP_HI}]
+    rect metal1 $xb [expr {$y - $STRAP_LO}] $xf [expr {$y - $STRAP_HI}]
+    rect metal1 $xb [expr {$y - $STRAP_HI}] [expr {$x + $side * $BAR_IN}] [expr {$y + $STRAP_HI}]
+    # sources on even stripes, drains on odd stripes
+    for {set k 0} {$k <= $UNF} {incr k} {
+        set xs [expr {$x - $HW + 0.145 + $k * $SPITCH}]
+        set net [expr {($k % 2) == 0 ? $s : $d}]
+        if {$row == 1} { set ty [expr {$y + $TRK1($net)}] } else { set ty [expr {$y + $TRK2($net)}] }
+        cut via1 $xs $ty 0.26 $VIA1_H
+        rect metal1 [expr {$xs - 0.13}] [expr {$ty - $VIA1_H/2.0 - 0.06}] \
+                    [expr {$xs + 0.13}] [expr {$ty + $VIA1_H/2.0 + 0.06}]
+    }
+    # gate stub from the inner strap to the bus: lop bus at +BUS_Y, lon bus at -BUS_Y;
+    # top-row stubs at x - HW/2 (left half), bottom-row stubs at x + HW/2 (mirrored on the right)
+    set by [expr {$g eq "lop" ? $BUS_Y : -$BUS_Y}]
+    set sx [expr {$x + ($row == 1 ? 1 : -1) * $side * $HW / 2.0}]
+    if {$row == 1} {
+        set y0 [expr {$y - $STRAP_LO}]
+        set y1 [expr {$by - $BUS_W / 2.0}]
+    } else {
+        set y0 [expr {$y + $STRAP_LO}]
+        set y1 [expr {$by + $BUS_W / 2.0}]
+    }
+    rect metal1 [expr {$sx - 0.15}] $y0 [expr {$sx + 0.15}] $y1
+    cut via1 $sx $by 0.26 0.26
+}
+
+for {set c 0} {$c < $NCOL} {incr c} {
+    set side [expr {$XC($c) < 0 ? -1 : 1}]
+    draw_group [lindex $ROW1 $c] g1_$c $XC($c) $Y1 $side 1
+    draw_group [lindex $ROW2 $c] g2_$c $XC($c) $Y2 $side 2
+}
+
+# ---- row-end dummies: every terminal on one metal1 plate, tied to the ring ----
+set XD [expr {$XC([expr {$NCOL - 1}]) + $HW + 0.39 + $M1_GAP + $DHW}]
+set XD [expr {round($XD * 100.0) / 100.0}]
+# ring: contact centre lines 0.6 um outside the dummies and 0.55 um outside the outer straps
+set XR [expr {$XD + $DHW + 0.6}]
+set YR [expr {$Y1 + $STRAP_HI + 0.55}]
+foreach {sx} {-1 1} {
+    foreach {yy r} [list $Y1 a $Y2 b] {
+        place $dcell dum_${r}_[expr {$sx < 0 ? "l" : "r"}] [expr {$sx * $XD}] $yy
+        rect metal1 [expr {$sx * ($XD - $DHW)}] [expr {$yy - $DHH + 0.05}] \
+                    [expr {$sx * $XR}] [expr {$yy + $DHH - 0.05}]
+    }
+}
+
+# ---- p-tap guard ring (vss), drawn by the kit's guard-ring routine ----
+box values 0 0 0 0
+set gpar [dict merge $sky130::ruleset [dict create plus_diff_type psd plus_contact_type psc \
+    sub_type psub full_metal 1 viagb 0 viagt 0 viagl 100 viagr 100 \
+    rlcov 100 tbcov 100 grc 1 glc 1 gtc 1 gbc 1]]
+sky130::guard_ring [expr {2.0 * $XR}] [expr {2.0 * $YR}] $gpar
+
+# ---- metal2 source/drain tracks and metal3 trunks at both row ends ----
+# left side, from the ring outwards: dn ifn dp ifp; right side mirrored with p and n exchanged
+set LTRUNK {dn ifn dp ifp}
+set RTRUNK {dp ifp dn ifn}
+set XT0 [expr {$XR + 0.9}]
+set XTOUT [expr {$XT0 + 3 * $TRUNK_P + $TRUNK_W / 2.0 + 0.1}]
+set YT [expr {$YR + 0.7}]
+foreach net {ifp dp dn ifn} {
+    foreach {yy arr} [list $Y1 TRK1 $Y2 TRK2] {
+        set ty [expr {$yy + [set ${arr}($net)]}]
+        rect metal2 [expr {-$XTOUT}] [expr {$ty - $TW/2.0}] $XTOUT [expr {$ty + $TW/2.0}]
+    }
+}
+for {set i 0} {$i < 4} {incr i} {
+    set xt [expr {$XT0 + $i * $TRUNK_P}]
+    foreach {sx net} [list -1 [lindex $LTRUNK $i] 1 [lindex $RTRUNK $i]] {
+        set x [expr {$sx * $xt}]
+        rect metal3 [expr {$x - $TRUNK_W/2.0}] [expr {-$YT}] [expr {$x + $TRUNK_W/2.0}] $YT
+        foreach {yy arr} [list $Y1 TRK1 $Y2 TRK2] {
+            cut via2 $x [expr {$yy + [set ${arr}($net)]}] [expr {$TRUNK_W - 0.1}] [expr {$TW - 0.2}]
+        }
+    }
+}
+
+# ---- gate buses (metal2), RLO1 and RLO2 ----
+set XRISE [expr {$XTOUT + $M1_GAP + $BUS_W / 2.0}]
+set XRES [expr {$XRISE + $BUS_W / 2.0 + $M1_GAP + $RHW}]
+set XRES [expr {round($XRES * 100.0) / 100.0}]
+set YPAD [expr {$RLO_L / 2.0 + 1.0}]
+place $rcell rlo1 [expr {-$XRES}] 0
+place $rcell rlo2 $XRES 0
+# lop: bus from the right ring side to the left riser, riser up to RLO1's upper terminal;
+# lon: its mirror image (bus from the left ring side to the right riser, up to RLO2)
+rect metal2 [expr {-$XRISE - $BUS_W/2.0}] [expr {$BUS_Y - $BUS_W/2.0}] $XR [expr {$BUS_Y + $BUS_W/2.0}]
+rect metal2 [expr {$XRISE + $BUS_W/2.0}] [expr {-$BUS_Y - $BUS_W/2.0}] [expr {-$XR}] [expr {-$BUS_Y + $BUS_W/2.0}]
+foreach {sx by} [list -1 $BUS_Y 1 [expr {-$BUS_Y}]] {
+    set xr [expr {$sx * $XRISE}]
+    rect metal2 [expr {$xr - $BUS_W/2.0}] [expr {$by - $BUS_W/2.0}] [expr {$xr + $BUS_W/2.0}] [expr {$YPAD + 0.3}]
+    rect metal2 $xr [expr {$YPAD - 0.4}] [expr {$sx * ($XRES + 0.45)}] [expr {$YPAD + 0.4}]
+    cut via1 [expr {$sx * $XRES}] $YPAD 0.5 0.5
+    # lower terminal: vb_lo
+    cut via1 [expr {$sx * $XRES}] [expr {-$YPAD}] 0.5 0.5
+}
+rect metal2 [expr {-$XRES - 0.45}] [expr {-$YPAD - 0.4}] [expr {$XRES + 0.45}] [expr {-$YPAD + 0.4}]
+# resistor guard rings (locali) tied to the array's ring
+foreach sx {-1 1} {
+    rect locali [expr {$sx * ($XRES - $RHW + 0.27)}] -2.15 [expr {$sx * $XR}] -1.85
+}
+
+# ---- ports (labels on metal in the top cell, in the schematic's order) ----
+set xl [expr {-$XRISE}]
+port_label lop   metal2 [expr {$xl - 0.2}] [expr {$BUS_Y - 0.2}] [expr {$xl + 0.2}] [expr {$BUS_Y + 0.2}] 1
+port_label lon   metal2 [expr {-$xl - 0.2}] [expr {-$BUS_Y - 0.2}] [expr {-$xl + 0.2}] [expr {-$BUS_Y + 0.2}] 2
+set x2 [expr {$XT0 + 2 * $TRUNK_P}]
+port_label dp    metal3 [expr {-$x2 - 0.2}] [expr {-$YT}] [expr {-$x2 + 0.2}] [expr {-$YT + 0.4}] 3
+port_label dn    metal3 [expr {$x2 - 0.2}] [expr {-$YT}] [expr {$x2 + 0.2}] [expr {-$YT + 0.4}] 4
+set x4 [expr {$XT0 + 3 * $TRUNK_P}]
+port_label ifp   metal3 [expr {-$x4 - 0.2}] [expr {$YT - 0.4}] [expr {-$x4 + 0.2}] $YT 5
+port_label ifn   metal3 [expr {$x4 - 0.2}] [expr {$YT - 0.4}] [expr {$x4 + 0.2}] $YT 6
+port_label vb_lo metal2 -0.2 [expr {-$YPAD - 0.2}] 0.2 [expr {-$YPAD + 0.2}] 7
+port_label vss   metal1 [expr {-$XR - 0.1}] -0.1 [expr {-$XR + 0.1}] 0.1 8
+
+# ---- write ----
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+puts "quad: [expr {($bx2 - $bx1) / 200.0}] x [expr {($by2 - $by1) / 200.0}] um; group pitch $PITCH um, rows at +-$Y1 um"
+drc on
+drc check
+drc catchup
+set nerr [drc listall count total]
+puts "quad: magic drc count: $nerr"
+foreach {why boxes} [drc listall why] {
+    foreach b $boxes { puts "quad: drc: $why at [lmap v $b {expr {$v / 200.0}}] um" }
+}
+gds write $out_dir/quad.gds
+quit -noprompt
