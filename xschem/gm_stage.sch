@@ -4,46 +4,168 @@ K {}
 V {}
 S {}
 E {}
-T {gm_stage: source-degenerated differential transconductor of pec-im2-mixer
-M1/M2 carry 1.25 mA each at tt (set by bias_gen's 1:16 replica through vb_rf), gm about 14 mS.
-Mdeg1/Mdeg2 are triode degeneration (r_ds about 48 ohm at vdeg = 1.17 V, V_DS about 64 mV);
-their common gate vdeg carries the injected IM2 voltage from im2_injector.
-At the IM2 frequency (10 MHz) r_ds degenerates; at RF and 2 f_RF, Cdeg shorts the source:
-w r_ds Cdeg = 2 pi 2.4G x 48 x 13.5p = 9.8 >= 5 (1 + gm1 r_ds) = 5 x 1.74 = 8.7 at tt (design review R5);
-the rule holds for r_ds >= 5 / (w Cdeg - 5 gm1) = 40 ohm: at the fast corners (vdeg follows vdd, r_ds lower) it does not.
-Layout: M1/M2 common-centroid, Mdeg1/Mdeg2 common-centroid; nodes s1/s2 are sensitive (short wide wires to Cdeg).
-Node voltages at tt: rfp/rfn 0.88 V, s1/s2 0.064 V, dp/dn 0.57 V (V_DS of M1 about 0.51 V); gm1 15.4 mS at 1.24 mA.} -400 -620 0 0 0.3 0.3 {}
-C {ipin.sym} -600 -300 0 0 {name=p1 lab=rfp}
-C {ipin.sym} -600 -260 0 0 {name=p2 lab=rfn}
-C {iopin.sym} -600 -220 0 0 {name=p3 lab=dp}
-C {iopin.sym} -600 -180 0 0 {name=p4 lab=dn}
-C {ipin.sym} -600 -140 0 0 {name=p5 lab=vdeg}
-C {ipin.sym} -600 -100 0 0 {name=p6 lab=vb_rf}
-C {iopin.sym} -600 -60 0 0 {name=p7 lab=vss}
-T {RG: 4.9 kohm; with the bench's 2 pF and M1's gate, tau about 11 ns (<= 25 ns budget)} -400 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 -200 0 0 {name=RG1
+T {gm_stage: source-degenerated differential transconductor of pec-im2-mixer (RF gates rfp/rfn in, drain currents dp/dn out to the quad's common sources)
+Bias: vb_rf from bias_gen's replica of M1 (one 5 um finger: 1:24 at these sizes) over a series replica of Mdeg; RG1/RG2 take it to the gates, which the bench AC-couples.
+Operating point (bench gm_stage_gm through signoff sim at tt: 1.86 mA / 24 into a replica as bias_gen's, vdeg 1.17 V, drains held at 0.5 V):
+  schematic: M1 1.62 mA, gm 20.0 mS at 2.4 GHz, s1 56 mV; extracted layout: M1 1.70 mA, gm 20.9 mS, s1 54 mV. Lowest corner fast_hot: 15.9 mS schematic, 16.8 mS extracted (row: at least 15.8 mS).
+  The replica at 1.86 mA / 24 gives M1 13% less than 24 times its current at tt (schematic): the diode's V_DS is 0.81 V, M1's 0.44 V.
+Mdeg1/Mdeg2 are triode degeneration (r_ds about V_DS / I_D = 35 ohm schematic, 32 ohm extracted, at tt); their common gate vdeg carries the injected IM2 voltage from im2_injector.
+At the IM2 frequency (10 MHz) r_ds degenerates; at RF and 2 f_RF Cdeg shorts the source. Rule w r_ds Cdeg >= 5 (1 + gm1 r_ds) at 2.4 GHz (design review R5), Cdeg 16.4 pF at tt:
+  schematic 8.6 against 8.5 (met); extracted 7.8 against 8.3 (not met); it holds for r_ds >= 35 ohm.
+Layout intent (layout/gm_stage.tcl): M1/M2 one common-centroid row of 2-finger units ABBA ABBA ABBA | BAAB BAAB BAAB, the right half the mirror image of the left with M1 and M2 swapped,
+  a dummy unit (every terminal on vss) at each end; Mdeg1/Mdeg2 one diffusion with drains ABBA ABBA ABBA and a dummy finger on vss at each end;
+  Cdeg1/Cdeg2 3 x 3 unit arrays left and right of the rows, mirror images; s1/s2 and dp/dn routed with equal lengths, their risers mirror images.
+Sensitive: rfp/rfn (short gate wires), s1/s2 (Cdeg top plates; bottom plates, metal3, on vss), dp/dn.
+Node voltages at tt (bench): rfp/rfn = vb_rf 0.87 V, s1/s2 56 mV, dp/dn 0.5 V; M1's V_DS 0.44 V.} -420 -1130 0 0 0.25 0.25 {}
+C {ipin.sym} 0 -400 0 0 {name=p1 lab=rfp}
+C {ipin.sym} 0 400 0 0 {name=p2 lab=rfn}
+C {iopin.sym} 1700 -480 0 0 {name=p3 lab=dp}
+C {iopin.sym} 1700 480 0 0 {name=p4 lab=dn}
+C {ipin.sym} 0 40 0 0 {name=p5 lab=vdeg}
+C {ipin.sym} 0 -40 0 0 {name=p6 lab=vb_rf}
+C {iopin.sym} 0 0 0 1 {name=p7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M1
+W=120
+L=0.15
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 420 -400 460 -400 {lab=vss}
+C {lab_pin.sym} 460 -400 0 1 {name=l1 lab=vss}
+N 420 -430 420 -480 {lab=dp}
+N 420 -480 1700 -480 {lab=dp}
+N 0 -400 200 -400 {lab=rfp}
+N 200 -400 380 -400 {lab=rfp}
+C {sky130_fd_pr/res_high_po.sym} 200 -300 2 1 {name=RG1
 W=1.41
 L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -300 -230 0 0 {name=l1 lab=vb_rf}
-C {lab_pin.sym} -300 -170 0 0 {name=l2 lab=rfp}
-C {lab_pin.sym} -320 -200 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -150 -200 0 0 {name=RG2
+N 180 -300 150 -300 {lab=vss}
+C {lab_pin.sym} 150 -300 0 0 {name=l2 lab=vss}
+N 200 -400 200 -330 {lab=rfp}
+N 420 -370 420 -300 {lab=s1}
+N 420 -300 420 -150 {lab=s1}
+C {lab_wire.sym} 420 -335 3 0 {name=l3 lab=s1}
+N 420 -300 520 -300 {lab=s1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -270 0 0 {name=Cdeg1_1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 520 -300 640 -300 {lab=s1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -270 0 0 {name=Cdeg1_2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 640 -300 760 -300 {lab=s1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -270 0 0 {name=Cdeg1_3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 760 -300 880 -300 {lab=s1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -270 0 0 {name=Cdeg1_4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 880 -300 1000 -300 {lab=s1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -270 0 0 {name=Cdeg1_5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1000 -300 1120 -300 {lab=s1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -270 0 0 {name=Cdeg1_6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1120 -300 1240 -300 {lab=s1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -270 0 0 {name=Cdeg1_7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1240 -300 1360 -300 {lab=s1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -270 0 0 {name=Cdeg1_8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1360 -300 1480 -300 {lab=s1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -270 0 0 {name=Cdeg1_9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 520 -240 640 -240 {lab=vss}
+N 640 -240 760 -240 {lab=vss}
+N 760 -240 880 -240 {lab=vss}
+N 880 -240 1000 -240 {lab=vss}
+N 1000 -240 1120 -240 {lab=vss}
+N 1120 -240 1240 -240 {lab=vss}
+N 1240 -240 1360 -240 {lab=vss}
+N 1360 -240 1480 -240 {lab=vss}
+N 1480 -240 1600 -240 {lab=vss}
+N 1600 -240 1600 0 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=Mdeg1
+W=48
+L=0.15
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 420 -120 460 -120 {lab=vss}
+C {lab_pin.sym} 460 -120 0 1 {name=l4 lab=vss}
+N 420 -90 420 0 {lab=vss}
+N 340 -120 380 -120 {lab=vdeg}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 2 1 {name=M2
+W=120
+L=0.15
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 420 400 460 400 {lab=vss}
+C {lab_pin.sym} 460 400 0 1 {name=l5 lab=vss}
+N 420 430 420 480 {lab=dn}
+N 420 480 1700 480 {lab=dn}
+N 0 400 200 400 {lab=rfn}
+N 200 400 380 400 {lab=rfn}
+C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=RG2
 W=1.41
 L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -150 -230 0 0 {name=l4 lab=vb_rf}
-C {lab_pin.sym} -150 -170 0 0 {name=l5 lab=rfn}
-C {lab_pin.sym} -170 -200 0 0 {name=l6 lab=vss}
-T {M1/M2: W=80 (16 x 5 um) L=0.15: gm/I about 11 at 1.25 mA, V_DSAT 0.1 V; minimum L for f_T at 2.4 GHz} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=80
+N 180 300 150 300 {lab=vss}
+C {lab_pin.sym} 150 300 0 0 {name=l6 lab=vss}
+N 200 400 200 330 {lab=rfn}
+N 420 370 420 300 {lab=s2}
+N 420 300 420 150 {lab=s2}
+C {lab_wire.sym} 420 335 3 0 {name=l7 lab=s2}
+N 420 300 520 300 {lab=s2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 270 2 1 {name=Cdeg2_1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 520 300 640 300 {lab=s2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 270 2 1 {name=Cdeg2_2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 640 300 760 300 {lab=s2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 270 2 1 {name=Cdeg2_3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 760 300 880 300 {lab=s2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 270 2 1 {name=Cdeg2_4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 880 300 1000 300 {lab=s2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 270 2 1 {name=Cdeg2_5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1000 300 1120 300 {lab=s2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 270 2 1 {name=Cdeg2_6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1120 300 1240 300 {lab=s2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 270 2 1 {name=Cdeg2_7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1240 300 1360 300 {lab=s2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 270 2 1 {name=Cdeg2_8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1360 300 1480 300 {lab=s2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 270 2 1 {name=Cdeg2_9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 520 240 640 240 {lab=vss}
+N 640 240 760 240 {lab=vss}
+N 760 240 880 240 {lab=vss}
+N 880 240 1000 240 {lab=vss}
+N 1000 240 1120 240 {lab=vss}
+N 1120 240 1240 240 {lab=vss}
+N 1240 240 1360 240 {lab=vss}
+N 1360 240 1480 240 {lab=vss}
+N 1480 240 1600 240 {lab=vss}
+N 1600 0 1600 240 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 120 2 1 {name=Mdeg2
+W=48
 L=0.15
-nf=16
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -54,69 +176,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=dp}
-C {lab_pin.sym} -20 0 0 0 {name=l8 lab=rfp}
-C {lab_pin.sym} 20 30 0 0 {name=l9 lab=s1}
-C {lab_pin.sym} 20 0 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
-W=80
-L=0.15
-nf=16
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=dn}
-C {lab_pin.sym} 280 0 0 0 {name=l12 lab=rfn}
-C {lab_pin.sym} 320 30 0 0 {name=l13 lab=s2}
-C {lab_pin.sym} 320 0 0 0 {name=l14 lab=vss}
-T {Mdeg1/Mdeg2: W=32 (8 x 4 um) L=0.15 in triode: r_ds about 48 ohm, g_m,deg about 2.7 mS at vdeg = 1.17 V} 0 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mdeg1
-W=32
-L=0.15
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 220 0 0 {name=l15 lab=s1}
-C {lab_pin.sym} -20 250 0 0 {name=l16 lab=vdeg}
-C {lab_pin.sym} 20 280 0 0 {name=l17 lab=vss}
-C {lab_pin.sym} 20 250 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=Mdeg2
-W=32
-L=0.15
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 220 0 0 {name=l19 lab=s2}
-C {lab_pin.sym} 280 250 0 0 {name=l20 lab=vdeg}
-C {lab_pin.sym} 320 280 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 320 250 0 0 {name=l22 lab=vss}
-T {Cdeg1/Cdeg2: 82 x 82 um MIM, 13.5 pF: shorts the source at 2.4 GHz (top plate on s1/s2, bottom on vss)} 0 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 450 0 0 {name=Cdeg1 model=cap_mim_m3_1 W=82 L=82 MF=1 spiceprefix=X}
-C {lab_pin.sym} 120 420 0 0 {name=l23 lab=s1}
-C {lab_pin.sym} 120 480 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 450 0 0 {name=Cdeg2 model=cap_mim_m3_1 W=82 L=82 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 420 0 0 {name=l25 lab=s2}
-C {lab_pin.sym} 420 480 0 0 {name=l26 lab=vss}
+N 420 120 460 120 {lab=vss}
+C {lab_pin.sym} 460 120 0 1 {name=l8 lab=vss}
+N 420 90 420 0 {lab=vss}
+N 340 120 380 120 {lab=vdeg}
+N 0 40 340 40 {lab=vdeg}
+N 340 -120 340 40 {lab=vdeg}
+N 340 40 340 120 {lab=vdeg}
+N 0 -40 200 -40 {lab=vb_rf}
+N 200 -270 200 -40 {lab=vb_rf}
+N 200 -40 200 270 {lab=vb_rf}
+N 0 0 420 0 {lab=vss}
+N 420 0 1600 0 {lab=vss}
+T {M1/M2: nfet_01v8 W=120 (24 x 5 um fingers) L=0.15: gm about 20 mS at 1.6-1.7 mA (the noise figure needs it);
+minimum L for f_T at 2.4 GHz. Gate poly contacted at one end: about 22 ohm a device by hand (48 ohm/sq), not in the netlist} 560 -470 0 0 0.2 0.2 {}
+T {Cdeg1/Cdeg2: 9 separate cap_mim_m3_1 units of 30 x 30 um a side (Magic's unit limit), 16.4 pF at tt;
+top plate on s1/s2, bottom plate (metal3) on vss} 560 -370 0 0 0.2 0.2 {}
+T {Mdeg1/Mdeg2: nfet_01v8 W=48 (12 x 4 um fingers) L=0.15 in triode: V_DS about 55 mV at tt (vdeg 1.17 V)} 560 -170 0 0 0.2 0.2 {}
+T {RG1/RG2: res_high_po W=1.41 L=20, 4.9 kohm (first cut):
+bias into the gates; with the benches' 10 pF coupling
+the gates settle with RG x 10 pF, about 50 ns
+(the layout keeps RG's length a variable)} -420 -260 0 0 0.2 0.2 {}
