@@ -21,7 +21,7 @@ vddl vddl 0 {vdd}
 ven en_src 0 pwl(0 {vdd} 3u {vdd} 3.0002u 0)
 ren en_src en 50
 
-xdut en vb_rf vb_lo vb_a vb_3 vb_deg vr2 bias_ok vddb 0 bias_gen
+xdut en vb_rf vb_lo vb_a vb_3 vb_deg vr2 bias_ok vb_deg vddb 0 bias_gen
 cok bias_ok 0 5f
 
 * wire loads of the bias nets (as spice/wire_loads.spice estimates them)

@@ -6,7 +6,8 @@ conversion: voltage conversion gain of pec-im2-mixer, one tone at 2.420 GHz agai
 * The transient starts from the operating point with the preset on; RF and LO start at t = 0; the
 * record is the last 200 ns (250-450 ns), two periods of 10 MHz, so 20 MHz and 2.42 GHz are coherent.
 * Prints: cg_db = |V_IF(20 MHz)| / |V_gate(2.42 GHz)| (both differential), if_offset_mv (mean
-* differential IF over the record, untrimmed), V_DS - V_DSAT margins (design review R2) and supply power.
+* differential IF over the record, untrimmed) and supply power. The headroom (V_DS - V_DSAT, design review
+* R2) is the headroom bench's, read from labelled nets (E3): device probes would break once extracted.
 
 .include $ROOT/benches/rf_match.spice
 .include $ROOT/spice/wire_loads.spice
@@ -48,15 +49,10 @@ xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(lop) v(lon) i(vdd) v(xdut.dp) v(xdut.dn) v(xdut.xgm.s1) v(xdut.xgm.s2) v(xdut.vdeg)
-* V_DSAT of M1, the quad and Mdeg at the operating point (LO at rest, each quad device at half current)
-op
-let vdsat_m1 = @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_q = @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_deg = @m.xdut.xgm.xmdeg1.msky130_fd_pr__nfet_01v8[vdsat]
+save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
 tran 5p 450n 0 5p
 * DFT over the record, on a uniform 5 ps grid
-linearize v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xdut.dp) v(xdut.dn) v(xdut.xgm.s1) v(xdut.xgm.s2) v(ifp) v(lop) v(lon)
+linearize v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
 let n0 = length(time) - 40000
 let n1 = length(time) - 1
 let tt = time[n0,n1]
@@ -73,24 +69,9 @@ let a_rf = sqrt(rf_c^2 + rf_s^2)
 let cg = 20*log10(a_if/a_rf)
 let offs = 1e3*mean(vif)
 let pwr = -1e3*mean(i(vdd)[n0,n1]*v(vdd)[n0,n1])
-* headroom (design review R2): smallest V_DS over the record of M1/M2 and of the quad, largest of Mdeg
-let vds_m1 = min(vecmin(v(xdut.dp)[n0,n1]-v(xdut.xgm.s1)[n0,n1]), vecmin(v(xdut.dn)[n0,n1]-v(xdut.xgm.s2)[n0,n1]))
-let vds_q = min(vecmin(v(ifp)[n0,n1]-v(xdut.dp)[n0,n1]), vecmin(v(ifp)[n0,n1]-v(xdut.dn)[n0,n1]))
-let vds_q2 = min(vecmin(v(ifn)[n0,n1]-v(xdut.dp)[n0,n1]), vecmin(v(ifn)[n0,n1]-v(xdut.dn)[n0,n1]))
-let vds_deg = max(vecmax(v(xdut.xgm.s1)[n0,n1]), vecmax(v(xdut.xgm.s2)[n0,n1]))
 echo "cg_db = $&cg"
 echo "if_offset_mv = $&offs"
 echo "power_mw = $&pwr"
 echo "vif_20mhz_mv = $&a_if"
-let m_m1 = vds_m1 - op1.vdsat_m1
-let m_q = min(vds_q, vds_q2) - op1.vdsat_q
-let m_deg = op1.vdsat_deg - vds_deg
-echo "m1_vds_min_v = $&vds_m1"
-echo "m1_vds_margin_v = $&m_m1"
-echo "quad_vds_margin_v = $&m_q"
-echo "mdeg_triode_margin_v = $&m_deg"
-echo "quad_vds_min_v = $&vds_q"
-echo "quad_vds_min2_v = $&vds_q2"
-echo "mdeg_vds_max_v = $&vds_deg"
 .endc
 .end

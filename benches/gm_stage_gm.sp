@@ -6,30 +6,26 @@ gm_stage_gm: differential transconductance of gm_stage at 2.4 GHz, biased as the
 * sources and read the drain currents: the figure is the short-circuit transconductance (the quad's
 * 25 fF wire load on dp and dn, kept as the level above has it, is shorted by those sources).
 * vb_rf comes from a replica as bias_gen makes it: a diode-connected nfet_01v8 W=5 L=0.15 (one 5 um
-* finger of M1, 1:24) over two series 4 um Mdeg fingers with their gates on vdeg (the share of Mdeg
-* that one M1 finger sees: W 2 um at L 0.15), fed by a bench current source of 1.86 mA / 24, with
-* bias_gen's 20 fF wire load on vb_rf.
-* vdeg: 1.17 V, the Mdeg gate bias of the docs' block plan (vdeg = vb_deg = 1.17 V at tt), through the
-* injector's vdeg node (R2 4.9 kohm and C2 1.8 pF; Rb2 and M3a left out). bias_dc on bias_gen's
-* schematic (first-cut sizes, 1:16 replica) gives vb_deg 1.00 to 1.33 V over the five corners (1.15 V
-* at fast_hot, where gm is lowest); over that range gm moves by 2% at most (signoff sim --at
-* vdeg_dc=1.0,1.15,1.33 on the extracted layout). With vdeg, the drains and the replica current all
-* fixed, the figure does not depend on the supply.
+* finger of M1, 1:40) over two series 4.8 um Mdeg fingers with their gates on vdeg (1:40 of Mdeg's
+* W=96 at L 0.15), fed by a bench current source of 1.8 mA / 40, with bias_gen's 20 fF wire load on vb_rf.
+* vdeg: 1.0 V, bias_gen's regulated Mdeg gate reference (0.97 to 1.04 V over the five corners, bias_loop
+* bench), through the injector's vdeg node (R2 4.9 kohm and C2 1.8 pF; Rb2 and M3a left out). With vdeg,
+* the drains and the replica current all fixed, the figure does not depend on the supply.
 * Prints: gm_ms = |i(dp) - i(dn)| / |v(rfp) - v(rfn)| at 2.4 GHz (.ac), with the operating point:
 * the drain currents of M1 and M2 (id_m1_ma, id_m2_ma), Mdeg1's V_DS (vs1_mv) and vb_rf (vb_rf_v).
 
 .include $ROOT/benches/rf_match.spice
 
-.param ibias={1.86m/24}
-.param vdeg_dc=1.17
+.param ibias={1.8m/40}
+.param vdeg_dc=1.0
 
 vdd vdd 0 {vdd}
 
 * ---- bias: replica of M1 and Mdeg as in bias_gen, fed by a bench current source ----
 ibias vdd vb_rf dc {ibias}
 xmr vb_rf vb_rf rf_s 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad='5*0.29' as='5*0.29' pd='2*(5+0.29)' ps='2*(5+0.29)' nrd='0.29/5' nrs='0.29/5'
-xmrd1 rf_s vdeg dg_m 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4'
-xmrd2 dg_m vdeg 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)' nrd='0.29/4' nrs='0.29/4'
+xmrd1 rf_s vdeg dg_m 0 sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 nf=1 ad='4.8*0.29' as='4.8*0.29' pd='2*(4.8+0.29)' ps='2*(4.8+0.29)' nrd='0.29/4.8' nrs='0.29/4.8'
+xmrd2 dg_m vdeg 0 0 sky130_fd_pr__nfet_01v8 W=4.8 L=0.15 nf=1 ad='4.8*0.29' as='4.8*0.29' pd='2*(4.8+0.29)' ps='2*(4.8+0.29)' nrd='0.29/4.8' nrs='0.29/4.8'
 cwvbrf vb_rf 0 20f
 
 * ---- vdeg from the injector's output impedance ----

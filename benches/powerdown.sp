@@ -44,10 +44,10 @@ clon2 lon_a lon2 2p
 cifp2 ifp2 0 0.5p
 cifn2 ifn2 0 0.5p
 xgm2   rfp2 rfn2 dp2 dn2 vdeg2 vb_rf2 0 gm_stage
-xinj2  rfp2 rfn2 vdeg2 vb_a2 vb_32 vb_deg2 vr22 pre_i2 pre_b2 vdd_i 0 im2_injector
+xinj2  rfp2 rfn2 vdeg2 vb_a2 vb_32 vr22 vr22 pre_i2 pre_b2 vdd_i 0 im2_injector
 xquad2 lop2 lon2 dp2 dn2 ifp2 ifn2 vb_lo2 0 quad
 xload2 ifp2 ifn2 vdd_l if_load
-xbias2 en vb_rf2 vb_lo2 vb_a2 vb_32 vb_deg2 vr22 bias_ok2 vdd_b 0 bias_gen
+xbias2 en vb_rf2 vb_lo2 vb_a2 vb_32 vb_deg2 vr22 bias_ok2 vb_deg2 vdd_b 0 bias_gen
 xpinv12 pre2 0 0 vdd_d vdd_d pre_b2 sky130_fd_sc_hd__inv_1
 xpinv22 pre_b2 0 0 vdd_d vdd_d pre_i2 sky130_fd_sc_hd__inv_1
 xwl2   rfp2 rfn2 lop2 lon2 dp2 dn2 ifp2 ifn2 vdeg2 vb_rf2 vb_lo2 vb_a2 vb_32 vb_deg2 vr22 pre_i2 pre_b2 0 wire_loads

@@ -18,7 +18,7 @@ quad_ron: on-resistance of one conducting switch of the Gilbert quad at the LO's
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s en 50
-xbias en vb_rf vb_lo vb_a vb_3 vb_deg vr2 bias_ok vdd 0 bias_gen
+xbias en vb_rf vb_lo vb_a vb_3 vb_deg vr2 bias_ok vb_deg vdd 0 bias_gen
 * bias_gen's wire loads as spice/wire_loads.spice estimates them
 cwrf vb_rf 0 20f
 cwlo vb_lo 0 20f

@@ -26,18 +26,18 @@
 # Sizes are the variables below; placement follows from the generated devices' geometry.
 
 # ---------------------------------------------------------------- sizes (the schematic's)
-set m1_w      120     ;# M1, M2 total width (um)
-set m1_nf     24      ;# fingers of each (finger width m1_w/m1_nf), a multiple of 4: nf/2 units of 2 fingers
+set m1_w      200     ;# M1, M2 total width (um)
+set m1_nf     40      ;# fingers of each (finger width m1_w/m1_nf), a multiple of 4: nf/2 units of 2 fingers
 set m1_l      0.15
-set deg_w     48      ;# Mdeg1, Mdeg2 total width
-set deg_nf    12      ;# fingers of each, a multiple of 4 (two fingers share each drain)
+set deg_w     96      ;# Mdeg1, Mdeg2 total width
+set deg_nf    24      ;# fingers of each, a multiple of 4 (two fingers share each drain)
 set deg_l     0.15
 set cdeg_w    30      ;# one Cdeg unit (cap_mim_m3_1, at most 30 x 30 um)
 set cdeg_l    30
 set cdeg_nx   3       ;# units across, per side
 set cdeg_ny   3       ;# units down, per side
 set rg_w      1.41    ;# RG1, RG2 (res_high_po: one of the kit's widths 0.35 0.69 1.41 2.85 5.73)
-set rg_l      20
+set rg_l      5
 
 # ---------------------------------------------------------------- wiring choices
 set strap_w   0.8     ;# metal2 straps over the rows (at most; narrower fingers get narrower straps)

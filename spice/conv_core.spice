@@ -6,6 +6,6 @@
 xgm    rfp rfn dp dn vb_deg vb_rf vss gm_stage
 xquad  lop lon dp dn ifp ifn vb_lo vss quad
 xload  ifp ifn vdd if_load
-xbias  en vb_rf vb_lo vb_a vb_3 vb_deg vr2 bias_ok vdd vss bias_gen
+xbias  en vb_rf vb_lo vb_a vb_3 vb_deg vr2 bias_ok vb_deg vdd vss bias_gen
 xwl    rfp rfn lop lon dp dn ifp ifn vb_deg vb_rf vb_lo vb_a vb_3 vb_deg vr2 vss vss vss wire_loads
 .ends conv_core

@@ -12,6 +12,7 @@ C {devices/opin.sym} -400 -740 0 0 {name=p5 lab=vb_3}
 C {devices/opin.sym} -400 -700 0 0 {name=p6 lab=vb_deg}
 C {devices/opin.sym} -400 -660 0 0 {name=p7 lab=vr2}
 C {devices/opin.sym} -400 -620 0 0 {name=p8 lab=bias_ok}
+C {devices/ipin.sym} -400 -600 0 0 {name=p11 lab=deg_fb}
 C {devices/iopin.sym} -400 -580 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 -540 0 0 {name=p10 lab=vss}
 T {bias_gen: constant-gm bias of pec-im2-mixer, with start-up, bias_ok, power-down and replicas} -420 -1500 0 0 0.45 0.45 {}
@@ -179,13 +180,13 @@ C {lab_pin.sym} 1380 380 0 0 {name=l100 sig_type=std_logic lab=ok1}
 C {lab_pin.sym} 1420 380 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {} 1475 355 0 0 0.2 0.2 {}
 T {MIRROR COPIES of the PMOS unit (gate vbp)} 2080 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=MPRF W=44 L=0.5 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=MPRF W=24 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -930 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -870 0 1 {name=l103 sig_type=std_logic lab=vb_rf}
 C {lab_pin.sym} 2080 -900 0 0 {name=l104 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -900 0 1 {name=l105 sig_type=std_logic lab=vdd}
 T {11 fingers: feeds the M1 replica (86 uA at tt)} 2175 -925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -780 0 0 {name=MPLO W=24 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -780 0 0 {name=MPLO W=12 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -810 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -750 0 1 {name=l107 sig_type=std_logic lab=vb_lo}
 C {lab_pin.sym} 2080 -780 0 0 {name=l108 sig_type=std_logic lab=vbp}
@@ -203,11 +204,6 @@ C {lab_pin.sym} 2120 -510 0 1 {name=l115 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2080 -540 0 0 {name=l116 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -540 0 1 {name=l117 sig_type=std_logic lab=vdd}
 T {3 fingers: M3a replica (24 uA: M3a about 110 uA, vdeg above 1 V at slow_hot)} 2175 -565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=MPVR2 W=20 L=0.25 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -430 0 1 {name=l118 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 -370 0 1 {name=l119 sig_type=std_logic lab=vr2}
-C {lab_pin.sym} 2080 -400 0 0 {name=l120 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2120 -400 0 1 {name=l121 sig_type=std_logic lab=vdd}
 T {vr2 switch, L=0.25 (L=0.15 leaks at fast_hot): about 40 mV drop} 2175 -425 0 0 0.2 0.2 {}
 T {REPLICAS: same L and finger width as the main devices} 2780 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -900 0 0 {name=MRRF W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -216,25 +212,25 @@ C {lab_pin.sym} 2820 -870 0 1 {name=l123 sig_type=std_logic lab=rf_s}
 C {lab_pin.sym} 2780 -900 0 0 {name=l124 sig_type=std_logic lab=vb_rf}
 C {lab_pin.sym} 2820 -900 0 1 {name=l125 sig_type=std_logic lab=vss}
 T {M1 replica 1:16 (one 5 um finger)} 2875 -925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -780 0 0 {name=MRDG1 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -780 0 0 {name=MRDG1 W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -810 0 1 {name=l126 sig_type=std_logic lab=rf_s}
 C {lab_pin.sym} 2820 -750 0 1 {name=l127 sig_type=std_logic lab=dg_m}
 C {lab_pin.sym} 2780 -780 0 0 {name=l128 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 2820 -780 0 1 {name=l129 sig_type=std_logic lab=vss}
 T {Mdeg replica 1:16: two 4 um fingers in series} 2875 -805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -660 0 0 {name=MRDG2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -660 0 0 {name=MRDG2 W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -690 0 1 {name=l130 sig_type=std_logic lab=dg_m}
 C {lab_pin.sym} 2820 -630 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 -660 0 0 {name=l132 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 2820 -660 0 1 {name=l133 sig_type=std_logic lab=vss}
 T {(= one 4 um finger of twice the length, triode)} 2875 -685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -520 0 0 {name=MRLO W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -520 0 0 {name=MRLO W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -550 0 1 {name=l134 sig_type=std_logic lab=vb_lo}
 C {lab_pin.sym} 2820 -490 0 1 {name=l135 sig_type=std_logic lab=cs_lo}
 C {lab_pin.sym} 2780 -520 0 0 {name=l136 sig_type=std_logic lab=vb_lo}
 C {lab_pin.sym} 2820 -520 0 1 {name=l137 sig_type=std_logic lab=vss}
 T {quad replica: two 5 um fingers, 44 uA (below the quad density: margin for M1 V_DS)} 2875 -545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -380 0 0 {name=MRCSD W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -380 0 0 {name=MRCSD W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 -410 0 1 {name=l138 sig_type=std_logic lab=cs_lo}
 C {lab_pin.sym} 2820 -350 0 1 {name=l139 sig_type=std_logic lab=slo_sw}
 C {lab_pin.sym} 2780 -380 0 0 {name=l140 sig_type=std_logic lab=cs_lo}
@@ -361,3 +357,79 @@ C {lab_pin.sym} 4420 -750 0 1 {name=l_MSWLO_s lab=vss}
 C {lab_pin.sym} 4380 -780 0 0 {name=l_MSWLO_g lab=enbuf}
 C {lab_pin.sym} 4420 -780 0 1 {name=l_MSWLO_b lab=vss}
 T {MSWLO: opens the vb_lo diode stack in power-down, when vb_lo sits at vdd; W=20, a few mV at the stack's current} 4475 -805 0 0 0.2 0.2 {}
+T {MDEG GATE REFERENCE AND vr2 REGULATOR (design review D1)} 4980 -1000 0 0 0.3 0.3 {}
+T {vb_ref = V_GS(diode, Mdeg length) + I R_x: Mdeg triode r_ds = 1/(k W/L (vb_ref - V_t - V_DS)) with vb_ref - V_t about I R_x; I is the constant-gm unit (1/(k Rs^2)), so I R_x goes as 1/(k Rs) and r_ds as Rs: the (1 + gm1 r_ds) of the cancellation condition holds over process, supply and temperature} 4980 -970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -880 0 0 {name=MPREF W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 -850 0 1 {name=l_MPREF_d lab=vb_ref}
+C {lab_pin.sym} 5080 -880 0 0 {name=l_MPREF_g lab=vbp}
+C {lab_pin.sym} 5120 -910 0 1 {name=l_MPREF_s lab=vdd}
+C {lab_pin.sym} 5120 -880 0 1 {name=l_MPREF_b lab=vdd}
+T {mirror copy, 2 units: I for the reference} 5175 -905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5100 -760 0 0 {name=RX W=0.69 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5100 -790 0 1 {name=l_RX_p lab=vb_ref}
+C {lab_pin.sym} 5100 -730 0 1 {name=l_RX_m lab=dref}
+C {lab_pin.sym} 5080 -760 0 0 {name=l_RX_b lab=vss}
+T {R_x: sets vb_ref - V_t (about I R_x)} 5175 -785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 -640 0 0 {name=MDREF W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5120 -670 0 1 {name=l_MDREF_d lab=dref}
+C {lab_pin.sym} 5080 -640 0 0 {name=l_MDREF_g lab=dref}
+C {lab_pin.sym} 5120 -610 0 1 {name=l_MDREF_s lab=vss}
+C {lab_pin.sym} 5120 -640 0 1 {name=l_MDREF_b lab=vss}
+T {diode at Mdeg length: tracks V_t} 5175 -665 0 0 0.2 0.2 {}
+T {OTA: vb_deg (the replica of vdeg: R2 || Rb2 and M3a copies below vr2) against vb_ref; drives the pass device onto vr2} 5780 -970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 -760 0 0 {name=MA1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820 -790 0 1 {name=l_MA1_d lab=oa1}
+C {lab_pin.sym} 5780 -760 0 0 {name=l_MA1_g lab=deg_fb}
+C {lab_pin.sym} 5820 -730 0 1 {name=l_MA1_s lab=tail_a}
+C {lab_pin.sym} 5820 -760 0 1 {name=l_MA1_b lab=vss}
+T {pair (sense: deg_fb, joined to vb_deg one level up)} 5875 -785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6100 -760 0 0 {name=MA2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6120 -790 0 1 {name=l_MA2_d lab=o1}
+C {lab_pin.sym} 6080 -760 0 0 {name=l_MA2_g lab=vb_ref}
+C {lab_pin.sym} 6120 -730 0 1 {name=l_MA2_s lab=tail_a}
+C {lab_pin.sym} 6120 -760 0 1 {name=l_MA2_b lab=vss}
+T {pair (reference)} 6175 -785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5950 -640 0 0 {name=MAT W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5970 -670 0 1 {name=l_MAT_d lab=tail_a}
+C {lab_pin.sym} 5930 -640 0 0 {name=l_MAT_g lab=vbn}
+C {lab_pin.sym} 5970 -610 0 1 {name=l_MAT_s lab=vss}
+C {lab_pin.sym} 5970 -640 0 1 {name=l_MAT_b lab=vss}
+T {tail: 2 units of MN1, about 32 uA} 6025 -665 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -880 0 0 {name=MAL1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820 -850 0 1 {name=l_MAL1_d lab=oa1}
+C {lab_pin.sym} 5780 -880 0 0 {name=l_MAL1_g lab=oa1}
+C {lab_pin.sym} 5820 -910 0 1 {name=l_MAL1_s lab=vdd}
+C {lab_pin.sym} 5820 -880 0 1 {name=l_MAL1_b lab=vdd}
+T {mirror load, diode} 5875 -905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6100 -880 0 0 {name=MAL2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6120 -850 0 1 {name=l_MAL2_d lab=o1}
+C {lab_pin.sym} 6080 -880 0 0 {name=l_MAL2_g lab=oa1}
+C {lab_pin.sym} 6120 -910 0 1 {name=l_MAL2_s lab=vdd}
+C {lab_pin.sym} 6120 -880 0 1 {name=l_MAL2_b lab=vdd}
+T {mirror load} 6175 -905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 -880 0 0 {name=MPASS W=40 L=0.25 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6420 -850 0 1 {name=l_MPASS_d lab=vr2}
+C {lab_pin.sym} 6380 -880 0 0 {name=l_MPASS_g lab=o1}
+C {lab_pin.sym} 6420 -910 0 1 {name=l_MPASS_s lab=vdd}
+C {lab_pin.sym} 6420 -880 0 1 {name=l_MPASS_b lab=vdd}
+T {pass device: sources vr2 (M3a and its replica, about 0.22 mA)} 6475 -905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6400 -640 0 0 {name=RZ W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6400 -670 0 1 {name=l_RZ_p lab=vr2}
+C {lab_pin.sym} 6400 -610 0 1 {name=l_RZ_m lab=cz}
+C {lab_pin.sym} 6380 -640 0 0 {name=l_RZ_b lab=vss}
+T {nulling resistor about 1/gm(MPASS): moves the Miller zero off the right half-plane} 6475 -665 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 -520 0 0 {name=CC W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6400 -550 0 1 {name=l_CC_c0 lab=cz}
+C {lab_pin.sym} 6400 -490 0 1 {name=l_CC_c1 lab=o1}
+T {Miller compensation, about 1 pF: splits the o1 and vr2 poles} 6475 -545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6700 -880 0 0 {name=MPKO W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6720 -850 0 1 {name=l_MPKO_d lab=o1}
+C {lab_pin.sym} 6680 -880 0 0 {name=l_MPKO_g lab=enbuf}
+C {lab_pin.sym} 6720 -910 0 1 {name=l_MPKO_s lab=vdd}
+C {lab_pin.sym} 6720 -880 0 1 {name=l_MPKO_b lab=vdd}
+T {power-down: o1 to vdd, the pass device off (vr2 open, review R1)} 6775 -905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3150 160 0 0 {name=RRB2 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3150 130 0 1 {name=l_RRB2_p lab=vr2}
+C {lab_pin.sym} 3150 190 0 1 {name=l_RRB2_m lab=vb_deg}
+C {lab_pin.sym} 3130 160 0 0 {name=l_RRB2_b lab=vss}
+T {Rb2 replica: the injector returns R2 and Rb2 both to vr2, so the replica is R2 || Rb2} 3225 135 0 0 0.2 0.2 {}

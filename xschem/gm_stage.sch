@@ -25,9 +25,9 @@ C {ipin.sym} 0 40 0 0 {name=p5 lab=vdeg}
 C {ipin.sym} 0 -40 0 0 {name=p6 lab=vb_rf}
 C {iopin.sym} 0 0 0 1 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M1
-W=120
+W=200
 L=0.15
-nf=24
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,7 +46,7 @@ N 0 -400 200 -400 {lab=rfp}
 N 200 -400 380 -400 {lab=rfp}
 C {sky130_fd_pr/res_high_po.sym} 200 -300 2 1 {name=RG1
 W=1.41
-L=20
+L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -85,9 +85,9 @@ N 1360 -240 1480 -240 {lab=vss}
 N 1480 -240 1600 -240 {lab=vss}
 N 1600 -240 1600 0 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=Mdeg1
-W=48
+W=96
 L=0.15
-nf=12
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,9 +103,9 @@ C {lab_pin.sym} 460 -120 0 1 {name=l4 lab=vss}
 N 420 -90 420 0 {lab=vss}
 N 340 -120 380 -120 {lab=vdeg}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 2 1 {name=M2
-W=120
+W=200
 L=0.15
-nf=24
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ N 0 400 200 400 {lab=rfn}
 N 200 400 380 400 {lab=rfn}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=RG2
 W=1.41
-L=20
+L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -163,9 +163,9 @@ N 1360 240 1480 240 {lab=vss}
 N 1480 240 1600 240 {lab=vss}
 N 1600 0 1600 240 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 120 2 1 {name=Mdeg2
-W=48
+W=96
 L=0.15
-nf=12
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,12 +188,14 @@ N 200 -270 200 -40 {lab=vb_rf}
 N 200 -40 200 270 {lab=vb_rf}
 N 0 0 420 0 {lab=vss}
 N 420 0 1600 0 {lab=vss}
-T {M1/M2: nfet_01v8 W=120 (24 x 5 um fingers) L=0.15: gm about 20 mS at 1.6-1.7 mA (the noise figure needs it);
-minimum L for f_T at 2.4 GHz. Gate poly contacted at one end: about 22 ohm a device by hand (48 ohm/sq), not in the netlist} 560 -470 0 0 0.2 0.2 {}
+T {M1/M2: nfet_01v8 W=200 (40 x 5 um fingers) L=0.15: gm/I raised (moderate inversion) so that RL, and its drop, can be
+smaller for the same gain: the stack keeps 50 mV over V_DSAT at 1.62 V and 85 C; gm about 26 mS at 1.8 mA (noise figure).
+Minimum L for f_T at 2.4 GHz. Gate poly contacted at one end: about 13 ohm a device by hand (48 ohm/sq), not in the netlist} 560 -470 0 0 0.2 0.2 {}
 T {Cdeg1/Cdeg2: 9 separate cap_mim_m3_1 units of 30 x 30 um a side (Magic's unit limit), 16.4 pF at tt;
 top plate on s1/s2, bottom plate (metal3) on vss} 560 -370 0 0 0.2 0.2 {}
-T {Mdeg1/Mdeg2: nfet_01v8 W=48 (12 x 4 um fingers) L=0.15 in triode: V_DS about 55 mV at tt (vdeg 1.17 V)} 560 -170 0 0 0.2 0.2 {}
-T {RG1/RG2: res_high_po W=1.41 L=20, 4.9 kohm (first cut):
+T {Mdeg1/Mdeg2: nfet_01v8 W=96 (24 x 4 um fingers) L=0.15 in triode at vdeg about 0.9 V (bias_gen's tracking reference):
+wide, so that the gate sits low enough for vr2 = vdeg + I3a (R2 || Rb2) to fit under 1.62 V} 560 -170 0 0 0.2 0.2 {}
+T {RG1/RG2: res_high_po W=1.41 L=5, about 1.3 kohm:
 bias into the gates; with the benches' 10 pF coupling
-the gates settle with RG x 10 pF, about 50 ns
-(the layout keeps RG's length a variable)} -420 -260 0 0 0.2 0.2 {}
+the gates settle with RG x 10 pF, about 13 ns (<= 25 ns);
+its noise costs about 0.05 dB of noise figure (noise bench)} -420 -260 0 0 0.2 0.2 {}
