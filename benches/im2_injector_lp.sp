@@ -1,12 +1,12 @@
 im2_injector_lp: upper -3 dB frequency of the IM2 path of im2_injector, the block alone
 * The block as the IP runs it after wake-up (pre low, pre_b high: preset released), fed from bench
-* sources at the bias levels of the block plan (docs/blocks.md, tt): vb_a 0.82 V, vb_3 0.87 V,
-* vb_deg 1.17 V, vr2 = vdd. Each comes through a resistance that stands for bias_gen's output
-* (an estimate, not a measurement): vb_a and vb_3 about 1/g_m of their 1:1 diode replicas, 700 ohm;
-* vb_deg the R2 replica, 4.9 kohm; vr2 the pfet switch from vdd, 200 ohm; with bias_gen's 20 fF wire
-* load on each (spice/wire_loads.spice). pre and pre_b come through 50 ohm.
-* vdeg is loaded as gm_stage loads it: the gates of Mdeg1 and Mdeg2 (nfet_01v8 W=32 nf=8 L=0.15,
-* drain and source at the common source's DC level, 64 mV) and the 30 fF route (cw_vdeg).
+* sources at the bias levels of the IP at tt: vb_a 0.82 V, vb_3 0.87 V, and vr2 1.37 V on both the
+* vb_deg and vr2 pins (the IP returns R2 and Rb2 both to bias_gen's regulated vr2). Each comes through a
+* resistance that stands for bias_gen's output (an estimate, not a measurement): vb_a and vb_3 about
+* 1/g_m of their 1:1 diode replicas, 700 ohm; vr2 the regulator within its band, 200 ohm; with
+* bias_gen's 20 fF wire load on each (spice/wire_loads.spice). pre and pre_b come through 50 ohm.
+* vdeg is loaded as gm_stage loads it: the gates of Mdeg1 and Mdeg2 (nfet_01v8 W=96 nf=24 L=0.15,
+* drain and source at the common source's DC level, 45 mV) and the 30 fF route (cw_vdeg).
 * Drive: rfp and rfn together (common mode), each from a 50 ohm source at the RF gates' DC level
 * (vb_rf, 0.88 V), AC 1 V. The joined drains of M1a/M2a (node x) turn the gate drive into a current at
 * x, the node where the IM2 current of the square-law pair appears; from there Rb1, the C1-R1
@@ -27,10 +27,10 @@ cba vb_a 0 20f
 vb3 vb3_s 0 dc 0.87
 rb3 vb3_s vb_3 700
 cb3 vb_3 0 20f
-vbd vbd_s 0 dc 1.17
-rbd vbd_s vb_deg 4.9k
-cbd vb_deg 0 20f
-rvr2 vdd vr2 200
+* vr2: bias_gen's regulated node (vdeg target about 1.19 V plus I3a (R2 || Rb2), about 0.18 V), which
+* the IP returns both R2 and Rb2 to; the regulator's output impedance within its band, about 200 ohm
+vr2s vr2_s 0 dc 1.37
+rvr2 vr2_s vr2 200
 cvr2 vr2 0 20f
 vpre pre_s 0 dc 0
 rpre pre_s pre 50
@@ -41,12 +41,12 @@ vrf rf_s 0 dc 0.88 ac 1
 rrfp rf_s rfp 50
 rrfn rf_s rfn 50
 
-xdut rfp rfn vdeg vb_a vb_3 vb_deg vr2 pre pre_b vdd 0 im2_injector
+xdut rfp rfn vdeg vb_a vb_3 vr2 vr2 pre pre_b vdd 0 im2_injector
 
 * ---- load on vdeg: gm_stage's Mdeg1 and Mdeg2 gates and the route ----
-vcs cs 0 dc 0.064
-xmdeg1 cs vdeg 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad='5*4*0.29' as='4*4*0.29' pd='2*5*(4+0.29)' ps='2*4*(4+0.29)' nrd='0.29/32' nrs='0.29/32'
-xmdeg2 cs vdeg 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad='5*4*0.29' as='4*4*0.29' pd='2*5*(4+0.29)' ps='2*4*(4+0.29)' nrd='0.29/32' nrs='0.29/32'
+vcs cs 0 dc 0.045
+xmdeg1 cs vdeg 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=24 ad='13*4*0.29' as='12*4*0.29' pd='2*13*(4+0.29)' ps='2*12*(4+0.29)' nrd='0.29/96' nrs='0.29/96'
+xmdeg2 cs vdeg 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=24 ad='13*4*0.29' as='12*4*0.29' pd='2*13*(4+0.29)' ps='2*12*(4+0.29)' nrd='0.29/96' nrs='0.29/96'
 cwdeg vdeg 0 30f
 
 .control

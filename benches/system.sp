@@ -31,11 +31,13 @@ xcosim clk en bias_ok pre ready vdd vss wake_seq_cosim
 .param vrf={2*sqrt(2*50*1e-3*pow(10,pin_dbm/10))}
 .param vlo=0.894
 .param t_en=20n
+* first clock edge; the clock-phase rows set it over a period (design review E5)
+.param t_clk=5n
 
 vdd vdd 0 {vdd}
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})
 ren en_s en 50
-vclk clk_s 0 pulse(0 {vdd} 5n 200p 200p 15.425n 31.25n)
+vclk clk_s 0 pulse(0 {vdd} {t_clk} 200p 200p 15.425n 31.25n)
 rclk clk_s clk 50
 
 vrfp rfs_p 0 dc 0 sin(0 {vrf/2} 2.42e9)
@@ -76,7 +78,7 @@ xref rfpr rfnr lopr lonr ifpr ifnr enr prer bias_okr vddr 0 im2_core
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(ifpr) v(ifnr) v(rfpr) v(rfnr) v(xdut.pre) v(ready) v(xdut.bias_ok)
+save v(vdd) i(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(ifpr) v(ifnr) v(rfpr) v(rfnr) v(xdut.pre) v(ready) v(xdut.bias_ok) v(clk)
 tran 5p 270n 0 5p
 meas tran pre_hi max v(xdut.pre) from=20n to=270n
 meas tran t_pre_fall when v(xdut.pre)=0.9 fall=last
@@ -86,6 +88,14 @@ meas tran pre_end find v(xdut.pre) at=269.9n
 let pre_fall_ns = (t_pre_fall - 20e-9)*1e9
 let ready_rise_ns = (t_ready - 20e-9)*1e9
 let ok = (pre_hi gt 0.9) and (pre_end lt 0.9) and (rdy_end gt 0.9) and (pre_fall_ns lt 250) and (ready_rise_ns lt 250)
+meas tran t_ok when v(xdut.bias_ok)=0.9 rise=1
+let bias_ok_ns = (t_ok - 20e-9)*1e9
+* the clock phase: from bias_ok's rise to the next rising clock edge (a period, 31.25 ns, is the latest)
+meas tran tclk when v(clk)=0.9 rise=1
+let n_edges = ceil((t_ok - tclk)/31.25e-9)
+let ok_to_edge_ns = (tclk + n_edges*31.25e-9 - t_ok)*1e9
+echo "bias_ok_ns = $&bias_ok_ns"
+echo "ok_to_edge_ns = $&ok_to_edge_ns"
 echo "preset_released = $&ok"
 echo "pre_fall_ns = $&pre_fall_ns"
 echo "ready_rise_ns = $&ready_rise_ns"

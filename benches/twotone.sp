@@ -8,11 +8,15 @@ twotone: two-tone IIP3 of pec-im2-mixer (tones 2.420 and 2.430 GHz, LO 2.400 GHz
 * last 200 ns of 450 ns (two periods of 10 MHz; every product on a 10 MHz bin, odd 5 MHz bins read the
 * floor). Each level is two runs with the RF drive inverted (design review R3); the post script
 * (python3 -m im2mix.iip3) separates odd and even orders and prints iip3_dbm, the worse side.
+* The conventional mixer (conv_core: no injector, Mdeg gates on the same reference) runs beside it in
+* the same transient, so the post script also prints iip3_conv_dbm and injection_gain_db = iip3_dbm -
+* iip3_conv_dbm: the gain of injection at this corner, both on transistors (design review D1).
 * Drive: -15 dBm available per tone from the 50 ohm source (about -16.7 dBm at the gates, which the
 * post script reads from the gate record): IM3 stays 30 dB above the floor and well inside the 3:1 region.
 
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/im2_core.spice
+.include $ROOT/spice/conv_core.spice
 
 .include $ROOT/benches/twotone_ports.spice
 
@@ -21,21 +25,41 @@ rpre pre_s pre 50
 
 xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
 
+* ---- the conventional mixer in the same run: the same leaf cells with the Mdeg gates on bias_gen's
+* fixed reference and no injector (spice/conv_core.spice), on its own 25 ohm halves, match, LO coupling and
+* next stage from the same sources, so its records share the drive and the time steps ----
+rrfpc rfs_p rfa_pc 25
+rrfnc rfs_n rfa_nc 25
+xmatchc rfa_pc rfa_nc rfpc rfnc rf_match
+rlopc los_p loa_pc 25
+rlonc los_n loa_nc 25
+clopc loa_pc lopc 2p
+clonc loa_nc lonc 2p
+cifpc ifpc 0 0.5p
+cifnc ifnc 0 0.5p
+xconv rfpc rfnc lopc lonc ifpc ifnc en bias_okc vdd 0 conv_core
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(rfp) v(rfn)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(ifpc) v(ifnc) v(rfpc) v(rfnc)
 tran 5p 450n 0 5p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_p.txt vif vgate
+let vif = v(ifpc) - v(ifnc)
+let vgate = v(rfpc) - v(rfnc)
+wrdata conv_m15_p.txt vif vgate
 alterparam rfsign=-1
 reset
 tran 5p 450n 0 5p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_n.txt vif vgate
+let vif = v(ifpc) - v(ifnc)
+let vgate = v(rfpc) - v(rfnc)
+wrdata conv_m15_n.txt vif vgate
 .endc
 .end

@@ -53,7 +53,8 @@ MIN_LEVEL_STEP_DB = 3.0   # two levels closer than this give no slope
 INVERSION_RATIO = 0.1     # the n record's gate tones must be the p record's inverted to 20 dB
 TINY = 1e-30              # V: an exactly zero leak or floor prints as -600 dBV, not -inf
 COLUMNS = ("time", "vif", "vgate")
-RECORD = re.compile(r"^twotone_(.+)_([pn])\.txt$")
+RECORD = re.compile(r"^(twotone|conv)_(.+)_([pn])\.txt$")
+PIN_MATCH_DB = 1.0        # the conventional copy's gate drive must be within this of the injected one's
 
 
 class RecordError(Exception):
@@ -156,8 +157,8 @@ def measure_level(p_path, n_path):
     return m
 
 
-def find_levels(directory):
-    """Tags of the record pairs in directory, each with both its files."""
+def find_levels(directory, prefix="twotone"):
+    """Tags of the record pairs PREFIX_TAG_[pn].txt in directory, each with both its files."""
     try:
         names = os.listdir(directory)
     except OSError as e:
@@ -165,14 +166,16 @@ def find_levels(directory):
     found = {}
     for name in names:
         match = RECORD.match(name)
-        if match:
-            found.setdefault(match[1], set()).add(match[2])
+        if match and match[1] == prefix:
+            found.setdefault(match[2], set()).add(match[3])
     if not found:
+        if prefix != "twotone":
+            return []
         raise RecordError(f"{directory}: no twotone_TAG_p.txt / twotone_TAG_n.txt records")
     for tag, sides in sorted(found.items()):
         for side in "pn":
             if side not in sides:
-                raise RecordError(f"{directory}: missing file twotone_{tag}_{side}.txt")
+                raise RecordError(f"{directory}: missing file {prefix}_{tag}_{side}.txt")
     if len(found) > 2:
         raise RecordError(f"{directory}: {len(found)} levels {sorted(found)}; one or two expected")
     return sorted(found)
@@ -194,6 +197,18 @@ def analyse(directory):
                                   f"{side} side; a slope needs {MIN_LEVEL_STEP_DB:.0f} dB or more")
             key = f"im3_{side}"
             figures[f"im3_slope_{side}"] = (dbv(hi[key]) - dbv(lo[key])) / step
+    conv = find_levels(directory, "conv")
+    if conv:
+        if len(conv) != 1:
+            raise RecordError(f"{directory}: {len(conv)} levels of conv_ records; one expected")
+        c = measure_level(os.path.join(directory, f"conv_{conv[0]}_p.txt"),
+                          os.path.join(directory, f"conv_{conv[0]}_n.txt"))
+        if abs(c["figures"]["pin_dbm"] - figures["pin_dbm"]) > PIN_MATCH_DB:
+            raise RecordError(f"{directory}: the conventional copy is driven at "
+                              f"{c['figures']['pin_dbm']:.2f} dBm, the injected mixer at "
+                              f"{figures['pin_dbm']:.2f} dBm: not comparable")
+        figures["iip3_conv_dbm"] = c["figures"]["iip3_dbm"]
+        figures["injection_gain_db"] = figures["iip3_dbm"] - c["figures"]["iip3_dbm"]
     for name, value in figures.items():
         if not np.isfinite(value):
             raise RecordError(f"{directory}: {name} is not finite")

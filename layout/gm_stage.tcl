@@ -37,7 +37,7 @@ set cdeg_l    30
 set cdeg_nx   3       ;# units across, per side
 set cdeg_ny   3       ;# units down, per side
 set rg_w      1.41    ;# RG1, RG2 (res_high_po: one of the kit's widths 0.35 0.69 1.41 2.85 5.73)
-set rg_l      5
+set rg_l      12.5
 
 # ---------------------------------------------------------------- wiring choices
 set strap_w   0.8     ;# metal2 straps over the rows (at most; narrower fingers get narrower straps)

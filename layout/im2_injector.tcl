@@ -22,10 +22,10 @@ set C1_W 22.6;   set C1_L 22.6;    set C1_N 2        ;# C1: C1_N equal units (C1
 set R1_W 0.69;   set R1_L 41.5                       ;# R1
 set PREN_W 4;    set PREN_L 0.15;  set PREN_NF 1     ;# Mpre_n (nfet_01v8_lvt)
 set PREP_W 12;   set PREP_L 0.35;  set PREP_NF 3     ;# Mpre_p (pfet_01v8_lvt, n-well on vb_3)
-set M3A_W 4;     set M3A_L 0.15;   set M3A_NF 4      ;# M3a (nfet_01v8)
+set M3A_W 8;     set M3A_L 0.15;   set M3A_NF 8      ;# M3a (nfet_01v8)
 set R2_W 1.41;   set R2_L 20                         ;# R2
 set RB2_W 0.69;  set RB2_L 40                        ;# Rb2
-set C2_W 30;     set C2_L 30                         ;# C2
+set C2_W 24.5;   set C2_L 24.5                         ;# C2
 # spacing (um)
 set GAP 1.0      ;# between device outlines in the bottom row
 set CAPGAP 1.2   ;# between MIM units of C1 (capm.2a: 0.84)

@@ -70,7 +70,7 @@ def cubic_level(vd, a1, a3, gain=2 / math.pi):
     return level(vd, vd, fund, fund, im3, im3)
 
 
-def write_level(directory, tag, lv, seed=1, t_stop_p=T_STOP, t_stop_n=T_STOP):
+def write_level(directory, tag, lv, seed=1, t_stop_p=T_STOP, t_stop_n=T_STOP, prefix="twotone"):
     """The p and n records of one level; signed amplitudes keep the sign of the cubic."""
     for side, sign, t_stop in (("p", 1, t_stop_p), ("n", -1, t_stop_n)):
         t = jittered_time(t_stop, seed * 10 + (side == "n"))
@@ -83,7 +83,7 @@ def write_level(directory, tag, lv, seed=1, t_stop_p=T_STOP, t_stop_n=T_STOP):
         even = (tone(t, lv["even_10"], 10e6, 0.4) + tone(t, lv["even_40"], 40e6, -2.2)
                 + tone(t, LO_FEEDTHROUGH, 2.4e9, 0.5) + tone(t, LO_FEEDTHROUGH, 4.8e9, 1.0))
         vif = sign * odd + even + rng.normal(0, SIGMA, t.size)
-        write_record(os.path.join(directory, f"twotone_{tag}_{side}.txt"), t, vif, vgate)
+        write_record(os.path.join(directory, f"{prefix}_{tag}_{side}.txt"), t, vif, vgate)
 
 
 def run(directory, env=None, args=None):
@@ -346,3 +346,54 @@ def test_dir_from_signoff_dir():
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
     rc, f, err = run(None, env=env, args=[])
     assert rc != 0 and "SIGNOFF_DIR" in err and not f
+
+
+# The conventional copy (conv_TAG_[pn].txt) in the same run: its IIP3 and the gain of injection.
+A3_CONV = 4 * A3          # 4 times the cubic term: the intercept 6.02 dB lower, +3.98 dBm
+
+
+def read_intercept(lv):
+    """The intercept that the formula reads from a level's amplitudes (compressed fundamental)."""
+    return dbm(lv["vd1"]) + 10 * math.log10(abs(lv["fund_low"] / lv["im3_low"]))
+
+
+def test_injection_gain_known():
+    d = case_dir("injection_gain")
+    write_level(d, "m20", cubic_level(VD, A1, A3))
+    write_level(d, "m20", cubic_level(VD, A1, A3_CONV), seed=2, prefix="conv")
+    rc, f, err = run(d)
+    assert rc == 0, err
+    assert f["iip3_dbm"] == pytest.approx(IIP3_TRUE, abs=0.05)
+    # the conventional copy's stronger cubic compresses its fundamental by 2.4 %: 0.05 dB lower
+    conv_read = read_intercept(cubic_level(VD, A1, A3_CONV))
+    gain_read = read_intercept(cubic_level(VD, A1, A3)) - conv_read
+    assert conv_read == pytest.approx(IIP3_TRUE - 10 * math.log10(4), abs=0.1)
+    assert f["iip3_conv_dbm"] == pytest.approx(conv_read, abs=0.02)
+    assert f["injection_gain_db"] == pytest.approx(gain_read, abs=0.02)
+
+
+def test_injection_gain_negative_when_injection_hurts():
+    # the same two records with the roles exchanged: the gain changes sign
+    d = case_dir("injection_gain_negative")
+    write_level(d, "m20", cubic_level(VD, A1, A3_CONV))
+    write_level(d, "m20", cubic_level(VD, A1, A3), seed=2, prefix="conv")
+    rc, f, err = run(d)
+    assert rc == 0, err
+    gain_read = read_intercept(cubic_level(VD, A1, A3_CONV)) - read_intercept(cubic_level(VD, A1, A3))
+    assert gain_read < -5.9
+    assert f["injection_gain_db"] == pytest.approx(gain_read, abs=0.02)
+
+
+def test_conventional_copy_missing_its_pair_fails():
+    d = case_dir("conv_half")
+    write_level(d, "m20", cubic_level(VD, A1, A3))
+    write_level(d, "m20", cubic_level(VD, A1, A3_CONV), seed=2, prefix="conv")
+    os.remove(os.path.join(d, "conv_m20_n.txt"))
+    expect_failure(d, "conv_m20_n.txt")
+
+
+def test_conventional_copy_at_another_drive_fails():
+    d = case_dir("conv_other_drive")
+    write_level(d, "m20", cubic_level(VD, A1, A3))
+    write_level(d, "m20", cubic_level(VD * 2, A1, A3_CONV), seed=2, prefix="conv")
+    expect_failure(d, "not comparable")

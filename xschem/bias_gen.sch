@@ -180,25 +180,25 @@ C {lab_pin.sym} 1380 380 0 0 {name=l100 sig_type=std_logic lab=ok1}
 C {lab_pin.sym} 1420 380 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {} 1475 355 0 0 0.2 0.2 {}
 T {MIRROR COPIES of the PMOS unit (gate vbp)} 2080 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=MPRF W=24 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=MPRF W=96 L=0.5 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -930 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -870 0 1 {name=l103 sig_type=std_logic lab=vb_rf}
 C {lab_pin.sym} 2080 -900 0 0 {name=l104 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -900 0 1 {name=l105 sig_type=std_logic lab=vdd}
-T {11 fingers: feeds the M1 replica (86 uA at tt)} 2175 -925 0 0 0.2 0.2 {}
+T {24 fingers: feeds the M1 replica (about 180 uA at tt: M1 gets 1.8 mA; strong enough to charge the RF gates and the benches 10 pF couplings at wake)} 2175 -925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -780 0 0 {name=MPLO W=12 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -810 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -750 0 1 {name=l107 sig_type=std_logic lab=vb_lo}
 C {lab_pin.sym} 2080 -780 0 0 {name=l108 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -780 0 1 {name=l109 sig_type=std_logic lab=vdd}
 T {6 fingers: quad replica (44 uA)} 2175 -805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -660 0 0 {name=MPA W=56 L=0.5 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -660 0 0 {name=MPA W=72 L=0.5 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -690 0 1 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -630 0 1 {name=l111 sig_type=std_logic lab=vb_a}
 C {lab_pin.sym} 2080 -660 0 0 {name=l112 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -660 0 1 {name=l113 sig_type=std_logic lab=vdd}
 T {14 fingers: M1a replica (about 105 uA; sets the injection depth, tuned at tt)} 2175 -685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -540 0 0 {name=MP3 W=48 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -540 0 0 {name=MP3 W=24 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -570 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -510 0 1 {name=l115 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2080 -540 0 0 {name=l116 sig_type=std_logic lab=vbp}
@@ -206,19 +206,19 @@ C {lab_pin.sym} 2120 -540 0 1 {name=l117 sig_type=std_logic lab=vdd}
 T {3 fingers: M3a replica (24 uA: M3a about 110 uA, vdeg above 1 V at slow_hot)} 2175 -565 0 0 0.2 0.2 {}
 T {vr2 switch, L=0.25 (L=0.15 leaks at fast_hot): about 40 mV drop} 2175 -425 0 0 0.2 0.2 {}
 T {REPLICAS: same L and finger width as the main devices} 2780 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -900 0 0 {name=MRRF W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -900 0 0 {name=MRRF W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -930 0 1 {name=l122 sig_type=std_logic lab=vb_rf}
 C {lab_pin.sym} 2820 -870 0 1 {name=l123 sig_type=std_logic lab=rf_s}
 C {lab_pin.sym} 2780 -900 0 0 {name=l124 sig_type=std_logic lab=vb_rf}
 C {lab_pin.sym} 2820 -900 0 1 {name=l125 sig_type=std_logic lab=vss}
-T {M1 replica 1:16 (one 5 um finger)} 2875 -925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -780 0 0 {name=MRDG1 W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M1 replica 1:10 (four 5 um fingers)} 2875 -925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -780 0 0 {name=MRDG1 W=19.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -810 0 1 {name=l126 sig_type=std_logic lab=rf_s}
 C {lab_pin.sym} 2820 -750 0 1 {name=l127 sig_type=std_logic lab=dg_m}
 C {lab_pin.sym} 2780 -780 0 0 {name=l128 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 2820 -780 0 1 {name=l129 sig_type=std_logic lab=vss}
-T {Mdeg replica 1:16: two 4 um fingers in series} 2875 -805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -660 0 0 {name=MRDG2 W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Mdeg replica 1:10: two 19.2 um devices in series} 2875 -805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -660 0 0 {name=MRDG2 W=19.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -690 0 1 {name=l130 sig_type=std_logic lab=dg_m}
 C {lab_pin.sym} 2820 -630 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 -660 0 0 {name=l132 sig_type=std_logic lab=vb_deg}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 2820 -210 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 -240 0 0 {name=l144 sig_type=std_logic lab=vb_a}
 C {lab_pin.sym} 2820 -240 0 1 {name=l145 sig_type=std_logic lab=vss}
 T {M1a replica 1:1 (M1a is one 5 um finger: about 63 uA at V_ov near 0.1 V, where g_m' is largest for the current)} 2875 -265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MR3 W=4 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MR3 W=8 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -150 0 1 {name=l146 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2820 -90 0 1 {name=l147 sig_type=std_logic lab=s3_sw}
 C {lab_pin.sym} 2780 -120 0 0 {name=l148 sig_type=std_logic lab=vb_3}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 3850 -10 0 1 {name=l159 sig_type=std_logic lab=r2_3}
 C {lab_pin.sym} 3850 50 0 1 {name=l160 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 3830 20 0 0 {name=l161 sig_type=std_logic lab=vss}
 T {} 3925 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MR3D W=4 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MR3D W=8 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 130 0 1 {name=l162 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 2820 190 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 160 0 0 {name=l164 sig_type=std_logic lab=vb_3}
@@ -303,12 +303,6 @@ C {devices/parax_cap.sym} 4200 -340 0 0 {name=CWRFS gnd=vss value=3f m=1}
 C {lab_pin.sym} 4200 -350 0 1 {name=l174 sig_type=std_logic lab=rf_s}
 T {rf_s: M1 replica source} 4240 -345 0 0 0.2 0.2 {}
 T {POWER-DOWN: outputs parked at vss} 3480 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -900 0 0 {name=MK1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -930 0 1 {name=l175 sig_type=std_logic lab=vb_rf}
-C {lab_pin.sym} 3520 -870 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -900 0 0 {name=l177 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -900 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {park vb_rf} 3575 -925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -780 0 0 {name=MU2 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -810 0 1 {name=l179 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3520 -750 0 1 {name=l180 sig_type=std_logic lab=vb_lo}
@@ -333,12 +327,6 @@ C {lab_pin.sym} 3520 -390 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3480 -420 0 0 {name=l193 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3520 -420 0 1 {name=l194 sig_type=std_logic lab=vss}
 T {park vb_deg} 3575 -445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -300 0 0 {name=MK6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 -330 0 1 {name=l195 sig_type=std_logic lab=rf_s}
-C {lab_pin.sym} 3520 -270 0 1 {name=l196 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3480 -300 0 0 {name=l197 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 -300 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {park rf_s} 3575 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -180 0 0 {name=MK7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -210 0 1 {name=l199 sig_type=std_logic lab=dg_m}
 C {lab_pin.sym} 3520 -150 0 1 {name=l200 sig_type=std_logic lab=vss}
@@ -365,7 +353,7 @@ C {lab_pin.sym} 5080 -880 0 0 {name=l_MPREF_g lab=vbp}
 C {lab_pin.sym} 5120 -910 0 1 {name=l_MPREF_s lab=vdd}
 C {lab_pin.sym} 5120 -880 0 1 {name=l_MPREF_b lab=vdd}
 T {mirror copy, 2 units: I for the reference} 5175 -905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5100 -760 0 0 {name=RX W=0.69 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5100 -760 0 0 {name=RX W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5100 -790 0 1 {name=l_RX_p lab=vb_ref}
 C {lab_pin.sym} 5100 -730 0 1 {name=l_RX_m lab=dref}
 C {lab_pin.sym} 5080 -760 0 0 {name=l_RX_b lab=vss}
@@ -389,39 +377,39 @@ C {lab_pin.sym} 6080 -760 0 0 {name=l_MA2_g lab=vb_ref}
 C {lab_pin.sym} 6120 -730 0 1 {name=l_MA2_s lab=tail_a}
 C {lab_pin.sym} 6120 -760 0 1 {name=l_MA2_b lab=vss}
 T {pair (reference)} 6175 -785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5950 -640 0 0 {name=MAT W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5950 -640 0 0 {name=MAT W=16 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5970 -670 0 1 {name=l_MAT_d lab=tail_a}
 C {lab_pin.sym} 5930 -640 0 0 {name=l_MAT_g lab=vbn}
 C {lab_pin.sym} 5970 -610 0 1 {name=l_MAT_s lab=vss}
 C {lab_pin.sym} 5970 -640 0 1 {name=l_MAT_b lab=vss}
-T {tail: 2 units of MN1, about 32 uA} 6025 -665 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5800 -880 0 0 {name=MAL1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail: 4 units of MN1, about 64 uA (slews o1 at wake)} 6025 -665 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -880 0 0 {name=MAL1 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5820 -850 0 1 {name=l_MAL1_d lab=oa1}
 C {lab_pin.sym} 5780 -880 0 0 {name=l_MAL1_g lab=oa1}
 C {lab_pin.sym} 5820 -910 0 1 {name=l_MAL1_s lab=vdd}
 C {lab_pin.sym} 5820 -880 0 1 {name=l_MAL1_b lab=vdd}
-T {mirror load, diode} 5875 -905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6100 -880 0 0 {name=MAL2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror load, diode; W=16 so that its V_SG leaves the pair in saturation at 1.62 V and -20 C} 5875 -905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6100 -880 0 0 {name=MAL2 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6120 -850 0 1 {name=l_MAL2_d lab=o1}
 C {lab_pin.sym} 6080 -880 0 0 {name=l_MAL2_g lab=oa1}
 C {lab_pin.sym} 6120 -910 0 1 {name=l_MAL2_s lab=vdd}
 C {lab_pin.sym} 6120 -880 0 1 {name=l_MAL2_b lab=vdd}
 T {mirror load} 6175 -905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6400 -880 0 0 {name=MPASS W=40 L=0.25 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 -880 0 0 {name=MPASS W=120 L=0.25 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6420 -850 0 1 {name=l_MPASS_d lab=vr2}
 C {lab_pin.sym} 6380 -880 0 0 {name=l_MPASS_g lab=o1}
 C {lab_pin.sym} 6420 -910 0 1 {name=l_MPASS_s lab=vdd}
 C {lab_pin.sym} 6420 -880 0 1 {name=l_MPASS_b lab=vdd}
-T {pass device: sources vr2 (M3a and its replica, about 0.22 mA)} 6475 -905 0 0 0.2 0.2 {}
+T {pass device: sources vr2 (M3a and its replica, about 0.1 mA); wide, so that its gate o1 sits near the mirror diode oa1 (the OTA then has little systematic offset) and it keeps regulating at 1.62 V} 6475 -905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6400 -640 0 0 {name=RZ W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6400 -670 0 1 {name=l_RZ_p lab=vr2}
 C {lab_pin.sym} 6400 -610 0 1 {name=l_RZ_m lab=cz}
 C {lab_pin.sym} 6380 -640 0 0 {name=l_RZ_b lab=vss}
 T {nulling resistor about 1/gm(MPASS): moves the Miller zero off the right half-plane} 6475 -665 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 -520 0 0 {name=CC W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 -520 0 0 {name=CC W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 6400 -550 0 1 {name=l_CC_c0 lab=cz}
 C {lab_pin.sym} 6400 -490 0 1 {name=l_CC_c1 lab=o1}
-T {Miller compensation, about 1 pF: splits the o1 and vr2 poles} 6475 -545 0 0 0.2 0.2 {}
+T {Miller compensation, about 0.4 pF: splits the o1 and vr2 poles; small, so that o1 slews fast at wake} 6475 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6700 -880 0 0 {name=MPKO W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6720 -850 0 1 {name=l_MPKO_d lab=o1}
 C {lab_pin.sym} 6680 -880 0 0 {name=l_MPKO_g lab=enbuf}
@@ -433,3 +421,10 @@ C {lab_pin.sym} 3150 130 0 1 {name=l_RRB2_p lab=vr2}
 C {lab_pin.sym} 3150 190 0 1 {name=l_RRB2_m lab=vb_deg}
 C {lab_pin.sym} 3130 160 0 0 {name=l_RRB2_b lab=vss}
 T {Rb2 replica: the injector returns R2 and Rb2 both to vr2, so the replica is R2 || Rb2} 3225 135 0 0 0.2 0.2 {}
+T {park vb_rf at vdd (pfet L=0.25 for low leakage): the RF gates and the benches 10 pF couplings then only fall at enable, through the M1 replica diode, which sinks strongly (a 45 uA source could not charge 20 pF in time); no current flows, as Mdeg is off (vdeg at vss) and rf_s floats} 3575 -925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -900 0 0 {name=MK1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -930 0 1 {name=l_MK1_d lab=vb_rf}
+C {lab_pin.sym} 3480 -900 0 0 {name=l_MK1_g lab=enb}
+C {lab_pin.sym} 3520 -870 0 1 {name=l_MK1_s lab=vss}
+C {lab_pin.sym} 3520 -900 0 1 {name=l_MK1_b lab=vss}
+T {park vb_rf at vss} 3575 -925 0 0 0.2 0.2 {}

@@ -46,7 +46,7 @@ N 0 -400 200 -400 {lab=rfp}
 N 200 -400 380 -400 {lab=rfp}
 C {sky130_fd_pr/res_high_po.sym} 200 -300 2 1 {name=RG1
 W=1.41
-L=5
+L=12.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -124,7 +124,7 @@ N 0 400 200 400 {lab=rfn}
 N 200 400 380 400 {lab=rfn}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=RG2
 W=1.41
-L=5
+L=12.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -195,7 +195,6 @@ T {Cdeg1/Cdeg2: 9 separate cap_mim_m3_1 units of 30 x 30 um a side (Magic's unit
 top plate on s1/s2, bottom plate (metal3) on vss} 560 -370 0 0 0.2 0.2 {}
 T {Mdeg1/Mdeg2: nfet_01v8 W=96 (24 x 4 um fingers) L=0.15 in triode at vdeg about 0.9 V (bias_gen's tracking reference):
 wide, so that the gate sits low enough for vr2 = vdeg + I3a (R2 || Rb2) to fit under 1.62 V} 560 -170 0 0 0.2 0.2 {}
-T {RG1/RG2: res_high_po W=1.41 L=5, about 1.3 kohm:
-bias into the gates; with the benches' 10 pF coupling
-the gates settle with RG x 10 pF, about 13 ns (<= 25 ns);
-its noise costs about 0.05 dB of noise figure (noise bench)} -420 -260 0 0 0.2 0.2 {}
+T {RG1/RG2: res_high_po W=1.41 L=12.5, about 3.3 kohm:
+bias into the gates; with the benches' 4 pF coupling
+the gates settle with RG x 4 pF, about 13 ns (<= 25 ns)} -420 -260 0 0 0.2 0.2 {}

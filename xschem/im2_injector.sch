@@ -138,13 +138,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {M3a: W=4 (4 x 1 um, the finger of its replica in bias_gen)
-L=0.15, about 110 uA: amplifies y into R2 || Rb2 (about 4
-kohm)} 860 150 0 0 0.2 0.2 {}
+T {M3a: W=8 (8 x 1 um, the finger of its replica in bias_gen)
+L=0.15, about 45 uA: amplifies y into R2 || Rb2 (about 4
+kohm); half the first cut's current at twice the width keeps
+g_m while the drop I3a (R2 || Rb2) falls to about 0.18 V, so
+vr2 = vdeg + 0.18 V fits under 1.62 V} 860 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 60 0 0 {name=M3a
-W=4
+W=8
 L=0.15
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -170,11 +172,12 @@ L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {C2: 30 x 30 um MIM, 1.8 pF (bottom plate on vss): low-pass
-corner 1 / (2 pi (R2 || Rb2) C2) about 21 MHz; its lag against
-the high-pass advance sets the phase of D2, tuned at tt so
-that both IM3 sides cancel alike} 1000 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 60 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {C2: 24.5 x 24.5 um MIM, 1.2 pF (bottom plate on vss): low-pass
+corner 1 / (2 pi (R2 || Rb2) C2) about 31 MHz, so that the band-pass
+with the C1 high-pass (about 3.2 MHz) is centred near 10 MHz: D2 then
+has no quadrature part at the tone spacing and both IM3 sides cancel
+alike at tt (twotone with C2 1.8 pF read 9.3 / 12.2 dBm low / high)} 1000 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 60 0 0 {name=C2 model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
 N -520 -160 -330 -160 {lab=rfp}
 N -270 -160 -150 -160 {lab=ga}
 N -150 -160 -90 -160 {lab=ga}
