@@ -140,3 +140,35 @@ IIP3 extraction:
     the ramp ends, and through vb_3 and the vb_deg replica it moves vb_rf and the M1 replica's mirror
     current. A supply-level condition on bias_ok (hold the preset until vdd is near its final value)
     is the candidate. The row stays open in signoff/pending.
+
+## Corners, noise and headroom (schematic; `signoff sim` of the benches named, each at the corner named)
+
+13. **Injection tracked nothing: vdeg followed the supply (design review D1).** vdeg = vr2 - I3a R2 with
+    vr2 near vdd moved Mdeg's r_ds and so the injected term with supply and threshold. Fix (attempt 1 of
+    the tracking): bias_gen makes vb_ref = V_GS(diode at Mdeg's length) + I R_x with I from the
+    constant-gm core, so r_ds goes as Rs; an OTA regulator drives vr2 so that a replica of the injector's
+    output branch (R2 || Rb2 and M3a copies) sits at vb_ref; the injector returns R2 and Rb2 to vr2.
+    bias_loop: vdeg within 3-6 mV of vb_ref, phase margin 67-69 deg, gain margin 21-22 dB at every corner.
+14. **Regulator faults met on the way.** The Miller capacitor (1 pF) dragged vr2 below ground at wake and
+    o1 took 200 ns to slew (system, slow_cold): Cc 0.4 pF and a 64 uA tail. Then a 45-50 mV offset at
+    the slow corners: the mirror load (W=4) needed 1.3 V of V_SG at -20 C and left the input pair in
+    triode; W=16 load and a W=120 pass device fixed it.
+15. **The gain of injection stays under 3 dB away from tt (attempts 2 and 3).** Sweeps of R_x and the
+    M1a current at tt and slow_cold (twotone) and of a forced vdeg at every corner showed the optimum vdeg
+    at 1.0 (fast_cold) to 1.2 V (tt, slow) and the two IM3 sides unequal at the slow corners (D2's phase).
+    C2 1.8 -> 1.2 pF centred the band-pass near 10 MHz (both sides alike at tt); M3a at half current and
+    twice the width left vr2 room at 1.62 V. Result: +9.1 dBm at tt (gain 3.4 dB), +2.4 to +8.5 dBm
+    elsewhere with gains of -1.3 to 2.2 dB. Pending, with this analysis.
+16. **Headroom at 1.62 V and 85 C (D3, E2).** Fix: M1/M2 W=200 (gm/I up, so RL 330 ohm and a smaller
+    drop), the quad's gate bias lowered (common-source replica on nfet_01v8_lvt). headroom: at least
+    0.19 V for M1 and 0.21 V for the quad at every corner, and 0.09 V at ss, 1.62 V, 85 C, res low.
+17. **The headroom bench first read vb_lo with the LO's DC sources pulling it** (1.41 V against 1.04 V):
+    the sources are opened for that operating point.
+18. **Noise figure 15.2 dB at tt (D10).** Fix: M1 wider (above), the benches' coupling 2 -> 4 pF.
+    noise: 11.8 dB at tt, 13.4 dB at slow_hot (worst). 10 pF read 0.35 dB better but the RF gates could
+    not settle for the wake (M1 replica at 45 uA charging 20 pF); a follower on vb_rf offset M1's current
+    by 30% at the slow corners and was removed; the M1 replica now runs 1:10 at 180 uA.
+19. **Quad on-resistance 30.7 ohm at fast_hot after vb_lo was lowered:** switches W=96.
+
+The layout helpers' failures (DRC rules met in Magic, generator traps) are in their commit messages and
+in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOCK.toml).
