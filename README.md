@@ -8,9 +8,13 @@ cancels the transconductor's own IM3 (M. Asghari and M. Yavari, "An IIP3 enhance
 CMOS active mixers with a source-degenerated transconductance stage", Microelectronics Journal, 2016,
 Section 2).
 
-Status: first cut, schematic level. Every block is transistors on the kit's devices; no block is drawn
-yet, and the model, the logic's own bench and flow, and the datasheet are still to come
-(`signoff/pending` lists each open item).
+Status: gm_stage, im2_injector and quad are drawn in Magic Tcl (layout/, DRC and LVS clean by `signoff
+run signoff/BLOCK.toml`) and simulate extracted in signoff/mixer.toml; bias_gen, if_load and the levels
+above are schematics. The corners were reworked on the schematic (design notes 13-19): a regulated Mdeg
+gate reference (bias_loop bench), wider M1, the headroom and noise benches. The figures in the table below
+are the first cut's and are superseded; the schematic figures of this revision, from `signoff sim` runs
+at each corner, are in doc/design-notes.md (notes 13-19). Not yet run on this revision: `bash .ci/run`
+whole, the crossings, the model, the logic's own bench and flow, and the datasheet (`signoff/pending`).
 
 ## Block diagram
 
@@ -111,5 +115,5 @@ and prints `signoff/pending` and each bench's run time.
 | im2mix/ | the IIP3 extraction (product code) |
 | tests/ | pytest tests; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
 | signoff/ | mixer.toml (the configuration), mixer.limits.toml (the locked limits, unchanged), pending |
-| docs/ | blocks.md (ports and operating points), design-notes.md (each design failure), review.md (R1-R9) |
-| doc/ | design_review.rst (the second review's cases) |
+| doc/ | blocks.md (ports and operating points), design-notes.md (each design failure), review.md (R1-R9), design_review.rst, the layout pictures |
+
