@@ -3,6 +3,7 @@
 #   make test               the project's own tests (pytest)
 #   make sim BENCH=conversion CORNER=tt    one bench at one corner, through signoff's simulator
 #   make signoff            the sign-off run on signoff/mixer.toml
+#   make crossings          the crossing corners, outside CI (doc/crossings.md)
 # Needs PDK_ROOT (the kit, sky130A), xschem, ngspice, iverilog, yosys, python3 with numpy and pytest.
 
 SHELL      := /bin/bash
@@ -14,7 +15,7 @@ BENCH      ?= conversion
 CORNER     ?= tt
 PYTHON     ?= python3
 
-.PHONY: all build netlists layouts test sim signoff clean
+.PHONY: all build netlists layouts test sim signoff crossings clean
 all: build
 
 include scripts/logic.mk
@@ -43,6 +44,10 @@ sim: build
 
 signoff: build
 	signoff run signoff/mixer.toml
+
+# the crossings (outside CI; results, failures too, go into doc/crossings.md with this command)
+crossings: build
+	set -o pipefail; signoff run signoff/crossings/crossings.toml 2>&1 | tee build/crossings.txt
 
 clean:
 	rm -rf build

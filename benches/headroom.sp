@@ -46,27 +46,29 @@ xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
 
 * ---- bare copies at the probed terminal voltages (bench sources follow the nets) ----
 * M1: gate, drain, source from rfp, dp, s1; the quad switch M3: gate lop, drain ifp, source dp;
-* Mdeg: gate vdeg, drain s1, source 0. Sizes as the leaf cells (xschem/gm_stage.sch, quad.sch).
+* Mdeg: gate vdeg, drain s1, source 0. Sizes as the leaf cells (xschem/gm_stage.sch, quad.sch), each
+* written as the layout extracts it: separate fingers (m = fingers), since the kit scales the corner shift
+* of V_t by the instance's width, so one nf=40 device does not carry what 40 drawn fingers carry at ss/ff.
 .param w_m1=200 nf_m1=40 w_q=96 nf_q=16 w_deg=96 nf_deg=24
 eg1 g1 0 rfp 0 1
 ed1 d1 0 xdut.dp 0 1
 es1 s1b 0 xdut.xgm.s1 0 1
-xm1b d1 g1 s1b 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w_m1} nf={nf_m1}
-+ ad='int((nf_m1+1)/2) * w_m1/nf_m1 * 0.29' as='int((nf_m1+2)/2) * w_m1/nf_m1 * 0.29'
-+ pd='2*int((nf_m1+1)/2) * (w_m1/nf_m1 + 0.29)' ps='2*int((nf_m1+2)/2) * (w_m1/nf_m1 + 0.29)'
-+ nrd='0.29 / w_m1' nrs='0.29 / w_m1' sa=0 sb=0 sd=0 mult=1 m=1
+xm1b d1 g1 s1b 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w_m1/nf_m1} nf=1
++ ad='w_m1/nf_m1 * 0.29' as='w_m1/nf_m1 * 0.29'
++ pd='2 * (w_m1/nf_m1 + 0.29)' ps='2 * (w_m1/nf_m1 + 0.29)'
++ nrd='0.29 * nf_m1 / w_m1' nrs='0.29 * nf_m1 / w_m1' sa=0 sb=0 sd=0 mult={nf_m1} m={nf_m1}
 egq gq 0 lop 0 1
 edq dq 0 ifp 0 1
 esq sq 0 xdut.dp 0 1
-xmqb dq gq sq 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w_q} nf={nf_q}
-+ ad='int((nf_q+1)/2) * w_q/nf_q * 0.29' as='int((nf_q+2)/2) * w_q/nf_q * 0.29'
-+ pd='2*int((nf_q+1)/2) * (w_q/nf_q + 0.29)' ps='2*int((nf_q+2)/2) * (w_q/nf_q + 0.29)'
-+ nrd='0.29 / w_q' nrs='0.29 / w_q' sa=0 sb=0 sd=0 mult=1 m=1
+xmqb dq gq sq 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w_q/nf_q} nf=1
++ ad='w_q/nf_q * 0.29' as='w_q/nf_q * 0.29'
++ pd='2 * (w_q/nf_q + 0.29)' ps='2 * (w_q/nf_q + 0.29)'
++ nrd='0.29 * nf_q / w_q' nrs='0.29 * nf_q / w_q' sa=0 sb=0 sd=0 mult={nf_q} m={nf_q}
 egd gd 0 xdut.vdeg 0 1
-xmdb s1b gd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w_deg} nf={nf_deg}
-+ ad='int((nf_deg+1)/2) * w_deg/nf_deg * 0.29' as='int((nf_deg+2)/2) * w_deg/nf_deg * 0.29'
-+ pd='2*int((nf_deg+1)/2) * (w_deg/nf_deg + 0.29)' ps='2*int((nf_deg+2)/2) * (w_deg/nf_deg + 0.29)'
-+ nrd='0.29 / w_deg' nrs='0.29 / w_deg' sa=0 sb=0 sd=0 mult=1 m=1
+xmdb s1b gd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w_deg/nf_deg} nf=1
++ ad='w_deg/nf_deg * 0.29' as='w_deg/nf_deg * 0.29'
++ pd='2 * (w_deg/nf_deg + 0.29)' ps='2 * (w_deg/nf_deg + 0.29)'
++ nrd='0.29 * nf_deg / w_deg' nrs='0.29 * nf_deg / w_deg' sa=0 sb=0 sd=0 mult={nf_deg} m={nf_deg}
 * RL as a bare kit resistor of if_load's size, 1 V across it: its value at this corner
 vrl rl1 0 1
 xrlb rl1 0 0 sky130_fd_pr__res_high_po W=2.85 L=1.4 mult=1 m=1

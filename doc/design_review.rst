@@ -1,45 +1,175 @@
-Second review of the plan: cases
-================================
+Design review: every finding and the run that covers it
+=======================================================
 
-Three cases found by reading the plan and the specification (nothing was simulated for the review
-itself). Each held for the plan as written; each is now handled as below, and kept as a row of the
-project's own configuration (``signoff/mixer.toml``) where a row can show it.
+One table of every finding raised on this IP: the architecture's review (R1-R9, "pec-im2-mixer: design
+review of the architecture"), the second review of the plan (S1-S3, its cases 1-3), the review of the
+first cut (D1-D10, same document, "Review of the first cut"), the review of the plan for the remaining
+work (E1-E5, "Review of the plan for the remaining work") and the fresh reader's review of the Mdeg
+gate reference change (F1-F5, below the table). "CI" is ``bash .ci/run`` on a clean clone, which runs
+``signoff run`` whole on each configuration in ``signoff/``; a row named there is a row of that
+configuration. "Open" means the finding is not yet handled; its item stands in ``signoff/pending``.
 
-1. The IP could ship with the preset never released
-----------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 30 34 25
 
-If ``pre`` and ``ready`` were crossed between the sequencer and the core, or ``pre`` fell only after
-250 ns, injection would stay off (R1 shorted, y held at vb_3) while every wake row still passed: the
-system bench's gain, common mode, tone amplitude and power do not need injection, and the two-tone
-bench drives ``pre`` from a bench source.
-
-Handled: the system bench simulates ``im2_mixer`` as shipped, with its own wiring of ``pre``, ``ready``
-and ``bias_ok``; only the sequencer's subcircuit is mapped onto its d_cosim view for that run. It
-prints ``preset_released`` = 1 only if, by 250 ns after enable, ``pre`` at im2_core's pin has been high
-and then low and ``ready`` is high; the project row ``wake_preset_released`` (at least 1) holds it at
-every corner.
-
-2. A drifting run end taken as the final value
-----------------------------------------------
-
-Taking the final IF common mode and tone amplitude from the end of the same short run would hide a slow
-tail: a value still 15 mV from its true final at the run's end would make a 25 mV error read as 10 mV.
-
-Handled: the system bench runs a second copy of im2_core in the same transient, enabled and with
-``pre`` low from its own operating point, on the same LO and RF sources. Its IF common mode and 20 MHz
-amplitude in the window 200-250 ns after enable are the final values that ``cm_error_mv`` and
-``tone_error_db`` are measured against, and its drift from the window before is printed
-(``ref_cm_drift_mv``, ``ref_tone_drift_db``) and held by the project rows
-``wake_reference_steady_cm`` (at most 1 mV) and ``wake_reference_steady_tone`` (at most 0.1 dB).
-
-3. A faster clock cuts the preset short
----------------------------------------
-
-The preset lasts a fixed number of clock periods (N_PRE = 2 after a two-flop synchroniser), so a clock
-above 32 MHz shortens it below what C1's charging and the bias settling were sized for, while every
-bench runs at 32 MHz.
-
-Handled: the port tables (README, docs/blocks.md, spice/im2_mixer.spice) give ``clk`` as 32 MHz at
-most, and say that another frequency needs N_PRE and N_RDY worked out again from the minimum times in
-ns; rtl/wake_seq.sv says the same beside its parameters. The datasheet is not written yet; when it is,
-its port table carries the same line (listed in ``signoff/pending``).
+   * - id
+     - sev
+     - case
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - high
+     - power-down current through R2 (0.4 mA against 1 uA)
+     - R2 and Rb2 return to vr2, which bias_gen's regulator leaves unpowered in power-down; every bias
+       output parks at vss; no Rb2 preset
+     - ``mixer.toml`` row powerdown_current (fast_hot) and powerdown_by_block_agrees; planted fault
+       rb2_replica_to_vdd (bias_gen's Rb2 replica to vdd) must fail powerdown_current, in CI
+   * - R2
+     - high
+     - headroom budgeted at the benign temperature
+     - M1 W=200 and RL 330 ohm (less drop for the same gain), vb_lo lowered
+     - ``headroom`` bench, rows headroom_m1, headroom_quad, headroom_mdeg_triode at every corner, in CI;
+       the crossing ss, 1.62 V, 85 C, res low in ``make crossings`` (doc/crossings.md)
+   * - R3
+     - high
+     - even-order products on both IM3 bins
+     - each level two records with the RF drive inverted (odd orders from the half difference); IM3 within
+       10 dB of the floor fails
+     - ``tests/test_iip3.py`` (make test, in CI); ``twotone`` prints im2_leak_10_dbc, im2_leak_40_dbc;
+       ``slope`` rows im3_slope_low/high at tt
+   * - R4
+     - high
+     - the model's inputs in the wrong frame
+     - open: comes with the model
+     - none yet (``signoff/pending``: model)
+   * - R5
+     - med
+     - Cdeg below the paper's assumption
+     - not met on this revision: with Mdeg widened to W=96 for headroom (D3), r_ds,deg is about 15 ohm at
+       tt (``headroom`` at tt, schematic: 27.3 mV over Mdeg at 1.80 mA), so w r Cdeg = 3.7 against
+       5 (1 + gm1 r) = 7.0 with Cdeg 16.4 pF; meeting it needs about 31 pF a side. Conversion gain keeps
+       its margin (``system`` cg_db 11.6-12.0 dB at every corner, schematic) and the model is to keep the
+       full source impedance r/(1 + j w r Cdeg)
+     - ``mixer.toml`` rows conversion_gain and function at every corner, in CI
+   * - R6
+     - high
+     - the noise estimate reads RF noise through the IF capacitor
+     - RF-side noise referred to the gates and brought to the IF with the conversion gain per sideband;
+       load and quad read at the IF
+     - ``noise`` bench and its post script (``tests/test_noise.py``: a known noise factor); row
+       noise_figure_estimate at every corner, in CI; the model row is open (pending: model)
+   * - R7
+     - high
+     - the preset does not work at slow_cold
+     - transmission gate across R1 on low-threshold devices (D5)
+     - ``injector`` row preset_switch (R1/R_on >= 10) at every corner; wake rows, in CI
+   * - R8
+     - high
+     - a supply ramp with en high never resets the sequencer
+     - wake_seq resets asynchronously while en or bias_ok is low
+     - ``startup`` (supply ramp, enable edge, 20 ns en-low pulse), rows bias_startup, in CI; the Icarus
+       reset test is open (pending: logic_bench)
+   * - R9
+     - med
+     - the sign-off run had no time budget
+     - one thread a run, 5 ps steps, slope at tt only
+     - CI prints each bench's run count and CPU time (``scripts/bench_times.py``); the overrun of the
+       30-minute aim is recorded in the README with its cause
+   * - S1
+     - high
+     - the IP could ship with the preset never released
+     - ``system`` simulates im2_mixer as shipped and prints preset_released
+     - row wake_preset_released at every corner, in CI
+   * - S2
+     - med
+     - a drifting run end taken as the final value
+     - a second, enabled copy of im2_core in the same transient gives the final values
+     - rows wake_reference_steady_cm and wake_reference_steady_tone, in CI
+   * - S3
+     - med
+     - a faster clock cuts the preset short
+     - clk stated as a window, 32 to 60 MHz (E5)
+     - the port tables (README, doc/blocks.md, spice/im2_mixer.spice, rtl/wake_seq.sv); no run at 60 MHz
+       yet
+   * - D1
+     - high
+     - the cancellation works at typical only
+     - Mdeg's gate reference vb_ref = V_GS + I R_x from the constant-gm core, held on vdeg by a regulator
+       on vr2 that senses a replica of the injector's output branch (design notes 13-15)
+     - rows iip3_corners (>= 0 dBm, every corner), injection_gain (>= 3 dB, every corner: open, three
+       attempts recorded, pending injection_gain), bias_loop_* rows, in CI
+   * - D2
+     - high
+     - the IP is not awake at 250 ns when hot
+     - the regulated vdeg no longer steps at the preset's release
+     - rows wake_common_mode_every_corner and wake_tone_every_corner (``system`` at every corner), in CI
+   * - D3
+     - high
+     - quad out of saturation at slow_hot
+     - M1 W=200, RL 330 ohm, vb_lo lowered, quad W=96
+     - rows headroom_m1 and headroom_quad (>= 50 mV) at every corner, in CI; the crossing in
+       ``make crossings``
+   * - D4
+     - med
+     - bias_startup from the supply ramp
+     - the M1 replica 1:10 at 180 uA and the regulated vdeg
+     - rows bias_startup from the ramp (``startup``), in CI
+   * - D5
+     - med
+     - preset switch at slow_cold (R1/R_on 4.5)
+     - low-threshold transmission gate (nfet W=4, pfet W=12 L=0.35)
+     - row preset_switch (R1/R_on >= 10; 18.8 at worst, schematic), in CI
+   * - D6
+     - low
+     - the leaf schematics have no wires
+     - gm_stage, quad, if_load and im2_injector redrawn with wires; bias_gen still label-only: open
+     - reading the schematics; bias_gen comes with the logic and model work
+   * - D7
+     - low
+     - two document folders
+     - one folder doc/; this table
+     - this file
+   * - D8
+     - med
+     - the whole-IP bench runs the sequencer through ideal bridges
+     - open: ``system`` still maps wake_seq onto its d_cosim view
+     - none yet; comes with the logic work
+   * - D9
+     - info
+     - injection's benefit narrow in tone spacing
+     - held for the model (IIP3 against spacing)
+     - none yet (pending: model)
+   * - D10
+     - high
+     - noise figure over its limit at typical
+     - M1 W=200, RL 330 ohm, the benches' RF match 4 pF (design note 18)
+     - ``noise`` bench, row noise_figure_estimate (<= 14 dB) at every corner, in CI
+   * - E1
+     - high
+     - the noise target leaves slow_hot no room
+     - sized against slow_hot (note 18)
+     - row noise_figure_estimate at slow_hot, in CI
+   * - E2
+     - high
+     - the worst headroom point is measured nowhere
+     - the crossing ss, 1.62 V, 85 C, res low named and run
+     - ``make crossings`` (corner ss_hot_1v62_rlow, doc/crossings.md); not in CI
+   * - E3
+     - high
+     - extraction breaks the headroom prints
+     - headroom from labelled nets, V_DSAT from a bare kit device at the same current; conversion has no
+       device probes
+     - ``headroom`` bench and row headroom_bare_copy, in CI
+   * - E4
+     - high
+     - a schematic-only fault in a drawn block is no fault
+     - the circuit fault sits in bias_gen, which stays schematic (rb2_replica_to_vdd); the layout fault
+       quad_m6_drain patches quad's layout script
+     - faults rb2_replica_to_vdd (``mixer.toml``) and quad_m6_drain (``quad.toml``, fails LVS), in CI
+   * - E5
+     - med
+     - the wake depends on the clock phase
+     - clk stated as a window; system run with bias_ok rising 1 ns after a clock edge
+     - rows wake_late_clock_* at slow_cold and slow_hot (``system`` with ``t_clk`` set; the row
+       wake_late_clock_phase_* shows the run is at the latest phase), in CI

@@ -206,12 +206,12 @@ C {lab_pin.sym} 2120 -540 0 1 {name=l117 sig_type=std_logic lab=vdd}
 T {3 fingers: M3a replica (24 uA: M3a about 110 uA, vdeg above 1 V at slow_hot)} 2175 -565 0 0 0.2 0.2 {}
 T {vr2 switch, L=0.25 (L=0.15 leaks at fast_hot): about 40 mV drop} 2175 -425 0 0 0.2 0.2 {}
 T {REPLICAS: same L and finger width as the main devices} 2780 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -900 0 0 {name=MRRF W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -900 0 0 {name=MRRF W=5 L=0.15 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -930 0 1 {name=l122 sig_type=std_logic lab=vb_rf}
 C {lab_pin.sym} 2820 -870 0 1 {name=l123 sig_type=std_logic lab=rf_s}
 C {lab_pin.sym} 2780 -900 0 0 {name=l124 sig_type=std_logic lab=vb_rf}
 C {lab_pin.sym} 2820 -900 0 1 {name=l125 sig_type=std_logic lab=vss}
-T {M1 replica 1:10 (four 5 um fingers)} 2875 -925 0 0 0.2 0.2 {}
+T {M1 replica 1:10: four separate 5 um devices (mult=4), the form the drawn M1 extracts to, so the kit's width-scaled corner shift of V_t is the same as M1's} 2875 -925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -780 0 0 {name=MRDG1 W=19.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -810 0 1 {name=l126 sig_type=std_logic lab=rf_s}
 C {lab_pin.sym} 2820 -750 0 1 {name=l127 sig_type=std_logic lab=dg_m}
@@ -242,12 +242,12 @@ C {lab_pin.sym} 2820 -210 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 -240 0 0 {name=l144 sig_type=std_logic lab=vb_a}
 C {lab_pin.sym} 2820 -240 0 1 {name=l145 sig_type=std_logic lab=vss}
 T {M1a replica 1:1 (M1a is one 5 um finger: about 63 uA at V_ov near 0.1 V, where g_m' is largest for the current)} 2875 -265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MR3 W=8 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -120 0 0 {name=MR3 W=1 L=0.15 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -150 0 1 {name=l146 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2820 -90 0 1 {name=l147 sig_type=std_logic lab=s3_sw}
 C {lab_pin.sym} 2780 -120 0 0 {name=l148 sig_type=std_logic lab=vb_3}
 C {lab_pin.sym} 2820 -120 0 1 {name=l149 sig_type=std_logic lab=vss}
-T {M3a replica 1:1 (4 x 1 um fingers, as M3a): low impedance at vb_3, so y's settling through R1 barely moves it} 2875 -145 0 0 0.2 0.2 {}
+T {M3a replica 1:1: eight separate 1 um devices (mult=8) as M3a extracts (an nf=8 device gets a fifth of the corner shift of V_t of a 1 um one in the kit's model, 18-21% of current at ss/ff): low impedance at vb_3, so y's settling through R1 barely moves it} 2875 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 20 0 0 {name=RR2A W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -10 0 1 {name=l150 sig_type=std_logic lab=vr2}
 C {lab_pin.sym} 2800 50 0 1 {name=l151 sig_type=std_logic lab=r2_1}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 3850 -10 0 1 {name=l159 sig_type=std_logic lab=r2_3}
 C {lab_pin.sym} 3850 50 0 1 {name=l160 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 3830 20 0 0 {name=l161 sig_type=std_logic lab=vss}
 T {} 3925 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MR3D W=8 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MR3D W=1 L=0.15 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 130 0 1 {name=l162 sig_type=std_logic lab=vb_deg}
 C {lab_pin.sym} 2820 190 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 160 0 0 {name=l164 sig_type=std_logic lab=vb_3}

@@ -138,16 +138,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {M3a: W=8 (8 x 1 um, the finger of its replica in bias_gen)
+T {M3a: eight separate 1 um devices (mult=8), the form the layout extracts to and its replica in bias_gen takes
 L=0.15, about 45 uA: amplifies y into R2 || Rb2 (about 4
 kohm); half the first cut's current at twice the width keeps
 g_m while the drop I3a (R2 || Rb2) falls to about 0.18 V, so
 vr2 = vdeg + 0.18 V fits under 1.62 V} 860 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 60 0 0 {name=M3a
-W=8
+W=1
 L=0.15
-nf=8
-mult=1
+nf=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -172,3 +172,13 @@ IIP3 extraction:
 
 The layout helpers' failures (DRC rules met in Magic, generator traps) are in their commit messages and
 in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOCK.toml).
+20. **The regulated vdeg missed vb_ref by 35-47 mV with the injector extracted, and the headroom
+    bench's bare M1 read 8% off the real current (fast_cold).** Cause: the kit's nfet model scales the
+    corner's V_t shift by (0.035 * 7 / w + 0.965) with w the instance's whole width, so an nf=8 device of
+    W=8 gets a fifth of the shift that eight 1 um devices get; the layout extracts as separate fingers,
+    while bias_gen's replicas were nf devices: at ss and ff the M3a replica carried 18-21% other current
+    than M3a (a bare-device op at slow_cold and fast_hot; tt agrees within 1%). Fix: the replicas of
+    drawn devices (MR3, MR3D for M3a; MRRF for M1), M3a in its schematic, and the headroom bench's bare
+    copies are written as the layout extracts them, separate fingers with mult. bias_loop and headroom
+    with the three drawn blocks extracted: vdeg within 0.3-3.8 mV of vb_ref, the bare M1 within -4.7 to
+    +0.6% of the load's current, at every corner; im2_injector still passes LVS.
