@@ -89,8 +89,8 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
    * - S3
      - med
      - a faster clock cuts the preset short
-     - clk stated as a window, 32 to 60 MHz (E5)
-     - the port tables (README, doc/blocks.md, spice/im2_mixer.spice, rtl/wake_seq.sv); no run at 60 MHz
+     - clk stated as a window, 32 to 44 MHz (E5)
+     - the port tables (README, doc/blocks.md, spice/im2_mixer.spice, rtl/wake_seq.sv); no run at 44 MHz
        yet
    * - D1
      - high

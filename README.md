@@ -100,7 +100,7 @@ and prints `signoff/pending` and each bench's run time.
 | lop, lon | in | quad gates, DC-biased inside; the bench AC-couples (2 pF) |
 | ifp, ifn | out | IF, resistive load to vdd; DC-coupled to the next stage |
 | en | in | 1 = on. Drives bias_gen directly (power-down needs no clock) and resets wake_seq while low |
-| clk | in | 32 MHz at most, needed from enable until ready. The preset and ready times are counts of clock periods (N_PRE = 2, N_RDY = 2), so another frequency needs them worked out again from the minimum times in ns |
+| clk | in | a window of 32 to 44 MHz (32 MHz in every bench), needed from enable until ready. Its minimum is the wake: pre falls at most 50 + 4T after enable at the latest phase (bias_ok at most 50 ns, a period of phase, two synchroniser edges, N_PRE = 2), within the 175 ns budget only for T <= 31.25 ns. Its maximum is the preset: it lasts at least 3T after bias_ok, which must cover 5 Rb1 C1 = 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF, a bare-device .op and .ac), so T >= 22.7 ns. The 44 MHz end is worked out, not simulated; the wake rows run at 32 MHz at the latest phase at slow_cold and slow_hot |
 | ready | out | 1 once the coupling network is released and settled |
 
 ## Files

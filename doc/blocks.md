@@ -32,8 +32,7 @@ the README's results table, each with the run that made it.
 ```
 
 Every nfet body is vss; every pfet body is vdd. `en` = 1 is on. `pre` = 1 shorts R1 (the preset).
-`clk` is 32 MHz at most: the preset and ready times are a fixed number of clock periods, so another
-frequency needs N_PRE and N_RDY worked out again from the minimum times in ns.
+`clk` is a window of 32 to 44 MHz (32 MHz in every bench), needed from enable until ready. Its minimum is the wake: pre falls at most 50 + 4T after enable at the latest phase (bias_ok at most 50 ns, a period of phase, two synchroniser edges, N_PRE = 2), within the 175 ns budget only for T <= 31.25 ns. Its maximum is the preset: it lasts at least 3T after bias_ok, which must cover 5 Rb1 C1 = 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF, a bare-device .op and .ac), so T >= 22.7 ns. The 44 MHz end is worked out, not simulated; the wake rows run at 32 MHz at the latest phase at slow_cold and slow_hot.
 
 ## Device plan (the first cut; operating point at tt from a scratch .op of im2_core)
 
