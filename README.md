@@ -115,5 +115,5 @@ and prints `signoff/pending` and each bench's run time.
 | im2mix/ | the IIP3 extraction (product code) |
 | tests/ | pytest tests; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
 | signoff/ | mixer.toml (the configuration), mixer.limits.toml (the locked limits, unchanged), pending |
-| doc/ | blocks.md (ports and operating points), design-notes.md (each design failure), review.md (R1-R9), design_review.rst, the layout pictures |
+| doc/ | blocks.md (ports and operating points), design-notes.md (each design failure), design_review.rst (every review finding and the run that covers it), crossings.md (the crossing runs), the layout pictures |
 
