@@ -173,3 +173,40 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - clk stated as a window; system run with bias_ok rising 1 ns after a clock edge
      - rows wake_late_clock_* at slow_cold and slow_hot (``system`` with ``t_clk`` set; the row
        wake_late_clock_phase_* shows the run is at the latest phase), in CI
+   * - F1
+     - high
+     - the regulator's pass device drops out at ss, res low, 85 C, 1.62 V: vdd - vr2 = 43 mV against
+       216 mV needed, DC loop gain 2.6 dB, vdeg 18.5 mV from vb_ref (reader's bench); the drop across
+       R2 || Rb2 is 0.24 V at tt, not the 0.18 V of the schematic's note
+     - open. ``make crossings`` reads the same case at ss_hot_1v62_rlow: loop gain 14 dB, vdeg 11.1 mV
+       from vb_ref (the row holds 10); the reader's fix (M3a's current down, MP3 W=16) moves the injection
+       depth, which is being retuned on the extracted blocks
+     - crossing ss_hot_1v62_rlow in ``make crossings`` (doc/crossings.md); pending row
+       crossing_regulator_headroom
+   * - F2
+     - med
+     - the OTA's input device MA1 leaves saturation at ss, res low, 1.62 V (22 mV at -20 C, 58 mV at
+       85 C): regulation error 16-23 mV (reader's bench)
+     - open, with F1. ``make crossings`` reads 7.8 mV at ss_cold_1v62_plow and 11.1 mV at
+       ss_hot_1v62_rlow
+     - the same crossings; pending row crossing_regulator_headroom
+   * - F3
+     - med
+     - replica mismatch is not corrected: vdeg - vb_deg has sigma 21.4 mV over 30 seeds at tt (I3a
+       against its replica, sigma 8.5%), so Mdeg's r_ds spreads by sigma 11%, wider than its corner spread
+     - open: larger-area M3a and replicas, or sensing the real vdeg, would fix it; not done
+     - ``mixer.toml`` row iip3_mismatch (8 fixed-seed samples at tt), in CI
+   * - F4
+     - low
+     - the wake misses 250 ns with 10 pF RF couplings (303 ns at ss, -20 C); the schematic's note said
+       10 pF and a vb_rf park at vdd that the netlist does not have
+     - the benches' match is 4 pF (benches/rf_match.spice; the reader reads 134 ns there); the stale notes
+       in bias_gen are corrected
+     - rows wake_common_mode (slow_cold) and wake_common_mode_every_corner, in CI
+
+The F rows are the findings of one fresh reader who was given only the specification and the change (the
+netlists of bias_gen, im2_injector and im2_core before and after, and the schematic diff), asked for
+concrete failing cases only, at most five. The reader simulated each case with its own decks (kit models,
+its own 50 ohm benches, 20 fF on each wire-load net); no two-tone run was made by the reader. The reader
+also ran, and found passing: power-down 7.3 nA at ff, 85 C, 1.98 V; the loop's phase margin 66-77 deg
+over 72 cases; power 7.1 mW at tt; conversion gain 11.2-12.1 dB at five corners.

@@ -19,7 +19,7 @@ T {bias_gen: constant-gm bias of pec-im2-mixer, with start-up, bias_ok, power-do
 T {Supply 1.62-1.98 V, -20..85 C. Current (benches/bias_dc.sp run by signoff sim at each corner, schematic): 280 uA at tt, 191 uA at slow_cold, 418 uA at fast_hot, not counting the injector's R2 and M3a fed through vr2 (111 uA at tt). Power-down (en = 0): 0.23 nA at fast_hot.} -420 -1450 0 0 0.25 0.25 {}
 T {Core: MP1/MP2 over MN1/MN2 (K = 4) with Rs: gm(MN1) = 1/Rs; Rs is res_high_po of RL's width, so gm RL holds over process and temperature. No feedback amplifier: the loop is the two-branch current loop, gain below 1 at the operating point.} -420 -1415 0 0 0.25 0.25 {}
 T {Start-up: st is pulled up weakly (MS4) and pulled down by MS3 once vbn is up; while st is high and en is high, MS1/MS2 pull vbp down. The zero-current state has st high, so it cannot hold. bias_ok: okr, pulled up by one mirror finger against a weak pull-down, so it is 0 at any supply until current flows (st alone read low at 0.6 V on a ramp at fast_hot: nothing pulls it up there); COK holds okr against the coupling of a supply ramp while the supply is too low for anything to conduct.} -420 -1380 0 0 0.25 0.25 {}
-T {Power-down: enb parks vbn, every output and the replica stack nodes at vss; enbuf parks vbp at vdd; vr2 opens (MPVR2 off) and sits at vss through the R2 replica; st at vdd, okr and bias_ok at 0. No resistor then joins two nodes at different potentials.} -420 -1345 0 0 0.25 0.25 {}
+T {Power-down: enb parks vbn, every output and the replica stack nodes at vss; enbuf parks vbp at vdd; vr2 opens (MPKO holds the pass device MPASS's gate o1 at vdd) and sits at vss through the R2 replica; st at vdd, okr and bias_ok at 0. No resistor then joins two nodes at different potentials.} -420 -1345 0 0 0.25 0.25 {}
 T {Operating point at tt (1.8 V, 27 C, loads of bias_dc): vbp 0.682 V, vbn 0.762 V, ns 0.084 V, st 0.046 V, vb_rf 0.879 V, rf_s 0.066 V, dg_m 0.032 V, vb_lo 1.410 V, cs_lo 0.620 V, vb_a 0.872 V, vb_3 0.867 V, vb_deg 1.215 V, vr2 1.759 V, bias_ok 1.8 V.} -420 -1310 0 0 0.25 0.25 {}
 T {Branch currents at tt: core 15.9 uA each side; MPRF 86.3 uA (M1 replica: M1 gets 1.23 mA); MPLO 44.2 uA; MPA 62.8 uA (M1a 70 uA); MP3 23.6 uA (M3a 111 uA); R2 replica and MR3D 27.9 uA; start-up pull-up 1.4 uA; run detector 1.8 uA (okr 1.78 V).} -420 -1275 0 0 0.25 0.25 {}
 T {Matching (layout intent): MP1/MP2 and all mirror copies one common-centroid array of 4 um x 0.5 um fingers; MN1/MN2 common centroid; each replica beside its own PMOS copy; the replicas keep the main devices' L and finger width (M1 5 um, Mdeg 4 um, quad 5 um, M1a 2 um, M3a 1 um).} -420 -1240 0 0 0.25 0.25 {}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 2120 -930 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -870 0 1 {name=l103 sig_type=std_logic lab=vb_rf}
 C {lab_pin.sym} 2080 -900 0 0 {name=l104 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -900 0 1 {name=l105 sig_type=std_logic lab=vdd}
-T {24 fingers: feeds the M1 replica (about 180 uA at tt: M1 gets 1.8 mA; strong enough to charge the RF gates and the benches 10 pF couplings at wake)} 2175 -925 0 0 0.2 0.2 {}
+T {24 fingers: feeds the M1 replica (about 180 uA at tt: M1 gets 1.8 mA; strong enough to charge the RF gates and the benches' 4 pF couplings at wake)} 2175 -925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -780 0 0 {name=MPLO W=12 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -810 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -750 0 1 {name=l107 sig_type=std_logic lab=vb_lo}
@@ -421,7 +421,6 @@ C {lab_pin.sym} 3150 130 0 1 {name=l_RRB2_p lab=vr2}
 C {lab_pin.sym} 3150 190 0 1 {name=l_RRB2_m lab=vb_deg}
 C {lab_pin.sym} 3130 160 0 0 {name=l_RRB2_b lab=vss}
 T {Rb2 replica: the injector returns R2 and Rb2 both to vr2, so the replica is R2 || Rb2} 3225 135 0 0 0.2 0.2 {}
-T {park vb_rf at vdd (pfet L=0.25 for low leakage): the RF gates and the benches 10 pF couplings then only fall at enable, through the M1 replica diode, which sinks strongly (a 45 uA source could not charge 20 pF in time); no current flows, as Mdeg is off (vdeg at vss) and rf_s floats} 3575 -925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -900 0 0 {name=MK1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -930 0 1 {name=l_MK1_d lab=vb_rf}
 C {lab_pin.sym} 3480 -900 0 0 {name=l_MK1_g lab=enb}
