@@ -1,0 +1,47 @@
+# Crossings
+
+Corners where process, supply, temperature and the passives cross otherwise than in the five locked
+corners, run once outside CI by
+
+    make crossings        # signoff run signoff/crossings/crossings.toml, log in build/crossings.txt
+
+Each block's shortest bench (gm_stage_gm, quad_ron, im2_injector_lp, ifpole) and the core's headroom and
+regulator benches (headroom, bias_loop), with gm_stage, im2_injector and quad extracted from their layouts
+and if_load and bias_gen as schematics. The figures below are from that command on the working tree of
+commit 530d2c4 with signoff/crossings/crossings.toml as first written (before if_load and bias_gen were
+marked `layout = ""`, so signoff also failed every row on a bench with bias_gen for "no layout yet"; the
+values are the same). Verdict: SIGNOFF FAIL, on bias_loop_regulates at ss_hot_1v62_rlow (below).
+
+| corner | process | vdd | temp | res, cap |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | typical |
+| ss_cold_1v62_plow | ss | 1.62 | -20 | low |
+| ff_hot_1v62 | ff | 1.62 | 85 | low |
+| ff_phigh | ff | 1.80 | 27 | high |
+| ss_plow | ss | 1.80 | 27 | low |
+| ss_hot_1v62_rlow | ss | 1.62 | 85 | low (the headroom crossing of design review E2) |
+
+| row | limit | tt | ss_cold_1v62_plow | ff_hot_1v62 | ff_phigh | ss_plow | ss_hot_1v62_rlow |
+|---|---|---|---|---|---|---|---|
+| gm_stage_gm (mS, extracted) | >= 15.8 | 23.15 | 25.96 | 19.61 | 21.99 | 24.16 | 22.02 |
+| quad on-resistance (ohm, quad_ron's replica bias from bias_gen) | <= 30 | 18.47 | 16.49 | 23.12 | 17.10 | 19.26 | 23.06 |
+| injector low-pass (MHz, extracted) | >= 10 | 41.7 | 45.4 | 59.0 | 43.3 | 45.6 | 45.3 |
+| IF pole (MHz, if_load schematic) | >= 40 | 144.8 | 187.0 | 186.2 | 117.9 | 184.7 | 180.3 |
+| M1 V_DS - V_DSAT (V) | >= 0.05 | 0.306 | 0.374 | 0.203 | 0.304 | 0.309 | 0.222 |
+| quad V_DS - V_DSAT (V) | >= 0.05 | 0.394 | 0.198 | 0.226 | 0.493 | 0.269 | **0.073** |
+| Mdeg in triode (V) | >= 0.02 | 0.194 | 0.168 | 0.238 | 0.188 | 0.205 | 0.241 |
+| regulator phase margin (deg) | >= 45 | 68.2 | 66.5 | 71.6 | 70.6 | 65.8 | 91.7 |
+| vdeg - vb_ref (mV) | within 10 | 1.4 | 7.8 | 4.8 | 1.6 | 1.9 | **11.1: missed** |
+
+What they show:
+- The headroom crossing (ss, 1.62 V, 85 C, res low; design review E2) keeps 73 mV over V_DSAT on the quad
+  and 0.22 V on M1, against 50 mV.
+- At the same crossing the vr2 regulator runs out of headroom: its DC loop gain falls to 14 dB (52-57 dB
+  at the locked corners) and vdeg stands 11.1 mV above vb_ref, against the project's 10 mV. The phase
+  margin of 91.7 deg there is the margin of a loop with little gain left, not a better loop. The fresh
+  reader's review found the same case (design review F1: the pass device MPASS in triode, vdd - vr2 of
+  43 mV) and the OTA's input device near triode at ss with res low (F2; 7.8 mV here at -20 C). Not
+  mended: the cure (less drop across R2 || Rb2, by M3a's current, or a lower vb_ref at this corner)
+  moves the injection depth, which is open on the extracted blocks. Listed in signoff/pending
+  (crossing_regulator_headroom).
+- Every block's own row holds at every crossing.
