@@ -71,7 +71,7 @@ xmdb s1b gd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={w_deg/nf_deg} nf=1
 + nrd='0.29 * nf_deg / w_deg' nrs='0.29 * nf_deg / w_deg' sa=0 sb=0 sd=0 mult={nf_deg} m={nf_deg}
 * RL as a bare kit resistor of if_load's size, 1 V across it: its value at this corner
 vrl rl1 0 1
-xrlb rl1 0 0 sky130_fd_pr__res_high_po W=2.85 L=1.4 mult=1 m=1
+xrlb rl1 0 0 sky130_fd_pr__res_high_po W=2.85 L=0.87 mult=1 m=1
 
 .control
 set num_threads=1

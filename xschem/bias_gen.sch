@@ -180,12 +180,12 @@ C {lab_pin.sym} 1380 380 0 0 {name=l100 sig_type=std_logic lab=ok1}
 C {lab_pin.sym} 1420 380 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {} 1475 355 0 0 0.2 0.2 {}
 T {MIRROR COPIES of the PMOS unit (gate vbp)} 2080 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=MPRF W=96 L=0.5 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=MPRF W=120 L=0.5 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -930 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -870 0 1 {name=l103 sig_type=std_logic lab=vb_rf}
 C {lab_pin.sym} 2080 -900 0 0 {name=l104 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -900 0 1 {name=l105 sig_type=std_logic lab=vdd}
-T {24 fingers: feeds the M1 replica (about 180 uA at tt: M1 gets 1.8 mA; strong enough to charge the RF gates and the benches' 4 pF couplings at wake)} 2175 -925 0 0 0.2 0.2 {}
+T {30 fingers: feeds the M1 replica (about 225 uA at tt: M1 gets about 2.25 mA, which turns the extracted core's own IM3 towards the phase the injection cancels (design note 21); strong enough to charge the RF gates and the benches' 4 pF couplings at wake)} 2175 -925 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -780 0 0 {name=MPLO W=12 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -810 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -750 0 1 {name=l107 sig_type=std_logic lab=vb_lo}

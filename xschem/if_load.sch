@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {if_load: IF load of pec-im2-mixer
-RL1/RL2 from vdd carry M1 and M2 currents (about 1.7 mA each at tt, 0.55 V drop); CL across ifp/ifn sets the IF pole with the next stage's 0.5 pF a side:
+RL1/RL2 from vdd carry M1 and M2 currents (about 2.25 mA each at tt, 0.55 V drop); CL across ifp/ifn sets the IF pole with the next stage's 0.5 pF a side:
 f_p = 1 / (2 pi RL (2 CL + 0.5 pF + wiring)) about 90 MHz at tt (>= 70 MHz budget, 40 MHz limit).
 RL is res_high_po like bias_gen's Rs, so gm1 RL tracks over process (constant-gm bias).} -400 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -300 0 0 {name=p_ifp lab=ifp}
 C {iopin.sym} -600 -260 0 0 {name=p_ifn lab=ifn}
 C {iopin.sym} -600 -220 0 0 {name=p_vdd lab=vdd}
-T {RL: res_high_po W=2.85 L=1.4, about 330 ohm: with M1 at W=200 (gm/I about 15) (2/pi) gm1 RL is about 12.5 dB before losses at a drop of about 0.55 V; 2.85 um wide for matching and current} 0 -120 0 0 0.2 0.2 {}
+T {RL: res_high_po W=2.85 L=0.87, about 242 ohm at tt: M1 at W=200 and 2.25 mA (gm about 29 mS); 0.8 of the former 303 ohm, so the drop stays about 0.55 V at 1.25 times the current; 2.85 um wide for matching and current} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RL1
 W=2.85
-L=1.4
+L=0.87
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ifp}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 250 0 0 0 {name=RL2
 W=2.85
-L=1.4
+L=0.87
 model=res_high_po
 spiceprefix=X
 mult=1}
