@@ -182,3 +182,23 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     copies are written as the layout extracts them, separate fingers with mult. bias_loop and headroom
     with the three drawn blocks extracted: vdeg within 0.3-3.8 mV of vb_ref, the bare M1 within -4.7 to
     +0.6% of the load's current, at every corner; im2_injector still passes LVS.
+
+## Drawn blocks in the sign-off run (extracted; `signoff sim` of twotone at tt with the layout keys)
+
+21. **With the blocks extracted the injection stopped cancelling: IIP3 +3.7 dBm at tt against +4.8 for
+    the conventional mixer (injection gain -1.1 dB; +8.7 dBm and 3.4 dB on the schematic).** Each block
+    extracted alone: im2_injector +8.4 dBm (gain 2.6 dB), gm_stage +6.5 (1.0 dB), quad +5.2 (-0.1 dB).
+    The IM3 bins' phase against 2 phi(f1) - phi(f2) (the odd part of the IF record) shows why: the
+    injected term (the IP's IM3 vector less the conventional copy's) stands at about 45 deg whatever its
+    depth, while the conventional mixer's own IM3 turned from 188 deg (schematic blocks) to 148 deg with
+    gm_stage and quad extracted (their parasitics at the RF and 2 f nodes), 100 deg from opposition.
+    Attempt 1, depth and Mdeg bias (bias_gen MPA W 36-108, MP3 W 12-36, R_x L 34-46): best +4.4 dBm;
+    less injection was always better. Attempt 2, the injector's phase (C2 W 14-36 um, about 0.4-2.6 pF,
+    and MP3 W 6-48 with the injector schematic): the low-pass turns the two IM3 sides oppositely and moved
+    neither far; best +4.7 dBm with the injection nearly off. Attempt 3, M1's current (MPRF W 72-120):
+    the core's own IM3 turns with it, 121, 134, 148, 162, 174 deg, towards the injection's opposite; at
+    W=120 (M1 about 2.25 mA) IIP3 is +5.18 dBm against +4.94 conventional. Taken: MPRF W=120 with RL
+    scaled to 0.8 (242 ohm) to keep the drop; power rises by about 1.6 mW. A full cancellation needs the
+    injected term turned by about 50 deg more, which the RF path through Mdeg and Cdeg (w r Cdeg = 3.7,
+    design review R5) sets, or M1's current beyond the power limit: a gm_stage redesign, for the model to
+    size (IIP3 against Cdeg, Mdeg and M1's bias), not done here.
