@@ -1,10 +1,10 @@
 * wire_loads: estimated wiring and MIM bottom-plate capacitance on the nets between pec-im2-mixer's blocks.
 * Estimates, not extraction: about 0.2 fF/um of metal2/metal3 route at the lengths the floorplan
 * (gm_stage, im2_injector and quad side by side, about 150 um across) implies, plus each MIM's bottom
-* plate at Magic's metal3 area capacitance (12.4 aF/um2, sky130A.tech). A block's share comes out when
-* that block is drawn and simulated extracted.
-* Not reachable from this level: the bottom plate of C1 on node x inside im2_injector (32 x 32 um,
-* about 13 fF, against C1's 2 pF and Rb1's 4.9 kohm: a 0.6% change of the high-pass corner) is left out.
+* plate at Magic's metal3 area capacitance (12.4 aF/um2, sky130A.tech). gm_stage, im2_injector and quad
+* are drawn and simulated extracted: their own wiring and MIM plates come from the extraction, and what
+* stays here is the routing between the blocks (there is no top-level layout), with one overlap: Cc's
+* bottom plate (3 fF on rfp and rfn) is in the extracted injector as well, counted twice.
 .subckt wire_loads rfp rfn lop lon dp dn ifp ifn vdeg vb_rf vb_lo vb_a vb_3 vb_deg vr2 pre pre_b vss
 * RF gates: about 120 um of route to M1/M2 and to Cc, plus Cc's bottom plate (15 x 15 um: 3 fF)
 cw_rfp rfp vss 33f
