@@ -27,9 +27,9 @@ whole, the crossings, the model, the logic's own bench and flow, and the datashe
  rfp,rfn ─┬─► gm_stage: M1,M2 nfet_01v8; Mdeg1,2 triode to vss; Cdeg1,2 to vss; gates biased by vb_rf through RG
           │        └──────── vdeg (both Mdeg gates) ◄────────────────┐
           └─► im2_injector: Cc ─ M1a,M2a (drains joined, node x) ─ Rb1 to vdd
-                   x ─ C1 ─ y ─ R1 to vb_3;  y ─ M3a gate;  M3a drain = vdeg: R2 to vr2, Rb2 to vb_deg, C2 to vss
+                   x ─ C1 ─ y ─ R1 to vb_3;  y ─ M3a gate;  M3a drain = vdeg: R2 and Rb2 to vr2, C2 to vss
                    preset: a transmission gate (pre, pre_b) shorts R1 ─┘
- en ──┬─► bias_gen: constant-gm mirror, start-up, power-down ─► vb_rf vb_lo vb_a vb_3 vb_deg vr2, bias_ok
+ en ──┬─► bias_gen: constant-gm mirror, start-up, power-down, vr2 regulator (Mdeg gate reference) ─► vb_rf vb_lo vb_a vb_3 vr2, bias_ok
       └─► wake_seq (clk from the bench; reset = !en | !bias_ok) ─► pre, ready
 ```
 
@@ -96,7 +96,7 @@ and prints `signoff/pending` and each bench's run time.
 | port | dir | what |
 |---|---|---|
 | vdd, vss | supply | one 1.62-1.98 V supply for the analog blocks and the sequencer's kit cells |
-| rfp, rfn | in | RF gates, DC-biased inside; the bench AC-couples (2 pF) |
+| rfp, rfn | in | RF gates, DC-biased inside; every bench AC-couples them through the same match, 4 pF (benches/rf_match.spice) |
 | lop, lon | in | quad gates, DC-biased inside; the bench AC-couples (2 pF) |
 | ifp, ifn | out | IF, resistive load to vdd; DC-coupled to the next stage |
 | en | in | 1 = on. Drives bias_gen directly (power-down needs no clock) and resets wake_seq while low |
