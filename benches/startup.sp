@@ -54,10 +54,10 @@ cifn ifn 0 0.5p
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(xdut.bias_ok) v(xdut.pre) v(ready) @m.xdut.xcore.xbias.xmprf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(en) v(xdut.bias_ok) v(xdut.pre) v(ready) @m.xdut.xcore.xbias.xmprf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 6u 0 0.25n
 let imir = @m.xdut.xcore.xbias.xmprf.msky130_fd_pr__pfet_01v8[id]
-let im1 = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
+* (no probe into gm_stage: it is drawn and extracted, and its devices are renumbered; design review E3)
 let vdd_f = v(vdd)[length(v(vdd)) - 1]
 let vh = vdd_f / 2
 * ---- supply ramp: from its end at 1 us ----
@@ -91,7 +91,6 @@ let settle_en_ns = 0
 if tlast_e > t_en
   let settle_en_ns = (tlast_e - t_en) * 1e9
 end
-meas tran im1_fin avg im1 from=5.5u to=6u
 let icore = @m.xdut.xcore.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 meas tran icore_fin avg icore from=5.5u to=6u
 let outc = (abs(icore - icore_fin) gt 0.02 * abs(icore_fin)) * (time ge t_en) * (time le 6u) * time
@@ -110,9 +109,7 @@ if settle_ramp_ns > settle_en_ns
   let settle_ns = settle_ramp_ns
 end
 let imir_ua = ifin_e * 1e6
-let im1_ma = im1_fin * 1e3
 echo "imir_ua = $&imir_ua"
-echo "im1_ma = $&im1_ma"
 echo "settle_en_ns = $&settle_en_ns"
 echo "settle_ramp_ns = $&settle_ramp_ns"
 echo "settle_core_en_ns = $&settle_core_en_ns"

@@ -202,3 +202,12 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     injected term turned by about 50 deg more, which the RF path through Mdeg and Cdeg (w r Cdeg = 3.7,
     design review R5) sets, or M1's current beyond the power limit: a gm_stage redesign, for the model to
     size (IIP3 against Cdeg, Mdeg and M1's bias), not done here.
+    The sign-off run of 52ef25e (all rows, drawn blocks extracted) read IIP3 +5.85 dBm at tt and +0.39
+    to +8.89 dBm over the corners (conventional +2.56 to +7.42), injection gain -2.2 to +2.1 dB, and
+    +1.20 to +7.63 dBm over the eight mismatch samples at tt: with the cancellation detuned the residual
+    follows vdeg, which M3a's replica mismatch moves (design review F3). Listed in signoff/pending.
+22. **bias_startup gave no value with gm_stage extracted:** the start-up bench still probed M1's drain
+    current through an @m device name (design review E3); the probe, which fed no row, is gone.
+23. **The latest-phase wake rows missed their own phase check (28.8 ns against 29):** bias_ok rose 1.4 ns
+    later with the extracted blocks and the raised M1 current; t_clk set again (13.5 and 15.9 ns), which
+    `signoff sim system --at t_clk=...` reads as 30.2 ns to the next edge, cm 2.9 / 3.4 mV.
