@@ -8,13 +8,14 @@ cancels the transconductor's own IM3 (M. Asghari and M. Yavari, "An IIP3 enhance
 CMOS active mixers with a source-degenerated transconductance stage", Microelectronics Journal, 2016,
 Section 2).
 
-Status: gm_stage, im2_injector and quad are drawn in Magic Tcl (layout/, DRC and LVS clean by `signoff
-run signoff/BLOCK.toml`) and simulate extracted in signoff/mixer.toml; bias_gen, if_load and the levels
-above are schematics. The corners were reworked on the schematic (design notes 13-19): a regulated Mdeg
-gate reference (bias_loop bench), wider M1, the headroom and noise benches. The figures in the table below
-are the first cut's and are superseded; the schematic figures of this revision, from `signoff sim` runs
-at each corner, are in doc/design-notes.md (notes 13-19). Not yet run on this revision: `bash .ci/run`
-whole, the crossings, the model, the logic's own bench and flow, and the datasheet (`signoff/pending`).
+Status: gm_stage, im2_injector and quad are drawn in Magic Tcl (layout/; `signoff run signoff/BLOCK.toml`
+gives DRC, LVS, extraction and each block's own row) and every row of signoff/mixer.toml simulates them
+extracted; bias_gen, if_load and the levels above are schematics. Met on the drawn blocks: conversion gain,
+IIP3 at typical (+5.85 dBm), IIP3 of at least 0 dBm at every corner, the wake at every corner and at the
+clock's latest phase, power, power-down, the noise estimate, headroom and the regulator's loop. Not met:
+the gain of injection (at least 3 dB at every corner) and IIP3 in every mismatch sample, both listed in
+signoff/pending with their figures and design note 21. Not built yet: the model, the logic's own bench and
+flow, and the datasheet (signoff/pending).
 
 ## Block diagram
 
@@ -33,46 +34,50 @@ whole, the crossings, the model, the logic's own bench and flow, and the datashe
       └─► wake_seq (clk from the bench; reset = !en | !bias_ok) ─► pre, ready
 ```
 
-## Results (schematic, first cut)
+## Results
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit 5d14518 with an empty
-HOME, which ran `signoff run signoff/mixer.toml` whole (SIGNOFF OPEN: every failure is on the pending
-list). All are **schematic** figures (xschem netlists with estimated wire loads; no block is drawn or
-extracted yet). Transistor rows name the bench; "model" rows wait for the model.
+Every figure below is from one run, `signoff run signoff/mixer.toml` (the run CI makes) on commit 52ef25e (figures unchanged by the later commits, which touch only a probe, two clock phases and documents),
+with gm_stage, im2_injector and quad **extracted** from their layouts and if_load, bias_gen and the
+sequencer's kit cells as netlists (schematic); corners tt / slow_cold / slow_hot / fast_cold / fast_hot.
+The two latest-clock-phase rows are from `signoff sim signoff/mixer.toml system --at t_clk=...` on
+commit 4d5befe (their phase set again). The crossings are in doc/crossings.md; every review finding and
+the run that covers it in doc/design_review.rst.
 
-| figure | limit | result | where (bench, corner) |
-|---|---|---|---|
-| conversion gain, differential gate to IF, 20 MHz IF | >= 8 dB | 11.52 dB at tt; 9.85 dB worst | conversion, tt; fast_hot worst of 5 corners |
-| IIP3, with IM2 injection | >= +5 dBm at tt | **+10.4 dBm** (lower side; upper +11.4) | twotone, tt |
-| IIP3, the same leaf cells without injection | reported | +5.0 dBm | twotone_conv, tt |
-| IIP3, every fixed-seed mismatch sample | >= +5 dBm | +8.4 dBm worst of 8 (8.4 to 11.1) | twotone, tt, 8 samples |
-| IM3 slope between -15 and -25 dBm per tone | 3 (reported) | 3.05 lower, 3.08 upper | slope, tt |
-| whole IP from power-down, conversion gain | >= 8 dB | 11.48 dB at tt; 9.84 dB worst | system, tt; fast_hot worst |
-| preset released by 250 ns (pre high then low, ready high) | 1 | 1 at every corner; pre falls 110-142 ns, ready 173-204 ns | system, 5 corners |
-| wake: IF common mode 250 ns after enable | <= 10 mV | **12.6 mV: unmet** (3.2 mV at tt) | system, slow_cold |
-| wake: 20 MHz tone over 200-250 ns | <= 1 dB | 0.16 dB | system, slow_cold |
-| power after wake-up | <= 10 mW | 6.17 mW | system, tt |
-| power-down supply current | <= 1 uA | 5.9 nA (bias_gen 2.4, logic 2.1, injector 0.9, load 0.5 nA; the by-block copy agrees to 0.0006%) | powerdown, fast_hot |
-| bias start-up, mirror current within 2% | <= 100 ns | 38-59 ns from enable; from the end of the supply ramp **159 ns at slow_hot: unmet** (0 at the other corners) | startup (the IP itself), 5 corners |
-| IF pole, quad held | >= 40 MHz | 99.9 MHz at tt; 76.5 MHz worst | ifpole, tt; slow_hot |
-| injector low-pass, upper -3 dB | >= 10 MHz | 28.4 MHz at tt; 16.4 MHz worst | injector, tt; slow_hot |
-| preset switch, R1 / R_on (design review R7) | >= 10 | 40 at tt; **4.5 at slow_cold: unmet** | injector |
-| IF offset, untrimmed, 3 sigma of 8 samples | reported | 30 mV | conversion, tt |
-| IIP3 at every corner, noise figure, model agreement | model rows | not built yet | model |
+| figure | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | bench |
+|---|---|---|---|---|---|---|---|
+| conversion gain, gate to IF, 20 MHz | >= 8 dB | 11.04 | 10.99 | 11.22 | 11.17 | 9.61 | conversion |
+| IIP3, injection on (dBm) | >= +5 at tt; >= 0 every corner (project row) | **+5.85** | +0.39 | +4.16 | +6.11 | +8.89 | twotone |
+| IIP3, the conventional copy in the same run (dBm) | reported | +5.31 | +2.56 | +4.70 | +4.01 | +7.42 | twotone |
+| gain of injection (dB) | >= 3 (project row) | **0.54: unmet** | **-2.18** | **-0.55** | **2.10** | **1.47** | twotone |
+| IIP3, 8 fixed-seed mismatch samples at tt | >= +5 dBm each | **+1.20 to +7.63: 4 unmet** | | | | | twotone |
+| IM3 slope, -15 to -25 dBm a tone | 2.8-3.2 (reported) | 2.99 low, 3.02 high | | | | | slope |
+| whole IP from power-down, conversion gain | >= 8 dB | 11.02 | 10.94 | 11.17 | 11.16 | 9.61 | system |
+| wake: IF common mode at 250 ns (mV) | <= 10 (slow_cold locked; every corner project) | 1.04 | 3.44 | 4.13 | 0.27 | 0.37 | system |
+| wake: 20 MHz tone over 200-250 ns (dB) | <= 1 | 0.012 | 0.057 | 0.049 | 0.003 | 0.002 | system |
+| wake at the latest clock phase (cm mV / tone dB; 30.2 ns from bias_ok to the edge) | <= 10 / <= 1 | | 2.89 / 0.048 | 3.45 / 0.041 | | | system, t_clk |
+| preset released by 250 ns | 1 | 1 | 1 | 1 | 1 | 1 | system |
+| power after wake | <= 10 mW at tt | 9.39 | | | | | system |
+| power-down current | <= 1 uA at fast_hot | | | | | 0.0077 uA | powerdown |
+| bias start-up, mirror within 2% | <= 100 ns | 59 | 69 | 65 | 51 | 51 | startup (from enable; 0 from the supply ramp). These are from the run logs: that run voided the row on a device probe into the extracted M1, since removed; tt on 4d5befe reads 59.2 ns |
+| IF pole (MHz) | >= 40 | 180 | 146 | 142 | 235 | 230 | ifpole |
+| injector low-pass (MHz) | >= 10 | 34.5 | 27.8 | 26.9 | 46.2 | 45.0 | injector |
+| preset switch R1 / R_on | >= 10 (project row) | 58 | 18.1 | 28.9 | 89.5 | 74.3 | injector |
+| DSB NF estimate, 1-20 MHz, two LO states (dB) | <= 14 (project row) | 11.31 | 11.05 | 12.79 | 9.78 | 12.58 | noise |
+| the same, LO phase averaged (dB) | reported | 13.04 | 11.84 | 14.34 | 11.20 | 15.51 | noise |
+| V_DS - V_DSAT, M1 / quad (V) | >= 0.05 | 0.28 / 0.41 | 0.37 / 0.28 | 0.21 / 0.21 | 0.35 / 0.64 | 0.18 / 0.51 | headroom |
+| regulator phase margin / gain margin | >= 45 deg / >= 10 dB | 68 / 22 | 67 / 22 | 69 / 23 | 67 / 21 | 69 / 23 | bias_loop |
+| vdeg - vb_ref (mV) | within 10 | 1.4 | 2.8 | 3.8 | 0.3 | 0.7 | bias_loop |
+| IF offset, untrimmed, 3 sigma of 8 samples | reported | 40 mV | | | | | conversion |
+| IIP3 at every corner, noise figure, model agreement | model rows | not built yet | | | | | model |
 
-Headroom (design review R2; conversion bench, V_DS over the record less V_DSAT): M1 0.28-0.50 V, quad
--0.003 V at slow_hot (0.11-0.45 V elsewhere), Mdeg in triode by 0.06-0.17 V. Not gating but seen in the
-same run: at slow_hot the wake common mode is 98 mV and the tone 0.67 dB from final (the wake rows are
-set at slow_cold only).
+Areas of the drawn blocks (signoff run of each block's configuration): gm_stage 26,269 um2 (the two Cdeg
+arrays most of it), im2_injector 5,314 um2, quad 1,107 um2.
 
-Gain line at tt (design review R5): (2/pi) gm1 RL = (2/pi) x 15.4 mS x 450 ohm = 4.41, 12.9 dB;
-measured 11.5 dB, so switching (the 3 dBm sine LO), Cdeg's H1 loss and the IF pole at 20 MHz take
-1.4 dB together. Cdeg = 13.5 pF meets w r_ds Cdeg >= 5 (1 + gm1 r_ds) at tt (9.8 against 8.7 with
-r_ds = 48 ohm); at the fast corners, where vdeg follows the higher supply and r_ds falls, it does not.
-
-Run times of that CI run (R9; CPU seconds, one thread a run, 8 cores): whole CI 459 s (7.7 min);
-startup 920 s over 5 runs (longest 191 s), twotone 655 s over 9 (78 s), conversion 484 s over 13,
-system 338 s over 5, slope 140 s, twotone_conv 57 s, powerdown, ifpole and injector under 5 s each.
+Run time: the spec check of that run took 3,752 s (62.5 min) on 8 cores, so CI overruns its 30-minute aim.
+The cause: the drawn blocks simulate as separate fingers (gm_stage alone has about 130 devices), and the
+two-tone bench runs the conventional copy beside the IP at 5 corners and 8 mismatch samples; the noise,
+headroom and loop benches run at every corner. CI prints each bench's run count and CPU time
+(scripts/bench_times.py).
 
 ## Set up and run
 
