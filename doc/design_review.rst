@@ -97,12 +97,14 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - the cancellation works at typical only
      - Mdeg's gate reference vb_ref = V_GS + I R_x from the constant-gm core, held on vdeg by a regulator
        on vr2 that senses a replica of the injector's output branch (design notes 13-15)
-     - rows iip3_corners (>= 0 dBm, every corner), injection_gain (>= 3 dB, every corner: open, three
-       attempts recorded, pending injection_gain), bias_loop_* rows, in CI
+     - rows iip3_corners (>= 0 dBm, every corner: +0.39 dBm worst, extracted), injection_gain (>= 3 dB,
+       every corner: open, -2.2 to +2.1 dB extracted, three attempts in design note 21, pending),
+       bias_loop_* rows, in CI
    * - D2
      - high
      - the IP is not awake at 250 ns when hot
-     - the regulated vdeg no longer steps at the preset's release
+     - the regulated Mdeg gate reference and the 1:10 M1 replica: cm error 0.3-4.1 mV, tone within
+       0.06 dB at every corner (extracted)
      - rows wake_common_mode_every_corner and wake_tone_every_corner (``system`` at every corner), in CI
    * - D3
      - high
@@ -195,7 +197,8 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - replica mismatch is not corrected: vdeg - vb_deg has sigma 21.4 mV over 30 seeds at tt (I3a
        against its replica, sigma 8.5%), so Mdeg's r_ds spreads by sigma 11%, wider than its corner spread
      - open: larger-area M3a and replicas, or sensing the real vdeg, would fix it; not done
-     - ``mixer.toml`` row iip3_mismatch (8 fixed-seed samples at tt), in CI
+     - ``mixer.toml`` row iip3_mismatch (8 fixed-seed samples at tt): +1.20 to +7.63 dBm extracted,
+       4 under +5: open, pending
    * - F4
      - low
      - the wake misses 250 ns with 10 pF RF couplings (303 ns at ss, -20 C); the schematic's note said
