@@ -73,7 +73,10 @@ the run that covers it in doc/design_review.rst.
 Areas of the drawn blocks (signoff run of each block's configuration): gm_stage 26,269 um2 (the two Cdeg
 arrays most of it), im2_injector 5,314 um2, quad 1,107 um2.
 
-Run time: the spec check of that run took 3,752 s (62.5 min) on 8 cores, so CI overruns its 30-minute aim.
+Run time: the spec check of that run took 3,752 s (62.5 min) on 8 cores, and `bash .ci/run` on a clean
+clone of 264e63c with an empty HOME took 4,141 s (69 min; SIGNOFF PASS gm_stage, im2_injector, quad with
+its layout fault caught; SIGNOFF OPEN mixer, every failure on the pending list; exit 0), so CI overruns
+its 30-minute aim.
 The cause: the drawn blocks simulate as separate fingers (gm_stage alone has about 130 devices), and the
 two-tone bench runs the conventional copy beside the IP at 5 corners and 8 mismatch samples; the noise,
 headroom and loop benches run at every corner. CI prints each bench's run count and CPU time
