@@ -125,8 +125,10 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
    * - D6
      - low
      - the leaf schematics have no wires
-     - gm_stage, quad, if_load and im2_injector redrawn with wires; bias_gen still label-only: open
-     - reading the schematics; bias_gen comes with the logic and model work
+     - gm_stage, quad and im2_injector redrawn with wires; bias_gen and if_load are still label-only
+       (no N lines): open
+     - counting the wires in each .sch (gm_stage 70, im2_injector 49, quad 35, bias_gen 0, if_load 0);
+       pending row schematic_wires
    * - D7
      - low
      - two document folders
