@@ -211,3 +211,8 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
 23. **The latest-phase wake rows missed their own phase check (28.8 ns against 29):** bias_ok rose 1.4 ns
     later with the extracted blocks and the raised M1 current; t_clk set again (13.5 and 15.9 ns), which
     `signoff sim system --at t_clk=...` reads as 30.2 ns to the next edge, cm 2.9 / 3.4 mV.
+24. **The vr2 regulator misses its 10 mV at ss, 1.62 V, 85 C with res low (11.1 mV; `make crossings`).**
+    Cause: vb_ref is highest there and the pass device MPASS is left about 40 mV, so it runs in triode
+    and the loop gain falls to 14 dB (design review F1, F2). Not mended: the cure (less drop across
+    R2 || Rb2, or a lower vb_ref there) moves the injection depth, which is open (pending:
+    crossing_regulator_headroom).
