@@ -7,17 +7,27 @@
 # Usage: flow/run_flow.sh [OUT]   OUT defaults to $SIGNOFF_DIR (when signoff runs it), else build/flow.
 # Everything is written under OUT (WORK_HOME: results/, logs/, reports/, objects/); the flow's own output
 # goes to OUT/flow.log, so stdout carries only the figures. Exits non-zero when any step fails.
+# Also left in OUT: sta_slow.rpt, sta_fast.rpt (read), sta_*_paths.rpt (the worst paths in full),
+# final_drc.rpt, antenna.rpt, and wake_seq_routed.png (the flow's picture of the routed block).
 #
 # Corners (flow/config.mk): slow = sky130_fd_sc_hd__ss_n40C_1v28, fast = sky130_fd_sc_hd__ff_n40C_1v95,
-# the slowest and fastest Liberty of the kit's sky130_fd_sc_hd/lib. They bound the IP's own box
-# (1.62-1.98 V, -20 to 85 C) from outside: 1.28 V is below the IP's supply, so setup at slow is judged
-# harder than the IP needs.
+# the slowest and fastest Liberty of the kit's sky130_fd_sc_hd/lib (ccsnoise copies aside): timing this
+# routed design with each of the kit's 16 Liberty files, clk to pre took 4.74 ns (longest path) at
+# ss_n40C_1v28 against 3.50 at the next, ss_n40C_1v35, and 0.49 ns (shortest) at ff_n40C_1v95 against
+# 0.52 at ff_100C_1v95. The slow corner lies outside the IP's box (1.62-1.98 V, -20 to 85 C): its 1.28 V
+# judges setup harder than the IP needs. The fast one does not quite cover it: the kit has no Liberty
+# above 1.95 V, so hold is judged at 1.95 V, not at the IP's 1.98 V.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 out=${1:-${SIGNOFF_DIR:-$root/build/flow}}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
+# OUT is emptied of the flow's folders below: never the project's root or one of its source folders
+case "$out" in
+  "$root"|"$root"/flow*|"$root"/rtl*|"$root"/tests*|"$root"/signoff*|"$root"/doc*)
+    echo "run_flow.sh: OUT must be a build folder, not $out" >&2; exit 1 ;;
+esac
 
 : "${PDK_ROOT:?PDK_ROOT is not set (the kit, sky130A)}"
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
@@ -40,7 +50,7 @@ fail() { echo "run_flow.sh: $1 (log: $log)" >&2; tail -n 30 "$log" >&2; exit 1; 
 t0=$(date +%s)
 # a fresh run each time: the flow's make would otherwise keep stale results of an earlier run
 rm -rf "$out/results" "$out/logs" "$out/reports" "$out/objects" "$out"/sta_* \
-    "$out/final_drc.rpt" "$out/antenna.rpt"*
+    "$out/final_drc.rpt" "$out/antenna.rpt"* "$out/wake_seq_routed.png"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
     FLOW_HOME="$FLOW_HOME" >>"$log" 2>&1 || fail "the flow failed"
 for f in 6_final.odb 6_final.gds; do
@@ -50,6 +60,12 @@ done
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
     FLOW_HOME="$FLOW_HOME" drc >>"$log" 2>&1 || fail "the flow's KLayout DRC failed"
 t1=$(date +%s)
+# the flow's own picture of the routed block (its GUI, at the finish step), for a reader; not a check
+if [ -f "$reports/final_all.webp.png" ]; then
+  cp "$reports/final_all.webp.png" "$out/wake_seq_routed.png"
+else
+  echo "run_flow.sh: the flow left no picture of the routed block (final_all.webp.png)" >&2
+fi
 
 # one timing run per corner: the corner's Liberty and its RC rules (max RC at slow, min RC at fast)
 run_sta() {
