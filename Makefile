@@ -4,6 +4,7 @@
 #   make sim BENCH=conversion CORNER=tt    one bench at one corner, through signoff's simulator
 #   make signoff            the sign-off run on signoff/mixer.toml
 #   make crossings          the crossing corners, outside CI (doc/crossings.md)
+#   make flow               wake_seq through the kit's stock OpenROAD flow (sky130hd), timed at slow and fast
 # Needs PDK_ROOT (the kit, sky130A), xschem, ngspice, iverilog, yosys, python3 with numpy and pytest.
 
 SHELL      := /bin/bash
@@ -15,7 +16,7 @@ BENCH      ?= conversion
 CORNER     ?= tt
 PYTHON     ?= python3
 
-.PHONY: all build netlists layouts test sim signoff crossings clean
+.PHONY: all build netlists layouts test sim signoff crossings flow clean
 all: build
 
 include scripts/logic.mk
@@ -48,6 +49,10 @@ signoff: build
 # the crossings (outside CI; results, failures too, go into doc/crossings.md with this command)
 crossings: build
 	set -o pipefail; signoff run signoff/crossings/crossings.toml 2>&1 | tee build/crossings.txt
+
+# the wake sequencer through the kit's stock OpenROAD flow (sky130hd), timed at slow and fast (about 75 s on 2 cores)
+flow:
+	PDK_ROOT=$(PDK_ROOT) bash flow/run_flow.sh build/flow
 
 clean:
 	rm -rf build
