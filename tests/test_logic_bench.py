@@ -18,7 +18,7 @@ def read(name):
 
 
 def test_known_passing_check_log():
-    r = lb.parse_check_log(read("check_pass_32.log"), 32)
+    r = lb.parse_check_log(read("check_pass_32.txt"), 32)
     assert r["failures"] == 0
     assert r["compared_cycles"] == 8312
     assert r["cycles"] == 8314
@@ -26,31 +26,31 @@ def test_known_passing_check_log():
 
 def test_known_failing_check_log_counts_all_failures():
     # 1414 failures of which 20 are printed: the count is the result line's, not the printed lines'
-    r = lb.parse_check_log(read("check_fault_44.log"), 44)
+    r = lb.parse_check_log(read("check_fault_44.txt"), 44)
     assert r["failures"] == 1414
     assert r["compared_cycles"] == 7598
 
 
 def test_check_log_at_the_wrong_clock_fails():
     with pytest.raises(lb.BenchError):
-        lb.parse_check_log(read("check_pass_32.log"), 44)
+        lb.parse_check_log(read("check_pass_32.txt"), 44)
 
 
-@pytest.mark.parametrize("name", ["check_truncated.log", "check_garbled.log"])
+@pytest.mark.parametrize("name", ["check_truncated.txt", "check_garbled.txt"])
 def test_broken_check_logs_fail(name):
     with pytest.raises(lb.BenchError):
         lb.parse_check_log(read(name), 44 if "truncated" in name else 32)
 
 
 def test_check_log_cut_before_done_fails():
-    text = read("check_pass_32.log").replace("LOGIC_DONE", "")
+    text = read("check_pass_32.txt").replace("LOGIC_DONE", "")
     with pytest.raises(lb.BenchError):
         lb.parse_check_log(text, 32)
 
 
 def test_printed_mismatches_must_agree_with_the_count():
     # one MISMATCH line dropped from the failing log: the log is inconsistent
-    lines = read("check_fault_44.log").splitlines()
+    lines = read("check_fault_44.txt").splitlines()
     text = "\n".join(lines[1:])
     with pytest.raises(lb.BenchError):
         lb.parse_check_log(text, 44)
@@ -64,20 +64,20 @@ def test_empty_log_fails():
 
 
 def test_known_reset_logs():
-    ok = lb.parse_reset_log(read("reset_pass.log"))
+    ok = lb.parse_reset_log(read("reset_pass.txt"))
     assert (ok["unknowns"], ok["wrong"], ok["checks"]) == (0, 0, 20)
-    bad = lb.parse_reset_log(read("reset_fault.log"))
+    bad = lb.parse_reset_log(read("reset_fault.txt"))
     assert (bad["unknowns"], bad["wrong"]) == (0, 2)
 
 
 def test_reset_test_that_did_not_start_unknown_fails():
     with pytest.raises(lb.BenchError):
-        lb.parse_reset_log(read("reset_start_known.log"))
+        lb.parse_reset_log(read("reset_start_known.txt"))
 
 
 def test_reset_log_of_the_wrong_kind_fails():
     with pytest.raises(lb.BenchError):
-        lb.parse_reset_log(read("check_pass_32.log"))
+        lb.parse_reset_log(read("check_pass_32.txt"))
 
 
 def _runs(compared, failures, unknowns, wrong):
