@@ -16,7 +16,7 @@ BENCH      ?= conversion
 CORNER     ?= tt
 PYTHON     ?= python3
 
-.PHONY: all build netlists layouts test sim signoff crossings flow clean
+.PHONY: all build netlists layouts test sim signoff crossings flow logic-bench clean
 all: build
 
 include scripts/logic.mk
@@ -49,6 +49,10 @@ signoff: build
 # the crossings (outside CI; results, failures too, go into doc/crossings.md with this command)
 crossings: build
 	set -o pipefail; signoff run signoff/crossings/crossings.toml 2>&1 | tee build/crossings.txt
+
+# the wake sequencer's self-checking bench and reset test in Icarus (RTL and kit-cell netlist)
+logic-bench: logic
+	$(PYTHON) scripts/logic_bench.py build/logic_bench
 
 # the wake sequencer through the kit's stock OpenROAD flow (sky130hd), timed at slow and fast (about 75 s on 2 cores)
 flow:
