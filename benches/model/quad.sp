@@ -1,0 +1,48 @@
+model_quad: the quad and load's own IM3, a short block two-tone, for the model of pec-im2-mixer
+* The floor term of the model (architecture, Model): quad and if_load alone, the LO running as in the
+* two-tone bench (3 dBm available, unterminated, through 2 pF; vb_lo from bias_gen), 0.5 pF of next
+* stage a side, driven at the quad's sources dp and dn by M1's stand-in: bench current sources carrying
+* M1's operating current i0 and two tones of irf a side (2.420 and 2.430 GHz, antiphase on dn), so
+* the IM3 at the IF is the quad's and the load's own. The model refers it to the gate through H1.
+* The transient starts from the operating point; the record is the last 200 ns of 300 ns.
+* Parameters (NAME_params.spice, written by the model): i0, irf (A).
+* Writes quad_tran.txt (time vif).
+
+.include $ROOT/spice/wire_loads.spice
+
+vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 50
+.param vlo=0.894
+
+vlop los_p 0 dc 0 sin(0 {vlo/2} 2.4e9)
+vlon los_n 0 dc 0 sin(0 {-vlo/2} 2.4e9)
+rlop los_p loa_p 25
+rlon los_n loa_n 25
+clop loa_p lop 2p
+clon loa_n lon 2p
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
+
+* M1's stand-in on each side: its operating current and the two tones (antiphase on dn)
+idp1 dp 0 dc {i0} sin({i0} {irf} 2.42e9)
+idp2 dp 0 dc 0 sin(0 {irf} 2.43e9)
+idn1 dn 0 dc {i0} sin({i0} {-irf} 2.42e9)
+idn2 dn 0 dc 0 sin(0 {-irf} 2.43e9)
+
+xquad lop lon dp dn ifp ifn vb_lo 0 quad
+xload ifp ifn vdd if_load
+xbias en vb_rf vb_lo vb_a vb_3 vb_deg vr2 bias_ok vb_deg vdd 0 bias_gen
+xwl 0 0 lop lon dp dn ifp ifn 0 vb_rf vb_lo vb_a vb_3 vb_deg vr2 0 0 0 wire_loads
+
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn)
+tran 5p 300n 0 5p
+let vif = v(ifp) - v(ifn)
+wrdata quad_tran.txt vif
+.endc
+.end

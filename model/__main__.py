@@ -1,0 +1,52 @@
+"""The model bench: `python3 -m model [--no-noise]`, a command bench of signoff/mixer.toml.
+
+Runs the block simulations of one corner in $SIGNOFF_DIR, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+(the cells, extracted where drawn), evaluates the Volterra model (model.volterra, the reference's
+Section 2) and the noise estimate, and prints one `name = number` a line:
+
+    iip3_dbm            IIP3 at 10 MHz spacing, the worse side (model.iip3_dbm)
+    nf_dsb_db           DSB noise figure over a 1-20 MHz IF, an estimate from .noise (model.nf_dsb_db)
+    nf_phase_avg_db     the same with the quad's noise averaged over eight LO phases (reported)
+    cg_db               conversion gain, differential gate to differential IF, 20 MHz IF
+    iip3_<N>mhz_dbm     IIP3 at N MHz spacing, 1 to 40 MHz
+    h3_uninjected_sign  -1: the transconductor's own H3 is compressive (injection can cancel it), +1 not;
+    h3_uninjected_compressive  1 when it is compressive, else 0
+    ... and the inputs (gm1, g'm1, g''m1, body ratio, r_ds,deg, g_m,deg, Cdeg, D2) for the record.
+
+Any failed simulation or unreadable output prints nothing but the reason (stderr) and exits 1.
+"""
+
+import os
+import sys
+
+from .mixer import simulate
+from .volterra import ModelError
+
+
+def main(argv):
+    noise = "--no-noise" not in argv[1:]
+    env = {k: os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")}
+    missing = [k for k, v in env.items() if not v]
+    if missing:
+        print(f"model: {', '.join(missing)} not set (the model runs as a signoff command bench)",
+              file=sys.stderr)
+        return 1
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(env[k]):
+            print(f"model: {k} = {env[k]} is not a file", file=sys.stderr)
+            return 1
+    try:
+        res = simulate(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                       float(env["SIGNOFF_TEMP"]), noise=noise)
+    except (ModelError, ValueError, OSError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+    print("model: Volterra kernels (the reference's Section 2) from block simulations at this corner; "
+          "the noise figure is an estimate from .noise at both switch states")
+    for k, v in res.items():
+        print(f"{k} = {v:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

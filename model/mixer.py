@@ -1,0 +1,267 @@
+"""The mixer's model at one corner: its block simulations read into the Volterra kernels, IIP3 against
+tone spacing, conversion gain and the noise estimate.
+
+Inputs (block simulations, benches/model/ and benches/noise.sp, at the corner and with the cells of
+$SIGNOFF_NETLIST, extracted where drawn):
+- op: M1's gate, source and drain voltages and vdeg at the IP's own operating point;
+- devices: M1 alone swept in V_G x V_S about its operating point (its drain held), fitted to the Taylor
+  coefficients a[m][n] (body term in); Mdeg alone at its operating V_DS: r_ds,deg and g_m,deg; one
+  Cdeg plate's capacitance at 2.4 GHz, times the netlist's plate count, plus the netlist's wiring C on s1;
+- d2: D2(w1, -w2) at 10 MHz spacing and D2(w1, w1) from a two-tone transient of im2_injector alone;
+  the IM2 path's shape over 1-40 MHz from an .ac of the same circuit carries D2 to other spacings
+  (the generator's square law is memoryless and its gates' coupling flat over 2.42-2.46 GHz, so only
+  the path from the generator's node x to vdeg depends on the spacing);
+- quad: the quad and load's transimpedance G and own IM3 kernel Q3 from a current-driven block two-tone;
+- noise: the noise bench's frozen-LO runs, combined by im2mix.noise (an estimate from .noise).
+"""
+
+import math
+import os
+
+import numpy as np
+
+from . import blocks, netlist
+from .volterra import (ModelError, Transconductor, compressive, dbm_of_gate_amplitude, iip3_amplitude,
+                       im3_sides, iip3_dbm, taylor2d)
+
+F1 = 2.420e9                 # the lower tone (LO 2.400 GHz)
+F_LO = 2.400e9
+DF_REF = 10e6                # the specification's spacing, and the d2 deck's
+SPACINGS = (1e6, 2e6, 5e6, 10e6, 20e6, 40e6)
+PAV_DBM = -15.0              # the d2 deck's drive, as the two-tone bench
+I_RF = 0.5e-3                # the quad deck's tone current a side (about H1 times the two-tone level)
+T_WIN = 200e-9               # analysis windows: the last 200 ns
+DT = 5e-12
+FLOOR_MARGIN = 10.0          # a product must stand 10x (20 dB) over the odd-bin floor to be read
+TWO_PI = 2 * math.pi
+
+
+def phasor(t, x, f, t_end, span=T_WIN, dt=DT):
+    """Complex amplitude of x at frequency f over [t_end - span, t_end), on absolute time: x is
+    Re(X exp(j 2 pi f t)). span must hold whole periods of f."""
+    cycles = span * f
+    if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+        raise ModelError(f"a {span * 1e9:.0f} ns window holds {cycles:.4f} periods of {f / 1e6:.3f} MHz")
+    if t[0] > t_end - span + 1e-15 or t[-1] < t_end - 1e-15:
+        raise ModelError(f"the record ({t[0]:.3g}..{t[-1]:.3g} s) does not cover the window")
+    n = int(round(span / dt))
+    grid = t_end - span + dt * np.arange(n)
+    xs = np.interp(grid, t, x)
+    return 2.0 / n * np.sum(xs * np.exp(-2j * np.pi * f * grid))
+
+
+def floor_of(t, x, t_end, freqs):
+    """The largest amplitude of x on the given (empty) frequencies: the record's numerical floor."""
+    return max(abs(phasor(t, x, f, t_end)) for f in freqs)
+
+
+# ---- reading each block simulation ------------------------------------------------------------------
+
+def read_m1(path):
+    c = blocks.read_columns(path, ["dvg", "dvs", "id"])
+    if len(c["id"]) != 169:
+        raise ModelError(f"{path}: {len(c['id'])} points, the 13 x 13 sweep has 169")
+    a = taylor2d(c["dvg"], c["dvs"], c["id"], order=3, fit_order=5)
+    i0 = a.pop((0, 0))
+    return a, i0
+
+
+def read_deg(path):
+    c = blocks.read_columns(path, ["dvd", "dvg", "id"])
+    if len(c["id"]) != 81:
+        raise ModelError(f"{path}: {len(c['id'])} points, the 9 x 9 sweep has 81")
+    a = taylor2d(c["dvd"], c["dvg"], c["id"], order=1, fit_order=3)
+    gds, gm = a[(1, 0)], a[(0, 1)]
+    if gds <= 0:
+        raise ModelError(f"{path}: Mdeg's output conductance {gds} S is not positive")
+    return 1.0 / gds, gm
+
+
+def read_cmim(path, f=2.4e9):
+    c = blocks.read_columns(path, ["ir", "ii"])
+    return abs(c["ii"][0]) / (TWO_PI * f)
+
+
+def read_d2(tran_path, ac_path, df=DF_REF):
+    """D2 at the reference spacing and at 2 w1, and the IM2 path's shape (frequencies, complex)."""
+    c = blocks.read_columns(tran_path, ["time", "vp", "vn", "vdg"])
+    t, x, y = c["time"], (c["vp"] - c["vn"]) / 2, c["vdg"]
+    t_end = t[-1]
+    x1 = phasor(t, x, F1, t_end)
+    x2 = phasor(t, x, F1 + df, t_end)
+    y_d = phasor(t, y, df, t_end)
+    y_2w = phasor(t, y, 2 * F1, t_end)
+    fl = floor_of(t, y, t_end, [5e6, 15e6, 25e6, 35e6])
+    if abs(y_d) < FLOOR_MARGIN * fl:
+        raise ModelError(f"{tran_path}: vdeg's IM2 ({abs(y_d):.3g} V) is within 20 dB of the floor ({fl:.3g} V)")
+    d2_ref = y_d / (x1 * np.conj(x2))
+    d2_2w = 2 * y_2w / x1 ** 2
+    a = blocks.read_columns(ac_path, ["frequency", "vr", "vi"])
+    shape_f, shape = a["frequency"], a["vr"] + 1j * a["vi"]
+    if shape_f.min() > 1e6 * 1.001 or shape_f.max() < 40e6 * 0.999:
+        raise ModelError(f"{ac_path}: the IM2 path's shape does not span 1-40 MHz")
+    return d2_ref, d2_2w, shape_f, shape, x1
+
+
+class D2:
+    """D2(wa, wb) for the kernels: near the spacing, the measured value carried along the IM2 path's
+    shape; near 2 w1, the measured D2(w1, w1); conjugate for negative sums (a real system)."""
+
+    def __init__(self, d2_ref, d2_2w, shape_f, shape, df_ref=DF_REF, scale=1.0):
+        self.ref, self.two_w = d2_ref * scale, d2_2w * scale
+        self.f, self.shape = shape_f, shape
+        self.at_ref = self.path(df_ref)
+
+    def path(self, f):
+        if f < self.f.min() * 0.999 or f > self.f.max() * 1.001:
+            raise ModelError(f"D2 is not known at {f / 1e6:.3f} MHz")
+        return np.interp(f, self.f, self.shape.real) + 1j * np.interp(f, self.f, self.shape.imag)
+
+    def __call__(self, wa, wb):
+        s = (wa + wb) / TWO_PI
+        f = abs(s)
+        if f < 100e6:
+            v = self.ref * self.path(f) / self.at_ref
+        elif abs(f - 2 * F1) < 200e6:
+            v = self.two_w
+        else:
+            raise ModelError(f"D2 is not known at {f / 1e6:.1f} MHz")
+        return v if s >= 0 else np.conj(v)
+
+
+def read_quad(path, irf=I_RF, df=DF_REF):
+    """The quad and load's transimpedance at each tone and IM3 kernels, lower and upper side."""
+    c = blocks.read_columns(path, ["time", "vif"])
+    t, v = c["time"], c["vif"]
+    t_end = t[-1]
+    x1 = x2 = -1j * irf            # sin(w t) = Re(-j exp(j w t)): the dp side's tones
+    f_if1, f_if2 = F1 - F_LO, F1 + df - F_LO
+    fl_lo, fl_hi = 2 * f_if1 - f_if2, 2 * f_if2 - f_if1
+    v1, v2 = phasor(t, v, f_if1, t_end), phasor(t, v, f_if2, t_end)
+    vl, vh = phasor(t, v, fl_lo, t_end), phasor(t, v, fl_hi, t_end)
+    fl = floor_of(t, v, t_end, [5e6, 15e6, 25e6, 35e6])
+    g1, g2 = v1 / x1, v2 / x2
+    q3l = vl / (0.75 * x1 ** 2 * np.conj(x2))
+    q3h = vh / (0.75 * x2 ** 2 * np.conj(x1))
+    above = min(abs(vl), abs(vh)) >= FLOOR_MARGIN * fl
+    return {"g1": g1, "g2": g2, "q3l": q3l, "q3h": q3h, "floor_v": fl, "above": above,
+            "im3_low_dbc": 20 * math.log10(abs(vl) / abs(v1)),
+            "im3_high_dbc": 20 * math.log10(abs(vh) / abs(v2))}
+
+
+# ---- the corner ---------------------------------------------------------------------------------------
+
+def simulate(run_dir, header, netlist_path, temp_c, noise=True):
+    """Every block simulation of one corner, then the model. Returns an ordered dict of figures."""
+    with open(netlist_path) as f:
+        geo = netlist.gm_stage(f.read())
+    blocks.run("op", run_dir, header, netlist_path, {}, ["op.txt"])
+    op = blocks.read_pairs(os.path.join(run_dir, "op.txt"))
+    for k in ("vg_m1", "vs_m1", "vd_m1_cross", "vd_m1_peak", "vdeg"):
+        if k not in op:
+            raise ModelError(f"op.txt has no {k}")
+    vd0 = 0.5 * (op["vd_m1_cross"] + op["vd_m1_peak"])
+    (w1, l1, n1), (wd, ld, nd), (wc, lc, nc) = geo["m1"], geo["deg"], geo["cdeg"]
+    blocks.run("devices", run_dir, header, netlist_path,
+               {"vg0": op["vg_m1"], "vs0": op["vs_m1"], "vd0": vd0, "vdeg0": op["vdeg"],
+                "w_m1": w1, "l_m1": l1, "n_m1": n1, "w_deg": wd, "l_deg": ld, "n_deg": nd,
+                "w_cdeg": wc, "l_cdeg": lc},
+               ["m1.txt", "deg.txt", "cmim.txt"])
+    a, i0 = read_m1(os.path.join(run_dir, "m1.txt"))
+    r_deg, gm_deg = read_deg(os.path.join(run_dir, "deg.txt"))
+    c_plate = read_cmim(os.path.join(run_dir, "cmim.txt"))
+    c_src = nc * c_plate + geo["c_wire_s1"]
+    blocks.run("d2", run_dir, header, netlist_path, {"vd0": vd0, "pav_dbm": PAV_DBM},
+               ["d2_tran.txt", "d2_ac.txt"])
+    d2_ref, d2_2w, shape_f, shape, _ = read_d2(os.path.join(run_dir, "d2_tran.txt"),
+                                                 os.path.join(run_dir, "d2_ac.txt"))
+    d2 = D2(d2_ref, d2_2w, shape_f, shape)
+    blocks.run("quad", run_dir, header, netlist_path, {"i0": i0, "irf": I_RF}, ["quad_tran.txt"])
+    q = read_quad(os.path.join(run_dir, "quad_tran.txt"))
+    return evaluate(a, i0, r_deg, gm_deg, c_src, c_plate * nc, d2, q, run_dir, header, netlist_path,
+                    temp_c, noise)
+
+
+def floor_terms(q, tc, w1, w2):
+    """The quad's floor as the kernel pair for im3_sides. Under the record's floor, the floor itself
+    bounds it, taken in phase with the transconductor's own H3 (the worse case)."""
+    if q["above"]:
+        return ((q["q3l"], q["g1"]), (q["q3h"], q["g2"]))
+    bound = q["floor_v"] / (0.75 * I_RF ** 3)
+    out = []
+    for (wa, wb), g in (((w1, w2), q["g1"]), ((w2, w1), q["g2"])):
+        h = tc.h3(wa, wa, -wb)
+        ha, hb = tc.h1(wa), tc.h1(wb)
+        ref = ha ** 2 * np.conj(hb) / g
+        phase = np.angle(h) - np.angle(ref)
+        out.append((bound * np.exp(1j * phase), g))
+    return tuple(out)
+
+
+def evaluate(a, i0, r_deg, gm_deg, c_src, c_deg, d2, q, run_dir, header, netlist_path, temp_c,
+             noise=True):
+    tc = Transconductor(a, r_deg, c_src, gm_deg, d2)
+    w1 = TWO_PI * F1
+    res = {}
+    w2 = TWO_PI * (F1 + DF_REF)
+    floor = floor_terms(q, tc, w1, w2)
+    worst, low, high = iip3_dbm(tc, w1, w2, floor)
+    res["iip3_dbm"] = worst
+    res["iip3_low_dbm"] = low
+    res["iip3_high_dbm"] = high
+    # the transconductor alone, uninjected, and the quad's own intercept, for the budget
+    h1a, h1b, h3l, h3h = im3_sides(tc, w1, w2)
+    res["iip3_gm_stage_dbm"] = min(dbm_of_gate_amplitude(iip3_amplitude(h1a, h3l)),
+                                   dbm_of_gate_amplitude(iip3_amplitude(h1b, h3h)))
+    h3u = tc.h3(w1, w1, -w2, injected=False)
+    h3uh = tc.h3(w2, w2, -w1, injected=False)
+    res["iip3_uninjected_dbm"] = min(dbm_of_gate_amplitude(iip3_amplitude(h1a, h3u)),
+                                     dbm_of_gate_amplitude(iip3_amplitude(h1b, h3uh)))
+    sign, ph = compressive(tc, w1, w2)
+    res["h3_uninjected_sign"] = sign
+    res["h3_uninjected_compressive"] = 1 if sign < 0 else 0
+    res["h3_uninjected_phase_deg"] = ph
+    inj = h3l - h3u
+    res["injected_term_phase_deg"] = math.degrees(np.angle(inj / h1a))
+    res["injected_over_own"] = abs(inj) / abs(h3u)
+    fl = floor[0][0] * h1a ** 2 * np.conj(h1b) / floor[0][1]
+    res["floor_iip3_dbm"] = dbm_of_gate_amplitude(iip3_amplitude(h1a, fl))
+    res["quad_im3_above_floor"] = 1 if q["above"] else 0
+    # conversion gain: differential gate (2 A) to differential IF (G H1 A)
+    res["cg_db"] = 20 * math.log10(abs(q["g1"] * h1a) / 2)
+    for df in SPACINGS:
+        w2s = TWO_PI * (F1 + df)
+        fs = floor_terms(q, tc, w1, w2s)
+        res[f"iip3_{df / 1e6:g}mhz_dbm"] = iip3_dbm(tc, w1, w2s, fs)[0]
+    # inputs, for the record
+    res["gm1_ms"] = 1e3 * a[(1, 0)]
+    res["gm1_prime_ms_per_v"] = 1e3 * a[(2, 0)]
+    res["gm1_second_ms_per_v2"] = 1e3 * a[(3, 0)]
+    res["body_ratio"] = -a[(0, 1)] / a[(1, 0)]
+    res["i_m1_ma"] = 1e3 * i0
+    res["r_deg_ohm"] = r_deg
+    res["gm_deg_ms"] = 1e3 * gm_deg
+    res["c_deg_pf"] = 1e12 * c_deg
+    res["c_source_pf"] = 1e12 * c_src
+    res["w_r_c"] = w1 * r_deg * c_src
+    res["d2_mag"] = abs(d2.ref)
+    res["d2_phase_deg"] = math.degrees(np.angle(d2.ref))
+    res["d2_2w_mag"] = abs(d2.two_w)
+    res["quad_im3_low_dbc"] = q["im3_low_dbc"]
+    res["h1_ms"] = 1e3 * abs(h1a)
+    if noise:
+        from im2mix import noise as nz
+        blocks.run("noise", run_dir, header, netlist_path, {},
+                   ["conv_gain.txt"] + [f"nrf_{k}" for k in (0, 1)] + [f"hrf_{k}" for k in (0, 1)]
+                   + [f"nif_{k}" for k in range(10)] + [f"zif_{k}" for k in (0, 1)],
+                   src=blocks.NOISE_DECK)
+        try:
+            n = nz.measure(run_dir, temp_c)
+        except nz.NoiseError as e:
+            raise ModelError(f"noise: {e}") from None
+        res["nf_dsb_db"] = n["nf_dsb_db"]
+        res["nf_phase_avg_db"] = n["nf_phase_avg_db"]
+        for k, v in n.items():
+            if k.startswith("share_"):
+                res[f"noise_{k}"] = v
+    return res
