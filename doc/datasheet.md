@@ -3,7 +3,8 @@
 2.4 GHz double-balanced active downconversion mixer with IM2-injection IIP3 enhancement, SKY130 (sky130A).
 This sheet was written on 2026-12-23 and describes the revision of commit 268a4d4. Every figure names the
 run that made it; **Sources and runs** at the end lists those runs. Nothing was simulated to write
-this sheet. Every figure was copied from the run outputs and project documents named there.
+this sheet. Every figure was copied, or worked out by arithmetic, from the run outputs, project
+documents and the kit's Liberty named in the text.
 
 ## Description
 
