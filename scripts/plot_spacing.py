@@ -11,8 +11,8 @@ unless --table-only, draws them. A missing corner, a missing figure or a line it
 with exit 1; a missing matplotlib stops it with exit 2 after the table, and no picture is written.
 
 The PNG says in its own text that this script generated it and from which folder.
-Where this script was written matplotlib was not installed for python3: its table and its failures on a
-missing or garbled log were run there, its drawing (plot()) was not, and no PNG was made.
+doc/iip3_vs_spacing.png was drawn by it (matplotlib 3.11) from the default folder, the model runs of
+`signoff sim signoff/scratch_model.toml model --samples 0` on the revision of commit 268a4d4.
 """
 
 import os

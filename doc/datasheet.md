@@ -249,10 +249,10 @@ The injection is tuned at 10 MHz spacing, and the model's IIP3 peaks there at ev
 0.2-1.6 dB lower at the other spacings from 1 to 40 MHz. At slow_cold the model's IIP3 is below 0 dBm at
 every spacing.
 
-**Plot not made.** The plot doc/iip3_vs_spacing.png was not made, because matplotlib is not installed
-for python3 on this machine. Nothing was installed to make it. scripts/plot_spacing.py draws it where
-matplotlib is installed, but its drawing part has not been run. Its table part was run, and it gave the
-table above.
+![IIP3 against tone spacing, the model at the five corners](iip3_vs_spacing.png)
+
+doc/iip3_vs_spacing.png was drawn by scripts/plot_spacing.py (matplotlib 3.11, installed with pip for
+it) from the same model runs as the table above.
 
 ### The model's terms and inputs (M, per corner)
 
