@@ -11,6 +11,7 @@ Section 2) and the noise estimate, and prints one `name = number` a line:
     iip3_<N>mhz_dbm     IIP3 at N MHz spacing, 1 to 40 MHz
     h3_uninjected_sign  -1: the transconductor's own H3 is compressive (injection can cancel it), +1 not;
     h3_uninjected_compressive  1 when it is compressive, else 0
+    injected_term_phase_deg  the injected term of H3 against the opposite of the own H3 (0: it cancels)
     ... and the inputs (gm1, g'm1, g''m1, body ratio, r_ds,deg, g_m,deg, Cdeg, D2) for the record.
 
 Any failed simulation or unreadable output prints nothing but the reason (stderr) and exits 1.

@@ -222,7 +222,8 @@ def evaluate(a, i0, r_deg, gm_deg, c_src, c_deg, d2, q, run_dir, header, netlist
     res["h3_uninjected_compressive"] = 1 if sign < 0 else 0
     res["h3_uninjected_phase_deg"] = ph
     inj = h3l - h3u
-    res["injected_term_phase_deg"] = math.degrees(np.angle(inj / h1a))
+    # the injected term's phase against the opposite of the own H3: 0 is exact cancellation's phase
+    res["injected_term_phase_deg"] = math.degrees(np.angle(inj / -h3u))
     res["injected_over_own"] = abs(inj) / abs(h3u)
     fl = floor[0][0] * h1a ** 2 * np.conj(h1b) / floor[0][1]
     res["floor_iip3_dbm"] = dbm_of_gate_amplitude(iip3_amplitude(h1a, fl))

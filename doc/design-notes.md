@@ -216,3 +216,26 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     and the loop gain falls to 14 dB (design review F1, F2). Not mended: the cure (less drop across
     R2 || Rb2, or a lower vb_ref there) moves the injection depth, which is open (pending:
     crossing_regulator_headroom).
+25. **The model reads IIP3 -0.02 dBm at slow_cold against 0 (python3 -m model, drawn blocks extracted,
+    `signoff sim` of the model bench on 268a4d4; tt +4.26, slow_hot +3.44, fast_cold +3.60, fast_hot
+    +9.06 dBm; the transistors' two-tone, signoff run of 52ef25e, +5.85 at tt and +0.39 at slow_cold).**
+    Cause: the quad and load's own IM3 dominates, not the transconductor's. The model's floor term
+    (quad, if_load and bias_gen's vb_lo alone, driven at dp/dn by M1's current and two tones, LO as the
+    benches run it) refers to the gate at -0.30 dBm at slow_cold and +3.75 at tt, while gm_stage with its
+    injection alone reads +6.5 and +10.5 dBm. The quad's kernel Q3 is the same at 0.25 and 0.5 mA a tone
+    (a cubic, not compression); it is 4 dB larger on the extracted quad than on its schematic.
+    What was tried, on the model's block records (slow_cold unless named): (1) the injection's depth
+    (D2 x 0 to 1.5) and phase (-40 to +40 deg): best +0.04 dBm, at 1.25-1.5 times today's D2 and today's
+    phase; (2) the quad's switch width on its schematic: W = 48 um halves Q3 (-7 dB of IM3, conversion
+    transimpedance up 1%), W = 192 um raises it 3 dB, so the switches' capacitance at dp, not their
+    overdrive, sets it; a smaller LO (-3 dB) lowers Q3 by 4 dB, a larger one (+3 dB) raises it 4 dB;
+    (3) vb_lo moved by -0.2, +0.2 and +0.4 V: Q3 +0.4, -0.4 and -1.3 dB, but +0.2 V already leaves the
+    quad's headroom row (50 mV at the LO peak) with nothing. Not taken: W = 48 um doubles the switch's
+    on-resistance, against the quad's own 30 ohm row (18.5-23.1 ohm now; the row's reason: at most 4.6%
+    of the RF current diverted); a quad of W about 64-80 um with a re-drawn layout is the way the model
+    points to, not done here. Listed in signoff/pending (mixer:spec:iip3_model).
+26. **The second circuit fault first had no model row to fail:** the model's IIP3 is carried by the quad's
+    floor, so a C1 or R1 a decade off moves it by 1-1.4 dB only (on the model at tt: C1 / 10 turns D2
+    by +55 deg and cuts it to a third; R1 / 10 by +36 deg). The row model_injection_phase now holds the
+    injected term within 45 deg of the own H3's opposite at every corner, which the injection's tuning
+    is for (2 to 18 deg over the corners); C1 a decade small turns it by about 55 deg.
