@@ -1,7 +1,7 @@
 system: the whole pec-im2-mixer from power-down: enable, sequencer, bias start, preset release, conversion
-* The IP is im2_mixer, as shipped; its sequencer runs as RTL in Icarus through d_cosim, with the kit's
-* output buffers at transistor level (spice/wake_seq_cosim.spice): the deck maps the subcircuit
-* wake_seq onto that view, so im2_mixer's own wiring of pre, ready and bias_ok is what runs.
+* The IP is im2_mixer, as shipped, its sequencer included: wake_seq's synthesised kit cells at
+* transistor level (build/spice/wake_seq.spice, made by `make logic`; signoff supplies the kit cells it
+* uses), so no bridge or behavioural model sits between the IP's blocks (design review D8).
 * Stimulus: the transient starts at the power-down operating point (en = 0); en rises at 20 ns through
 * 50 ohm with a 200 ps edge; the 32 MHz clock runs through 50 ohm with 200 ps edges; one RF tone at
 * 2.420 GHz (-30 dBm available) and the LO (3 dBm available) run from t = 0 through the bench's RF match (benches/rf_match.spice).
@@ -19,13 +19,8 @@ system: the whole pec-im2-mixer from power-down: enable, sequencer, bias start, 
 .include $ROOT/benches/rf_match.spice
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/im2_core.spice
-.include $ROOT/spice/wake_seq_cosim.spice
+.include $ROOT/build/spice/wake_seq.spice
 .include $ROOT/spice/im2_mixer.spice
-
-* the sequencer view for this run: the d_cosim one
-.subckt wake_seq clk en bias_ok pre ready vdd vss
-xcosim clk en bias_ok pre ready vdd vss wake_seq_cosim
-.ends wake_seq
 
 .param pin_dbm=-30
 .param vrf={2*sqrt(2*50*1e-3*pow(10,pin_dbm/10))}

@@ -5,7 +5,8 @@ One table of every finding raised on this IP: the architecture's review (R1-R9, 
 review of the architecture"), the second review of the plan (S1-S3, its cases 1-3), the review of the
 first cut (D1-D10, same document, "Review of the first cut"), the review of the plan for the remaining
 work (E1-E5, "Review of the plan for the remaining work") and the fresh reader's review of the Mdeg
-gate reference change (F1-F5, below the table). "CI" is ``bash .ci/run`` on a clean clone, which runs
+gate reference change (F1-F5, below the table) and the findings met while building the model, the logic's bench, the flow and
+the datasheet (G1-G6). "CI" is ``bash .ci/run`` on a clean clone, which runs
 ``signoff run`` whole on each configuration in ``signoff/``; a row named there is a row of that
 configuration. "Open" means the finding is not yet handled; its item stands in ``signoff/pending``.
 
@@ -41,14 +42,21 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
    * - R4
      - high
      - the model's inputs in the wrong frame
-     - open: comes with the model
-     - none yet (``signoff/pending``: model)
+     - the model (``python3 -m model``): M1 alone swept V_G x V_S with its drain held (body term in),
+       Mdeg alone, D2 from a two-tone of im2_injector alone, eq. 13's first line with eq. 11 kept in full
+       (A1 and the full source impedance), Vd = 2 A, and a floor term for the quad and load
+     - ``tests/test_model.py`` (hand-worked degenerated cubic, eq. 13's first line, the injected term by
+       hand, IIP3 of a known cubic, D2 in both signs); the ``model`` bench at every corner and the goal
+       iip3_model_error_db (+4.26 dBm model against +5.85 transistors at tt, ``signoff sim`` of 268a4d4),
+       in CI
    * - R5
      - med
      - Cdeg below the paper's assumption
      - not met on this revision: with Mdeg widened to W=96 for headroom (D3), r_ds,deg is about 15 ohm at
        tt (``headroom`` at tt, schematic: 27.3 mV over Mdeg at 1.80 mA), so w r Cdeg = 3.7 against
-       5 (1 + gm1 r) = 7.0 with Cdeg 16.4 pF; meeting it needs about 31 pF a side. Conversion gain keeps
+       5 (1 + gm1 r) = 7.0 with Cdeg 16.4 pF; meeting it needs about 31 pF a side. The model, from Mdeg
+       alone at its extracted operating point, reads r_ds,deg 15.5-22.8 ohm and w r C 3.6-6.7 over the
+       corners (source node 15.4-19.2 pF with the extracted wiring). Conversion gain keeps
        its margin (``system`` cg_db 11.6-12.0 dB at every corner, schematic) and the model is to keep the
        full source impedance r/(1 + j w r Cdeg)
      - ``mixer.toml`` rows conversion_gain and function at every corner, in CI
@@ -57,8 +65,9 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - the noise estimate reads RF noise through the IF capacitor
      - RF-side noise referred to the gates and brought to the IF with the conversion gain per sideband;
        load and quad read at the IF
-     - ``noise`` bench and its post script (``tests/test_noise.py``: a known noise factor); row
-       noise_figure_estimate at every corner, in CI; the model row is open (pending: model)
+     - the model runs the noise bench's deck and its combination (``tests/test_noise.py``: a known noise
+       factor); locked row noise_figure (model, every corner: 9.8-12.8 dB, ``signoff sim`` of 268a4d4), in
+       CI
    * - R7
      - high
      - the preset does not work at slow_cold
@@ -69,7 +78,8 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - a supply ramp with en high never resets the sequencer
      - wake_seq resets asynchronously while en or bias_ok is low
      - ``startup`` (supply ramp, enable edge, 20 ns en-low pulse), rows bias_startup, in CI; the Icarus
-       reset test is open (pending: logic_bench)
+       reset test (``logic`` bench, row logic_reset: registers unknown, en high, bias_ok low, on the RTL
+       and the kit-cell netlist), in CI
    * - R9
      - med
      - the sign-off run had no time budget
@@ -89,9 +99,9 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
    * - S3
      - med
      - a faster clock cuts the preset short
-     - clk stated as a window, 32 to 44 MHz (E5)
-     - the port tables (README, doc/blocks.md, spice/im2_mixer.spice, rtl/wake_seq.sv); no run at 44 MHz
-       yet
+     - clk stated as a window, 32 to 42 MHz (E5, G1)
+     - the port tables (README, doc/blocks.md, spice/im2_mixer.spice, rtl/wake_seq.sv); the ``logic``
+       bench runs the sequencer at 32 and 44 MHz in Icarus; no transistor run at the fast end
    * - D1
      - high
      - the cancellation works at typical only
@@ -125,10 +135,11 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
    * - D6
      - low
      - the leaf schematics have no wires
-     - gm_stage, quad and im2_injector redrawn with wires; bias_gen and if_load are still label-only
-       (no N lines): open
-     - counting the wires in each .sch (gm_stage 70, im2_injector 49, quad 35, bias_gen 0, if_load 0);
-       pending row schematic_wires
+     - every leaf drawn with wires: gm_stage, quad, im2_injector, and bias_gen and if_load (supply rails
+       top and bottom, the core's mirrors symmetric, start-up and power-down groups titled); their
+       netlists are the same circuit as before (same devices, parameters and net names, pin order; text
+       identical but for the sch_path line, compared against the previous revision's)
+     - counting the wires in each .sch (gm_stage 70, im2_injector 49, quad 35, bias_gen 319, if_load 16)
    * - D7
      - low
      - two document folders
@@ -137,23 +148,27 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
    * - D8
      - med
      - the whole-IP bench runs the sequencer through ideal bridges
-     - open: ``system`` still maps wake_seq onto its d_cosim view
-     - none yet; comes with the logic work
+     - ``system`` runs im2_mixer with wake_seq's synthesised kit cells at transistor level, as
+       ``startup`` does; the d_cosim view (spice/wake_seq_cosim.spice) and benches/seq_demo.sp are gone
+     - every ``system`` row (function, wake, power, latest clock phase) at every corner, in CI; at tt
+       before CI: preset released, cm 1.04 mV, cg 11.03 dB, power 9.39 mW
    * - D9
      - info
      - injection's benefit narrow in tone spacing
-     - held for the model (IIP3 against spacing)
-     - none yet (pending: model)
+     - the model prints IIP3 at 1, 2, 5, 10, 20 and 40 MHz spacing (D2 carried by the IM2 path's
+       shape from an .ac of the injector): within 1.6 dB of the 10 MHz figure at every corner
+       (``signoff sim`` of 268a4d4; doc/datasheet.md)
+     - the ``model`` bench at every corner, in CI (printed, no row)
    * - D10
      - high
      - noise figure over its limit at typical
      - M1 W=200, RL 330 ohm, the benches' RF match 4 pF (design note 18)
-     - ``noise`` bench, row noise_figure_estimate (<= 14 dB) at every corner, in CI
+     - the model's noise estimate, locked row noise_figure (<= 14 dB) at every corner, in CI
    * - E1
      - high
      - the noise target leaves slow_hot no room
      - sized against slow_hot (note 18)
-     - row noise_figure_estimate at slow_hot, in CI
+     - locked row noise_figure (model) at slow_hot: 12.8 dB, in CI
    * - E2
      - high
      - the worst headroom point is measured nowhere
@@ -208,6 +223,47 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - the benches' match is 4 pF (benches/rf_match.spice; the reader reads 134 ns there); the stale notes
        in bias_gen are corrected
      - rows wake_common_mode (slow_cold) and wake_common_mode_every_corner, in CI
+   * - G1
+     - med
+     - the sequencer's header counted the preset as 3T after bias_ok: a release inside dfrtp_1's removal
+       window may let that edge count, so the preset is 3T less up to 2.72 ns (kit Liberty, ss, -40 C,
+       1.60 V, 2.5 ns edges), and at 44 MHz 3T = 68.2 ns leaves nothing over 5 Rb1 C1 = 68 ns
+     - clk's window narrowed to 32-42 MHz (3T = 71.4 ns, 0.7 ns spare), clk edges of 2.5 ns or faster; the
+       RTL is unchanged
+     - the port tables (README, doc/blocks.md, doc/datasheet.md, spice/im2_mixer.spice, rtl/wake_seq.sv);
+       worked out from the Liberty, not simulated
+   * - G2
+     - low
+     - the flow times its own synthesis (with clock and port buffers), not the netlist that the transistor
+       benches simulate (scripts/synth_wake_seq.ys)
+     - open: both come from the same RTL and map onto sky130_fd_sc_hd; no equivalence check between them
+     - ``flow`` and ``logic`` benches, each on its own netlist
+   * - G3
+     - low
+     - the flow's fast corner is the kit's ff_n40C_1v95 Liberty: hold is judged at 1.95 V, not the IP's
+       1.98 V (the kit has no Liberty above it)
+     - none possible with the kit's views; hold slack 0.14 ns at fast
+     - ``flow`` bench, row hold_slack_fast
+   * - G4
+     - low
+     - stale size and current notes in bias_gen's schematic (finger counts, replica currents, a vr2 switch
+       that is gone, the enbuf and vbn fan-out lists, the power-down title)
+     - corrected from the netlist and an .op of im2_core at tt on this revision (MPLO 22.8 uA, MPA 141.5
+       uA, MP3 47.6 uA); text only, the netlist compared equal
+     - reading the schematic against build/xschem/bias_gen.spice
+   * - G5
+     - high
+     - the model's IIP3 misses 0 dBm at slow_cold (-0.02 dBm): the quad and load's own IM3 sets the floor
+       (-0.30 dBm referred to the gate there), which the injection does not reach
+     - open: three attempts on the model's block records (injection depth and phase, quad switch width,
+       vb_lo) in design note 25; a narrower quad conflicts with its 30 ohm on-resistance row
+     - ``model`` bench, locked row iip3_model at every corner, in CI; pending mixer:spec:iip3_model
+   * - G6
+     - low
+     - the model's conversion gain reads 1.0-1.3 dB above the transistors' at every corner
+     - the model's H1 leaves out M1's gate-source and drain capacitances and the quad's loading of M1's
+       output; reported, no row on it
+     - ``model`` bench prints cg_db beside ``conversion``
 
 The F rows are the findings of one fresh reader who was given only the specification and the change (the
 netlists of bias_gen, im2_injector and im2_core before and after, and the schematic diff), asked for

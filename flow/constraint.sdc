@@ -4,8 +4,8 @@
 current_design wake_seq
 
 # ---- clock -------------------------------------------------------------------------------------
-# clk is a window of 32 to 44 MHz (docs, Blocks: Ports). It is constrained at the window's fast end,
-# 1 / 44 MHz = 22.73 ns, so that every clock in the window meets timing.
+# clk is a window of 32 to 42 MHz (docs, Blocks: Ports). It is constrained beyond the window's fast end,
+# at 1 / 44 MHz = 22.73 ns, so that every clock in the window meets timing.
 set clk_period 22.727
 create_clock -name clk -period $clk_period [get_ports clk]
 # jitter and margin of the bench's clock source: 0.2 ns on setup, 0.05 ns on hold

@@ -20,13 +20,18 @@
 // at slow_cold): bias_ok rises at most 50 ns after enable at slow_cold; the first edge after it comes at
 // most one period T = 31.25 ns (32 MHz) later. So pre falls at most 50 + (2 + N_PRE) T after enable,
 // which must be <= 175 ns: N_PRE <= 2 (at exactly the latest phase, pre falls 175 ns plus the cells'
-// clock-to-output delay after enable: about 0.6 ns at slow_cold in the seq_demo bench). The preset lasts
-// at least (1 + N_PRE) T after bias_ok, which must cover five time constants of Rb1 C1 (50 ns in the plan; 68 ns at slow_hot as drawn):
+// clock-to-output delay after enable, about 0.6 ns at slow_cold in a transistor run of its kit cells, and
+// up to a recovery time, at most 1.5 ns at the kit's slow corner, where bias_ok rises just before an edge).
+// The preset lasts at least (1 + N_PRE) T after bias_ok less the first flop's removal time (a release just
+// after an edge, inside the removal window, may let that edge count: up to 2.72 ns in the kit's Liberty
+// at ss, -40 C, 1.60 V with 2.5 ns edges), which must cover five time constants of Rb1 C1 (50 ns in the plan; 68 ns at slow_hot as drawn):
 // N_PRE >= 1; N_PRE = 2 gives 94 ns. ready rises at most 50 + (2 + N_PRE + N_RDY) T after enable, which
 // must be <= 250 ns: N_RDY <= 2; N_RDY = 2 gives 237.5 ns at the latest phase and leaves the IF at least
 // 2 T = 62.5 ns after the release to settle.
-// clk is a window, 32 to 44 MHz: a slower clock delays pre past 175 ns; a faster one cuts the preset
-// (3 periods) below 5 Rb1 C1, which is 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF). Another
+// clk is a window, 32 to 42 MHz: a slower clock delays pre past 175 ns; a faster one cuts the preset
+// (3 periods less the removal time) below 5 Rb1 C1, which is 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF):
+// 3 periods at 42 MHz are 71.4 ns (0.7 ns spare after 2.72 ns of removal time), at 44 MHz 68.2 ns, which
+// leaves no room for it. clk's edges must be 2.5 ns or faster (slower edges lengthen the removal time). Another
 // frequency needs N_PRE and N_RDY worked out again from these times in ns.
 
 `timescale 1ns / 1ps
@@ -36,7 +41,7 @@ module wake_seq #(
     parameter int N_PRE = 2,  // clock periods of preset after the synchroniser releases
     parameter int N_RDY = 2   // clock periods from the release of pre to ready
 ) (
-    input  wire clk,      // bench clock, 32 to 44 MHz
+    input  wire clk,      // bench clock, 32 to 42 MHz
     input  wire en,       // 1 = on; low resets the sequence
     input  wire bias_ok,  // 1 once the bias generator's core runs; low resets the sequence
     output wire pre,      // 1 = coupling network preset (R1 shorted)

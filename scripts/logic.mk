@@ -1,6 +1,5 @@
 # Make fragment for the wake sequencer (included by the project's Makefile; run from the project's root).
 #   make logic   builds, from rtl/wake_seq.sv and the kit under $(PDK_ROOT):
-#     build/logic/wake_seq.vvp      Icarus image for d_cosim (spice/wake_seq_cosim.spice)
 #     build/logic/wake_seq_syn.v    Yosys netlist mapped onto sky130_fd_sc_hd (typical Liberty)
 #     build/spice/wake_seq.spice    that netlist as X lines of the kit cells, .subckt wake_seq
 
@@ -17,11 +16,7 @@ LOGIC_PYTHON    ?= python3
 LOGIC_PORTS     := clk en bias_ok pre ready vdd vss
 
 .PHONY: logic
-logic: build/logic/wake_seq.vvp build/logic/wake_seq_syn.v build/spice/wake_seq.spice
-
-build/logic/wake_seq.vvp: $(LOGIC_RTL)
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $(LOGIC_RTL)
+logic: build/logic/wake_seq_syn.v build/spice/wake_seq.spice
 
 # A Yosys script reads no environment variable: link the kit's Liberty where the script reads it.
 build/logic/sky130_fd_sc_hd__tt_025C_1v80.lib: $(LOGIC_LIBERTY)

@@ -2,8 +2,9 @@
 * (wake_seq, built from rtl/wake_seq.sv by `make logic` into build/spice/wake_seq.spice). A deck
 * includes spice/wire_loads.spice, spice/im2_core.spice and build/spice/wake_seq.spice before this file.
 * en = 1 is on: it drives bias_gen directly (power-down needs no clock) and resets wake_seq while low.
-* clk: 32 to 44 MHz, needed from enable until ready: the minimum from the wake (pre falls at most
-* 50 ns + 4 periods after enable), the maximum from the preset (3 periods >= 5 Rb1 C1, 68 ns at slow_hot).
+* clk: 32 to 42 MHz, needed from enable until ready: the minimum from the wake (pre falls at most
+* 50 ns + 4 periods after enable), the maximum from the preset (3 periods, less the first flop's removal
+* time of up to 2.7 ns, >= 5 Rb1 C1, 68 ns at slow_hot).
 .subckt im2_mixer rfp rfn lop lon ifp ifn en clk ready vdd vss
 xcore rfp rfn lop lon ifp ifn en pre bias_ok vdd vss im2_core
 xseq  clk en bias_ok pre ready vdd vss wake_seq

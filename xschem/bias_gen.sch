@@ -13,14 +13,14 @@ T {Operating point at tt in the first cut (1.8 V, 27 C, loads of bias_dc; stale 
 T {Branch currents at tt in the first cut (stale since: MPRF now feeds about 225 uA, M3a about 64 uA; doc/blocks.md gives this revision): core 15.9 uA each side; MPRF 86.3 uA (M1 replica: M1 gets 1.23 mA); MPLO 44.2 uA; MPA 62.8 uA (M1a 70 uA); MP3 23.6 uA (M3a 111 uA); R2 replica and MR3D 27.9 uA; start-up pull-up 1.4 uA; run detector 1.8 uA (okr 1.78 V).} 0 -1335 0 0 0.25 0.25 {}
 T {Matching (layout intent): MP1/MP2 and all mirror copies one common-centroid array of 4 um x 0.5 um fingers; MN1/MN2 common centroid; each replica beside its own PMOS copy; the replicas keep the main devices' L and finger width (M1 5 um, Mdeg 4 um, quad 5 um, M1a 2 um, M3a 1 um).} 0 -1300 0 0 0.25 0.25 {}
 T {WIRE LOADS (estimates, about 0.2 fF/um of route)} 0 -1260 0 0 0.3 0.3 {}
-T {vr2 switch, L=0.25 (L=0.15 leaks at fast_hot): about 40 mV drop} 0 -1225 0 0 0.2 0.2 {}
+T {(stale note of an earlier revision: no vr2 switch is in this schematic; vr2 comes from the regulator's pass device MPASS)} 0 -1225 0 0 0.2 0.2 {}
 T {EN BUFFER: en -> enb -> enbuf on the block supply} 140 -1030 0 0 0.3 0.3 {}
 T {inverter; L=0.25 pfet: L=0.15 leaks 44 nA/um at fast_hot} 310 -705 0 0 0.2 0.2 {}
 T {minimum nfet} 310 -565 0 0 0.2 0.2 {}
 T {second stage, 2x: drives the pfet park switches} 810 -705 0 0 0.2 0.2 {}
 T {2x nfet} 810 -565 0 0 0.2 0.2 {}
 T {enb: to the park switches across the block} 300 -475 0 0 0.2 0.2 {}
-T {enbuf: to MPD1, MS5, MS2} 860 -475 0 0 0.2 0.2 {}
+T {enbuf: to MPD1, MS5, MS2, MU2, MU4, MSW3, MSWLO, MPKO} 860 -475 0 0 0.2 0.2 {}
 T {CONSTANT-GM CORE: gm(MN1) = 1/Rs, K = 4} 1300 -1030 0 0 0.3 0.3 {}
 T {mirror unit; L=0.5 for match and low leakage} 1370 -885 0 1 0.2 0.2 {}
 T {diode; same as MP1} 1790 -885 0 0 0.2 0.2 {}
@@ -29,7 +29,7 @@ T {K=4: 4x the fingers of MN1} 1790 -705 0 0 0.2 0.2 {}
 T {Rs about 5.3 k: res_high_po of RL width (2.85 um), so gm RL tracks} 1790 -545 0 0 0.2 0.2 {}
 T {ns: MN2 source to Rs} 1800 -605 0 0 0.2 0.2 {}
 T {vbp: about 100 um across the PMOS array} 1840 -755 0 0 0.2 0.2 {}
-T {vbn: MN1, MN2, MS3 gates} 1840 -415 0 0 0.2 0.2 {}
+T {vbn: MN1, MN2, MS3, MAT gates} 1840 -415 0 0 0.2 0.2 {}
 T {power-down: parks vbp at vdd (mirror off)} 2370 -885 0 0 0.2 0.2 {}
 T {power-down: parks vbn at vss} 2370 -405 0 0 0.2 0.2 {}
 T {CORE POWER-DOWN: vbp to vdd, vbn to vss} 2220 -1030 0 0 0.3 0.3 {}
@@ -57,16 +57,16 @@ T {Mdeg replica 1:10: two 19.2 um devices in series} 6150 -505 0 0 0.2 0.2 {}
 T {rf_s: M1 replica source} 6200 -545 0 0 0.2 0.2 {}
 T {(= one 4 um finger of twice the length, triode)} 6150 -365 0 0 0.2 0.2 {}
 T {park dg_m} 6610 -365 0 0 0.2 0.2 {}
-T {6 fingers: quad replica (44 uA)} 7880 -885 0 0 0.2 0.2 {}
+T {3 fingers of the 4 um unit: quad replica (22.8 uA at tt, an .op of im2_core on this revision)} 7880 -885 0 0 0.2 0.2 {}
 T {quad replica: two 5 um fingers, 44 uA (below the quad density: margin for M1 V_DS)} 7880 -645 0 0 0.2 0.2 {}
 T {12 x 5 um diode near threshold sets the common source (0.62 V at tt) at low impedance} 7880 -505 0 0 0.2 0.2 {}
 T {cs_lo: replica common source} 7630 -545 0 1 0.2 0.2 {}
 T {MSWLO: opens the vb_lo diode stack in power-down, when vb_lo sits at vdd; W=20, a few mV at the stack's current} 7880 -365 0 0 0.2 0.2 {}
-T {14 fingers: M1a replica (about 105 uA; sets the injection depth, tuned at tt)} 8720 -885 0 0 0.2 0.2 {}
-T {M1a replica 1:1 (M1a is one 5 um finger: about 63 uA at V_ov near 0.1 V, where g_m' is largest for the current)} 8720 -645 0 0 0.2 0.2 {}
-T {3 fingers: M3a replica (24 uA: M3a about 110 uA, vdeg above 1 V at slow_hot)} 9560 -885 0 0 0.2 0.2 {}
+T {18 fingers: M1a replica (141.5 uA at tt, an .op of im2_core on this revision; sets the injection depth, tuned at tt)} 8720 -885 0 0 0.2 0.2 {}
+T {M1a replica 1:1 (M1a is one 5 um finger: it carries this branch's current, 141.5 uA at tt)} 8720 -645 0 0 0.2 0.2 {}
+T {6 fingers: M3a replica (47.6 uA at tt, an .op of im2_core on this revision; M3a carries the same; vdeg above 1 V at slow_hot)} 9560 -885 0 0 0.2 0.2 {}
 T {M3a replica 1:1: eight separate 1 um devices (mult=8) as M3a extracts (an nf=8 device gets a fifth of the corner shift of V_t of a 1 um one in the kit's model, 18-21% of current at ss/ff): low impedance at vb_3, so y's settling through R1 barely moves it} 9560 -645 0 0 0.2 0.2 {}
-T {MSW3: opens MR3's diode in power-down, when vb_3 sits at vdd; W=20: about 4 mV at 110 uA; vb_deg still equals vdeg, as MR3D and M3a both have their sources on vss} 9560 -505 0 0 0.2 0.2 {}
+T {MSW3: opens MR3's diode in power-down, when vb_3 sits at vdd; W=20: a few mV at 47.6 uA (tt); vb_deg still equals vdeg, as MR3D and M3a both have their sources on vss} 9560 -505 0 0 0.2 0.2 {}
 T {MDEG GATE REFERENCE AND vr2 REGULATOR (design review D1)} 11150 -1060 0 0 0.3 0.3 {}
 T {vb_ref = V_GS(diode, Mdeg length) + I R_x: Mdeg triode r_ds = 1/(k W/L (vb_ref - V_t - V_DS)) with vb_ref - V_t about I R_x; I is the constant-gm unit (1/(k Rs^2)), so I R_x goes as 1/(k Rs) and r_ds as Rs: the (1 + gm1 r_ds) of the cancellation condition holds over process, supply and temperature} 11150 -1010 0 0 0.2 0.2 {}
 T {mirror copy, 2 units: I for the reference} 11300 -885 0 0 0.2 0.2 {}
@@ -86,7 +86,7 @@ T {REPLICA OF THE INJECTOR OUTPUT BRANCH: vb_deg} 14560 -1030 0 0 0.3 0.3 {}
 T {R2 replica: two series pairs of R2 segments in parallel, = R2} 14965 -725 0 1 0.2 0.2 {}
 T {Rb2 replica: the injector returns R2 and Rb2 both to vr2, so the replica is R2 || Rb2} 15390 -665 0 0 0.2 0.2 {}
 T {M3a replica 1:1 at V_DS = vdeg: vb_deg = vr2 - I3a R2} 15490 -425 0 0 0.2 0.2 {}
-T {POWER-DOWN: outputs parked at vss} 15950 -1030 0 0 0.3 0.3 {}
+T {POWER-DOWN: outputs parked (vb_lo and vb_3 at vdd by MU2 and MU4, the others at vss)} 15950 -1030 0 0 0.3 0.3 {}
 T {park vb_rf at vss} 16100 -425 0 0 0.2 0.2 {}
 T {park vb_a} 16400 -425 0 0 0.2 0.2 {}
 T {park vb_deg} 16700 -425 0 0 0.2 0.2 {}

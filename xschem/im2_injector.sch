@@ -12,7 +12,7 @@ Rb1 turns it into a voltage at x; C1 and R1 (to vb_3) form the high-pass that se
 coupling low-pass (corner about 21 MHz) that keeps 2 f_RF off the Mdeg gates. D2 as in the reference's eq. 16.
 Preset (pre = 1): a transmission gate shorts R1, so y sits at vb_3 and C1 charges through Rb1
 (tau = Rb1 C1 = 10 ns) while the bias starts; released, y holds vb_3 with no step (design review R7).
-DC at tt: x 0.74 V, y = vb_3 0.87 V, vdeg = vb_deg 1.17 V; currents 2 x 105 uA + 114 uA.
+DC at tt, first cut: x 0.74 V, y = vb_3 0.87 V, vdeg = vb_deg 1.17 V; currents 2 x 105 uA + 114 uA (bias_gen's replicas now carry 141.5 uA for M1a and 47.6 uA for M3a at tt).
 Power-down: vb_a, vb_3, vb_deg at vss and vr2 open, so every resistor sits between equal potentials (review R1).
 Layout (layout/im2_injector.tcl): mirrored about the axis of the differential pair: M1a/M2a side by side with a
 dummy outside each (every terminal on vss, so LVS drops them), Cc1/Cc2 and Ra1/Ra2 in mirror; C1 is two equal

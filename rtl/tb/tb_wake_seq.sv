@@ -21,7 +21,7 @@
 // input change is skipped (the netlist's unit delays); a clock cycle counts as compared when at least
 // one of its two samples was made.
 //
-// Stimulus, at the clock given by +clk_mhz=N (the clk window is 32 to 44 MHz): the release swept
+// Stimulus, at the clock given by +clk_mhz=N (the clk window is 32 to 42 MHz; the bench runs at 32 and at 44 MHz, beyond its fast end): the release swept
 // across the clock period in 0.25 ns steps, once by bias_ok (en high) and once by en (bias_ok high);
 // enable pulses from 2 ns to 300 cycles, with bias_ok high throughout and with bias_ok following en
 // 45.9 ns later as the bias generator does at slow_cold; bias_ok and en dropped for 2 ns, 1.5 and 4
@@ -248,7 +248,7 @@ module tb_wake_seq;
     int k, w;
     real widths[3];
     if (!$value$plusargs("clk_mhz=%d", clk_mhz)) $fatal(1, "tb_wake_seq: +clk_mhz=N is required");
-    if (clk_mhz < 32 || clk_mhz > 44) $fatal(1, "tb_wake_seq: clk_mhz %0d is outside the window 32-44", clk_mhz);
+    if (clk_mhz < 32 || clk_mhz > 44) $fatal(1, "tb_wake_seq: clk_mhz %0d is outside the bench's range 32-44", clk_mhz);
     period_ns = 1000.0 / clk_mhz;
 
     drive(1'b0, 1'b0);

@@ -12,10 +12,14 @@ Status: gm_stage, im2_injector and quad are drawn in Magic Tcl (layout/; `signof
 gives DRC, LVS, extraction and each block's own row) and every row of signoff/mixer.toml simulates them
 extracted; bias_gen, if_load and the levels above are schematics. Met on the drawn blocks: conversion gain,
 IIP3 at typical (+5.85 dBm), IIP3 of at least 0 dBm at every corner, the wake at every corner and at the
-clock's latest phase, power, power-down, the noise estimate, headroom and the regulator's loop. Not met:
-the gain of injection (at least 3 dB at every corner) and IIP3 in every mismatch sample, both listed in
-signoff/pending with their figures and design note 21. Not built yet: the model, the logic's own bench and
-flow, and the datasheet (signoff/pending).
+clock's latest phase, power, power-down, headroom and the regulator's loop. The Volterra and noise model
+(`python3 -m model`, model/) runs block simulations of each corner on the same netlists: its noise figure
+(9.8-12.8 dB) and its agreement with the transistors at typical (+4.26 against +5.85 dBm) are met; its
+IIP3 misses 0 dBm at slow_cold by 0.02 dB, because the quad and load's own IM3 sets the floor there
+(design note 25). The sequencer has its self-checking bench and reset test in Icarus (`logic`) and goes
+through the kit's stock OpenROAD flow (`flow`, flow/): both met. Not met: the model's IIP3 at slow_cold,
+the gain of injection (at least 3 dB at every corner) and IIP3 in every mismatch sample, listed in
+signoff/pending with their figures and design notes 21 and 25. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -62,13 +66,23 @@ the run that covers it in doc/design_review.rst.
 | IF pole (MHz) | >= 40 | 180 | 146 | 142 | 235 | 230 | ifpole |
 | injector low-pass (MHz) | >= 10 | 34.5 | 27.8 | 26.9 | 46.2 | 45.0 | injector |
 | preset switch R1 / R_on | >= 10 (project row) | 58 | 18.1 | 28.9 | 89.5 | 74.3 | injector |
-| DSB NF estimate, 1-20 MHz, two LO states (dB) | <= 14 (project row) | 11.31 | 11.05 | 12.79 | 9.78 | 12.58 | noise |
+| DSB NF estimate, 1-20 MHz, two LO states (dB) | <= 14 (then a project row; now the locked model row) | 11.31 | 11.05 | 12.79 | 9.78 | 12.58 | noise (the deck the model now runs) |
 | the same, LO phase averaged (dB) | reported | 13.04 | 11.84 | 14.34 | 11.20 | 15.51 | noise |
 | V_DS - V_DSAT, M1 / quad (V) | >= 0.05 | 0.28 / 0.41 | 0.37 / 0.28 | 0.21 / 0.21 | 0.35 / 0.64 | 0.18 / 0.51 | headroom |
 | regulator phase margin / gain margin | >= 45 deg / >= 10 dB | 68 / 22 | 67 / 22 | 69 / 23 | 67 / 21 | 69 / 23 | bias_loop |
 | vdeg - vb_ref (mV) | within 10 | 1.4 | 2.8 | 3.8 | 0.3 | 0.7 | bias_loop |
 | IF offset, untrimmed, 3 sigma of 8 samples | reported | 40 mV | | | | | conversion |
-| IIP3 at every corner, noise figure, model agreement | model rows | not built yet | | | | | model |
+| model: IIP3, 10 MHz spacing, worse side (dBm) | >= 0 (every corner) | 4.26 | -0.02 | 3.44 | 3.60 | 9.06 | model, below |
+| model: DSB NF estimate (dB) | <= 14 | 11.31 | 11.05 | 12.79 | 9.78 | 12.58 | model, below |
+| model against transistors, IIP3 (dB) | within 3 at tt (goal) | -1.59 | -0.41 | -0.72 | -2.51 | +0.17 | model, twotone |
+| model: the quad and load's own IM3, referred to the gate (dBm) | reported | 3.75 | -0.30 | 3.32 | 3.56 | 9.58 | model, below |
+
+The model's rows are from `signoff sim` of the model bench on the revision of commit 268a4d4 (drawn blocks
+extracted), beside the transistors' two-tone of the run above; IIP3 against tone spacing (1-40 MHz) is in
+doc/datasheet.md and doc/iip3_vs_spacing.png. The logic's bench (Icarus, RTL and kit-cell netlist at 32 and
+44 MHz: 0 failures in 7,598 compared cycles, 0 unknown outputs after reset; commit 8cebcee) and the flow
+(sky130hd, routed with 0 violations, 22.73 ns constrained with a 5% derate; setup slack 4.03 / 4.86 ns and
+hold slack 1.83 / 0.14 ns at slow / fast; commit d8ed65f) run once.
 
 Areas of the drawn blocks (signoff run of each block's configuration): gm_stage 26,269 um2 (the two Cdeg
 arrays most of it), im2_injector 5,314 um2, quad 1,107 um2.
@@ -84,7 +98,8 @@ headroom and loop benches run at every corner. CI prints each bench's run count 
 
 ## Set up and run
 
-The project needs the machine's EDA tools (ngspice, xschem, Icarus Verilog, Yosys), the SKY130 kit
+The project needs the machine's EDA tools (ngspice, xschem, Icarus Verilog, Yosys, OpenROAD with its flow
+scripts, KLayout), the SKY130 kit
 under `$PDK_ROOT` (sky130A), and **signoff**, the project's sign-off tool (installed on this machine;
 the project never edits or wraps it). Only a run whose last line reads `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -108,7 +123,7 @@ and prints `signoff/pending` and each bench's run time.
 | lop, lon | in | quad gates, DC-biased inside; the bench AC-couples (2 pF) |
 | ifp, ifn | out | IF, resistive load to vdd; DC-coupled to the next stage |
 | en | in | 1 = on. Drives bias_gen directly (power-down needs no clock) and resets wake_seq while low |
-| clk | in | a window of 32 to 44 MHz (32 MHz in every bench), needed from enable until ready. Its minimum is the wake: pre falls at most 50 + 4T after enable at the latest phase (bias_ok at most 50 ns, a period of phase, two synchroniser edges, N_PRE = 2), within the 175 ns budget only for T <= 31.25 ns. Its maximum is the preset: it lasts at least 3T after bias_ok, which must cover 5 Rb1 C1 = 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF, a bare-device .op and .ac), so T >= 22.7 ns. The 44 MHz end is worked out, not simulated; the wake rows run at 32 MHz at the latest phase at slow_cold and slow_hot |
+| clk | in | a window of 32 to 42 MHz (32 MHz in every bench), needed from enable until ready. Its minimum is the wake: pre falls at most 50 + 4T after enable at the latest phase (bias_ok at most 50 ns, a period of phase, two synchroniser edges, N_PRE = 2), within the 175 ns budget only for T <= 31.25 ns. Its maximum is the preset: it lasts at least 3T after bias_ok less the first flop's removal time (a release just after an edge, inside dfrtp_1's removal window, may let that edge count: up to 2.72 ns in the kit's Liberty at ss, -40 C, 1.60 V with 2.5 ns edges), which must cover 5 Rb1 C1 = 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF, a bare-device .op and .ac), so 3T >= 70.7 ns, T >= 23.6 ns; 42 MHz (23.8 ns) leaves 0.7 ns. At 44 MHz, 3T = 68.2 ns leaves no room for the removal time (found by the logic bench's review of the sequencer's timing). The 42 MHz end is worked out, not simulated; the wake rows run at 32 MHz at the latest phase at slow_cold and slow_hot, and the logic bench (Icarus) at 32 and 44 MHz |
 | ready | out | 1 once the coupling network is released and settled |
 
 ## Files
@@ -116,12 +131,14 @@ and prints `signoff/pending` and each bench's run time.
 | where | what |
 |---|---|
 | xschem/ | the leaf cells: gm_stage, im2_injector, quad, if_load, bias_gen (sizes and their reasons beside the devices) |
-| spice/ | the levels above: im2_core, im2_mixer (the IP), wire_loads (estimates), conv_core (the comparison mixer), wake_seq_cosim |
-| rtl/ | wake_seq.sv, the wake sequencer |
-| scripts/ | the sequencer's synthesis and its netlist converter, the run-time report |
+| spice/ | the levels above: im2_core, im2_mixer (the IP), wire_loads (estimates), conv_core (the comparison mixer) |
+| rtl/ | wake_seq.sv, the wake sequencer; rtl/tb/ its self-checking bench and reset test |
+| scripts/ | the sequencer's synthesis and its netlist converter, the logic's bench runner, the run-time report, the spacing plot |
+| model/ | the Volterra and noise model (`python3 -m model`, a command bench: block decks in benches/model/) |
+| flow/ | wake_seq through the kit's stock OpenROAD flow (sky130hd): config, SDC, per-corner timing, report reader |
 | benches/ | the ngspice decks, one per bench |
 | im2mix/ | the IIP3 extraction (product code) |
 | tests/ | pytest tests; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
 | signoff/ | mixer.toml (the configuration), mixer.limits.toml (the locked limits, unchanged), pending |
-| doc/ | blocks.md (ports and operating points), design-notes.md (each design failure), design_review.rst (every review finding and the run that covers it), crossings.md (the crossing runs), the layout pictures |
+| doc/ | datasheet.md, blocks.md (ports and operating points), design-notes.md (each design failure), design_review.rst (every review finding and the run that covers it), crossings.md (the crossing runs), the layout pictures |
 
