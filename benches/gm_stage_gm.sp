@@ -7,7 +7,7 @@ gm_stage_gm: differential transconductance of gm_stage at 2.4 GHz, biased as the
 * 25 fF wire load on dp and dn, kept as the level above has it, is shorted by those sources).
 * vb_rf comes from a replica as bias_gen makes it: a diode-connected nfet_01v8 W=5 L=0.15 (one 5 um
 * finger of M1, 1:40) over two series 4.8 um Mdeg fingers with their gates on vdeg (1:40 of Mdeg's
-* W=96 at L 0.15), fed by a bench current source of 1.8 mA / 40, with bias_gen's 20 fF wire load on vb_rf.
+* W=96 at L 0.15), fed by a bench current source of 2.25 mA / 40 (M1's current in the IP at tt: bias_gen's MPRF W=120, design note 21), with bias_gen's 20 fF wire load on vb_rf.
 * vdeg: 1.0 V, bias_gen's regulated Mdeg gate reference (0.97 to 1.04 V over the five corners, bias_loop
 * bench), through the injector's vdeg node (R2 4.9 kohm and C2 1.8 pF; Rb2 and M3a left out). With vdeg,
 * the drains and the replica current all fixed, the figure does not depend on the supply.
@@ -16,7 +16,7 @@ gm_stage_gm: differential transconductance of gm_stage at 2.4 GHz, biased as the
 
 .include $ROOT/benches/rf_match.spice
 
-.param ibias={1.8m/40}
+.param ibias={2.25m/40}
 .param vdeg_dc=1.0
 
 vdd vdd 0 {vdd}
