@@ -23,7 +23,7 @@ not drawn, and a row holds only on extracted netlists; the values are the schema
 
 | row | limit | tt | ss_cold_1v62_plow | ff_hot_1v62 | ff_phigh | ss_plow | ss_hot_1v62_rlow |
 |---|---|---|---|---|---|---|---|
-| gm_stage_gm (mS, extracted) | >= 15.8 | 23.15 | 25.96 | 19.61 | 21.99 | 24.16 | 22.02 |
+| gm_stage_gm (mS, extracted; at 1.8 mA / 40, before c741c1d raised the bench to 2.25 mA / 40 and the row to 19.6 mS) | >= 15.8 | 23.15 | 25.96 | 19.61 | 21.99 | 24.16 | 22.02 |
 | quad on-resistance (ohm, quad_ron's replica bias from bias_gen) | <= 30 | 18.47 | 16.49 | 23.12 | 17.10 | 19.26 | 23.06 |
 | injector low-pass (MHz, extracted) | >= 10 | 41.7 | 45.4 | 59.0 | 43.3 | 45.6 | 45.3 |
 | IF pole (MHz, if_load schematic) | >= 40 | 180.2 | 231.9 | 230.3 | 146.6 | 229.5 | 224.4 |
