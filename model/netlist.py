@@ -61,6 +61,16 @@ def params(tokens):
     return out
 
 
+def one_size(sizes, count, what):
+    """(w, l, count) where every device found has one size; ModelError if none or several."""
+    if not sizes:
+        raise ModelError(f"no {what}")
+    if len(sizes) > 1:
+        raise ModelError(f"the {what} have several sizes {sorted(sizes)}")
+    (w, l), = sizes
+    return w, l, count
+
+
 def fingers(lines, gate, ends):
     """(w, l, count) of the nfets with this gate between the two nets `ends`: one finger's width, the
     length, and the number of fingers (nf times mult times m, summed). Fails on mixed sizes."""
@@ -84,12 +94,7 @@ def fingers(lines, gate, ends):
             raise ModelError(f"an nfet on {gate} has no {e}: {line}") from None
         sizes.add((round(w / nf, 6), round(l, 6)))
         count += nf * mult
-    if not sizes:
-        raise ModelError(f"no nfet with its gate on {gate} between {ends[0]} and {ends[1]}")
-    if len(sizes) > 1:
-        raise ModelError(f"the nfets on {gate} have fingers of several sizes {sorted(sizes)}")
-    (w, l), = sizes
-    return w, l, count
+    return one_size(sizes, count, f"nfet fingers with their gate on {gate} between {ends[0]} and {ends[1]}")
 
 
 def plates(lines, a, b):
@@ -104,12 +109,7 @@ def plates(lines, a, b):
         mult = int(number(p.get("mf", "1"))) * int(number(p.get("m", "1")))
         sizes.add((round(w, 6), round(l, 6)))
         count += mult
-    if not sizes:
-        raise ModelError(f"no MIM plate between {a} and {b}")
-    if len(sizes) > 1:
-        raise ModelError(f"the MIM plates between {a} and {b} have several sizes {sorted(sizes)}")
-    (w, l), = sizes
-    return w, l, count
+    return one_size(sizes, count, f"MIM plates between {a} and {b}")
 
 
 def wiring_c(lines, net):
