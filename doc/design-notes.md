@@ -234,6 +234,14 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     on-resistance, against the quad's own 30 ohm row (18.5-23.1 ohm now; the row's reason: at most 4.6%
     of the RF current diverted); a quad of W about 64-80 um with a re-drawn layout is the way the model
     points to, not done here. Listed in signoff/pending (mixer:spec:iip3_model).
+    The mechanism, on the quad's schematic at slow_cold: 50 fF more on dp and dn raises Q3 by 3.2 dB, so
+    the RF current lost into the switches' common-source capacitance, through their current-dependent
+    g_m, is what makes the IM3 (the extracted quad has about 75 fF on dp against the schematic's 25 fF of
+    wire estimate). The model's floor deck drives dp and dn with M1's current from bench current sources,
+    without M1's own drain capacitance: adding an estimate of it (100 fF a side) at tt raises Q3 by 3.7 dB
+    and moves the model's IIP3 from +4.26 to +2.13 dBm, 3.7 dB from the transistors' +5.85, so the
+    transistors' gm stage and quad do not simply add as the model adds them; the model keeps the bare
+    drive, and its floor is the quad's own, as the plan defines it.
 26. **The second circuit fault first had no model row to fail:** the model's IIP3 is carried by the quad's
     floor, so a C1 or R1 a decade off moves it by 1-1.4 dB only (on the model at tt: C1 / 10 turns D2
     by +55 deg and cuts it to a third; R1 / 10 by +36 deg). The row model_injection_phase now holds the
