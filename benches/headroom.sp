@@ -49,7 +49,7 @@ xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
 * Mdeg: gate vdeg, drain s1, source 0. Sizes as the leaf cells (xschem/gm_stage.sch, quad.sch), each
 * written as the layout extracts it: separate fingers (m = fingers), since the kit scales the corner shift
 * of V_t by the instance's width, so one nf=40 device does not carry what 40 drawn fingers carry at ss/ff.
-.param w_m1=200 nf_m1=40 w_q=96 nf_q=16 w_deg=96 nf_deg=24
+.param w_m1=200 nf_m1=40 w_q=84 nf_q=16 w_deg=96 nf_deg=24
 eg1 g1 0 rfp 0 1
 ed1 d1 0 xdut.dp 0 1
 es1 s1b 0 xdut.xgm.s1 0 1

@@ -119,7 +119,7 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
    * - D3
      - high
      - quad out of saturation at slow_hot
-     - M1 W=200, RL 330 ohm, vb_lo lowered, quad W=96
+     - M1 W=200, RL 330 ohm, vb_lo lowered, quad W=96 (84 since design note 27)
      - rows headroom_m1 and headroom_quad (>= 50 mV) at every corner, in CI; the crossing in
        ``make crossings``
    * - D4

@@ -23,7 +23,7 @@
 #   lower ends under the array.
 
 # ---- sizes (change here; placement follows from the generated devices) ----
-set W_SW     96      ;# M3..M6 total width, um
+set W_SW     84      ;# M3..M6 total width, um (16 fingers of 5.25 um; design note 27)
 set L_SW     0.15    ;# M3..M6 length, um
 set NF_SW    16      ;# M3..M6 fingers (two groups of NF_SW/2 per device)
 set NF_DUMMY 2       ;# fingers of each row-end dummy group

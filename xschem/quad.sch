@@ -38,10 +38,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -80 40 0 0 {name=l2 lab=vss}
-T {M3..M6: nfet_01v8 W=96 (16 x 6 um fingers; 80 read 30.7 ohm on at fast_hot once vb_lo was lowered for the headroom) L=0.15: minimum length for fast switching; the on switch carries about 1.86 mA;
-W sets its on-resistance at the LO peak well below the gm stage's output impedance (quad_ron bench)} 40 -260 0 0 0.2 0.2 {}
+T {M3..M6: nfet_01v8 W=84 (16 x 5.25 um fingers) L=0.15: minimum length for fast switching; the on switch carries about 2.2 mA at tt;
+W is as small as the on-resistance allows: the capacitance at the common source (dp, dn) sets the quad's own IM3, which floors the mixer's IIP3 (design notes 25, 27),
+and the on-resistance at the LO peak must stay at most 30 ohm (quad_ron: 28.1 ohm worst, extracted; 96 read 24.4, 80 once read 30.7 at fast_hot)} 40 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M3
-W=96
+W=84
 L=0.15
 nf=16
 mult=1
@@ -56,7 +57,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 160 0 0 1 {name=l3 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 1 {name=M4
-W=96
+W=84
 L=0.15
 nf=16
 mult=1
@@ -71,7 +72,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=M5
-W=96
+W=84
 L=0.15
 nf=16
 mult=1
@@ -86,7 +87,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 640 0 0 1 {name=l5 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 820 0 0 1 {name=M6
-W=96
+W=84
 L=0.15
 nf=16
 mult=1

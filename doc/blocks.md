@@ -41,7 +41,7 @@ Every nfet body is vss; every pfet body is vdd. `en` = 1 is on. `pre` = 1 shorts
 | Mdeg1, Mdeg2 | nfet_01v8 W=96 (24 x 4 um) L=0.15 | gate vdeg 1.124 V, V_DS 33 mV, r_ds about 14 ohm | triode degeneration, gate on bias_gen's tracking reference |
 | Cdeg1, Cdeg2 | cap_mim_m3_1, 9 units of 30 x 30 um each, 16.4 pF | | w r Cdeg = 3.7 against the review's 5 (1 + gm1 r) = 7.0: not met (design review R5) |
 | RG | res_high_po W=1.41 L=12.5, about 3.3 kohm | | with the benches' 4 pF match, the gates settle in about 13 ns |
-| M3..M6 | nfet_01v8 W=96 (16 x 6 um) L=0.15, drawn common-centroid | on-resistance at most 30 ohm (quad_ron) | minimum-length switches |
+| M3..M6 | nfet_01v8 W=84 (16 x 5.25 um) L=0.15, drawn common-centroid | on-resistance at most 30 ohm (quad_ron: 28.1 ohm worst, extracted); as narrow as that allows, since the capacitance at dp and dn sets the quad's own IM3 (design notes 25, 27) | minimum-length switches |
 | RLO | res_high_po W=1.41 L=20, 4.9 kohm | | LO gate bias from vb_lo |
 | RL | res_high_po W=2.85 L=0.87, about 242 ohm | about 0.55 V drop | 0.8 of the former 303 ohm at 1.25 times M1's current (design note 21) |
 | CL | cap_mim_m3_1 27 x 27 um, ifp to ifn | | IF pole at least 117 MHz at the crossings (doc/crossings.md) |

@@ -247,3 +247,11 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     by +55 deg and cuts it to a third; R1 / 10 by +36 deg). The row model_injection_phase now holds the
     injected term within 45 deg of the own H3's opposite at every corner, which the injection's tuning
     is for (2 to 18 deg over the corners); C1 a decade small turns it by about 55 deg.
+27. **The quad's switches narrowed from W = 96 to 84 um (16 fingers of 5.25 um) for the model's IIP3 at
+    slow_cold.** With the quad's capacitance at dp and dn setting its own IM3 (note 25), the switches are
+    made as narrow as the quad's 30 ohm on-resistance row allows: extracted, 28.1 ohm worst (24.4 at 96;
+    80 um once read 30.7 at fast_hot), DRC, LVS and the layout fault unchanged (`signoff run
+    signoff/quad.toml` on a copy: PASS). The model on the drawn blocks (`signoff sim` of the model bench
+    on a copy with W = 84): +0.02 dBm at slow_cold (was -0.02) and +4.82 dBm at tt (was +4.26); the
+    quad's floor term -0.24 and +4.28 dBm. The row is met by 0.02 dB at slow_cold: a thin margin, which
+    the quad's floor sets; the headroom bench's bare quad copy follows (w_q = 84).
