@@ -47,7 +47,7 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
        (A1 and the full source impedance), Vd = 2 A, and a floor term for the quad and load
      - ``tests/test_model.py`` (hand-worked degenerated cubic, eq. 13's first line, the injected term by
        hand, IIP3 of a known cubic, D2 in both signs); the ``model`` bench at every corner and the goal
-       iip3_model_error_db (+4.26 dBm model against +5.85 transistors at tt, ``signoff sim`` of 268a4d4),
+       iip3_model_error_db (+4.82 dBm model against +6.25 transistors at tt, signoff run of 111fef5),
        in CI
    * - R5
      - med
@@ -66,7 +66,7 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - RF-side noise referred to the gates and brought to the IF with the conversion gain per sideband;
        load and quad read at the IF
      - the model runs the noise bench's deck and its combination (``tests/test_noise.py``: a known noise
-       factor); locked row noise_figure (model, every corner: 9.8-12.8 dB, ``signoff sim`` of 268a4d4), in
+       factor); locked row noise_figure (model, every corner: 9.8-12.8 dB, signoff run of 111fef5), in
        CI
    * - R7
      - high
@@ -107,8 +107,8 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - the cancellation works at typical only
      - Mdeg's gate reference vb_ref = V_GS + I R_x from the constant-gm core, held on vdeg by a regulator
        on vr2 that senses a replica of the injector's output branch (design notes 13-15)
-     - rows iip3_corners (>= 0 dBm, every corner: +0.39 dBm worst, extracted), injection_gain (>= 3 dB,
-       every corner: open, -2.2 to +2.1 dB extracted, three attempts in design note 21, pending),
+     - rows iip3_corners (>= 0 dBm, every corner: +0.55 dBm worst, extracted, signoff run of 111fef5), injection_gain (>= 3 dB,
+       every corner: open, -2.1 to +2.2 dB extracted, three attempts in design note 21, pending),
        bias_loop_* rows, in CI
    * - D2
      - high
@@ -214,7 +214,7 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - replica mismatch is not corrected: vdeg - vb_deg has sigma 21.4 mV over 30 seeds at tt (I3a
        against its replica, sigma 8.5%), so Mdeg's r_ds spreads by sigma 11%, wider than its corner spread
      - open: larger-area M3a and replicas, or sensing the real vdeg, would fix it; not done
-     - ``mixer.toml`` row iip3_mismatch (8 fixed-seed samples at tt): +1.20 to +7.63 dBm extracted,
+     - ``mixer.toml`` row iip3_mismatch (8 fixed-seed samples at tt): +1.39 to +7.93 dBm extracted (111fef5),
        4 under +5: open, pending
    * - F4
      - low
@@ -253,11 +253,13 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - reading the schematic against build/xschem/bias_gen.spice
    * - G5
      - high
-     - the model's IIP3 misses 0 dBm at slow_cold (-0.02 dBm): the quad and load's own IM3 sets the floor
+     - the model's IIP3 missed 0 dBm at slow_cold (-0.02 dBm): the quad and load's own IM3 sets the floor
        (-0.30 dBm referred to the gate there), which the injection does not reach
-     - open: three attempts on the model's block records (injection depth and phase, quad switch width,
-       vb_lo) in design note 25; a narrower quad conflicts with its 30 ohm on-resistance row
-     - ``model`` bench, locked row iip3_model at every corner, in CI; pending mixer:spec:iip3_model
+     - the quad's switches narrowed to W = 84 um, as far as their 30 ohm on-resistance row allows (28.1
+       ohm): the capacitance at the common source, which makes the quad's IM3, falls (design notes 25,
+       27); met by a thin margin, +0.02 dBm at slow_cold
+     - ``model`` bench, locked row iip3_model at every corner (+0.02 to +9.32 dBm, signoff run of
+       111fef5), in CI
    * - G6
      - low
      - the model's conversion gain reads 1.0-1.3 dB above the transistors' at every corner

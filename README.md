@@ -11,15 +11,15 @@ Section 2).
 Status: gm_stage, im2_injector and quad are drawn in Magic Tcl (layout/; `signoff run signoff/BLOCK.toml`
 gives DRC, LVS, extraction and each block's own row) and every row of signoff/mixer.toml simulates them
 extracted; bias_gen, if_load and the levels above are schematics. Met on the drawn blocks: conversion gain,
-IIP3 at typical (+5.85 dBm), IIP3 of at least 0 dBm at every corner, the wake at every corner and at the
+IIP3 at typical (+6.25 dBm), IIP3 of at least 0 dBm at every corner, the wake at every corner and at the
 clock's latest phase, power, power-down, headroom and the regulator's loop. The Volterra and noise model
-(`python3 -m model`, model/) runs block simulations of each corner on the same netlists: its noise figure
-(9.8-12.8 dB) and its agreement with the transistors at typical (+4.26 against +5.85 dBm) are met; its
-IIP3 misses 0 dBm at slow_cold by 0.02 dB, because the quad and load's own IM3 sets the floor there
-(design note 25). The sequencer has its self-checking bench and reset test in Icarus (`logic`) and goes
-through the kit's stock OpenROAD flow (`flow`, flow/): both met. Not met: the model's IIP3 at slow_cold,
-the gain of injection (at least 3 dB at every corner) and IIP3 in every mismatch sample, listed in
-signoff/pending with their figures and design notes 21 and 25. The datasheet is doc/datasheet.md.
+(`python3 -m model`, model/) runs block simulations of each corner on the same netlists: its IIP3 (at least
++0.02 dBm, at slow_cold, a thin margin set by the quad and load's own IM3; design notes 25 and 27), its
+noise figure (9.8-12.8 dB) and its agreement with the transistors at typical (+4.82 against +6.25 dBm) are
+met. The sequencer has its self-checking bench and reset test in Icarus (`logic`) and goes through the
+kit's stock OpenROAD flow (`flow`, flow/): both met. Not met: the gain of injection (at least 3 dB at every
+corner) and IIP3 in every mismatch sample, listed in signoff/pending with their figures and design note 21.
+The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -40,60 +40,57 @@ signoff/pending with their figures and design notes 21 and 25. The datasheet is 
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/mixer.toml` (the run CI makes) on commit 52ef25e (figures unchanged by the later commits, which touch only a probe, two clock phases and documents),
+Every figure below is from one run, `signoff run signoff/mixer.toml` (the run CI makes) on commit 111fef5,
 with gm_stage, im2_injector and quad **extracted** from their layouts and if_load, bias_gen and the
 sequencer's kit cells as netlists (schematic); corners tt / slow_cold / slow_hot / fast_cold / fast_hot.
-The two latest-clock-phase rows are from `signoff sim signoff/mixer.toml system --at t_clk=...` on
-commit 4d5befe (their phase set again). The crossings are in doc/crossings.md; every review finding and
-the run that covers it in doc/design_review.rst.
+The system bench runs the sequencer's kit cells at transistor level. The crossings are in
+doc/crossings.md (an older revision); every review finding and the run that covers it in
+doc/design_review.rst.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|---|
-| conversion gain, gate to IF, 20 MHz | >= 8 dB | 11.04 | 10.99 | 11.22 | 11.17 | 9.61 | conversion |
-| IIP3, injection on (dBm) | >= +5 at tt; >= 0 every corner (project row) | **+5.85** | +0.39 | +4.16 | +6.11 | +8.89 | twotone |
-| IIP3, the conventional copy in the same run (dBm) | reported | +5.31 | +2.56 | +4.70 | +4.01 | +7.42 | twotone |
-| gain of injection (dB) | >= 3 (project row) | **0.54: unmet** | **-2.18** | **-0.55** | **2.10** | **1.47** | twotone |
-| IIP3, 8 fixed-seed mismatch samples at tt | >= +5 dBm each | **+1.20 to +7.63: 4 unmet** | | | | | twotone |
-| IM3 slope, -15 to -25 dBm a tone | 2.8-3.2 (reported) | 2.99 low, 3.02 high | | | | | slope |
-| whole IP from power-down, conversion gain | >= 8 dB | 11.02 | 10.94 | 11.17 | 11.16 | 9.61 | system |
-| wake: IF common mode at 250 ns (mV) | <= 10 (slow_cold locked; every corner project) | 1.04 | 3.44 | 4.13 | 0.27 | 0.37 | system |
-| wake: 20 MHz tone over 200-250 ns (dB) | <= 1 | 0.012 | 0.057 | 0.049 | 0.003 | 0.002 | system |
-| wake at the latest clock phase (cm mV / tone dB; 30.2 ns from bias_ok to the edge) | <= 10 / <= 1 | | 2.89 / 0.048 | 3.45 / 0.041 | | | system, t_clk |
+| conversion gain, gate to IF, 20 MHz | >= 8 dB | 11.10 | 11.06 | 11.27 | 11.24 | 9.56 | conversion |
+| IIP3, injection on (dBm) | >= +5 at tt; >= 0 every corner (project row) | **+6.25** | +0.55 | +4.46 | +5.95 | +8.52 | twotone |
+| IIP3, the conventional copy in the same run (dBm) | reported | +5.24 | +2.66 | +4.77 | +3.74 | +7.23 | twotone |
+| gain of injection (dB) | >= 3 (project row) | **1.01: unmet** | **-2.12** | **-0.31** | **2.21** | **1.29** | twotone |
+| IIP3, 8 fixed-seed mismatch samples at tt | >= +5 dBm each | **+1.39 to +7.93: 4 unmet** | | | | | twotone |
+| IM3 slope, -15 to -25 dBm a tone | 2.8-3.2 (reported) | 3.00 low, 3.04 high | | | | | slope |
+| whole IP from power-down, conversion gain | >= 8 dB | 11.09 | 11.01 | 11.22 | 11.23 | 9.56 | system |
+| wake: IF common mode at 250 ns (mV) | <= 10 (slow_cold locked; every corner project) | 1.03 | 3.40 | 4.08 | 0.27 | 0.36 | system |
+| wake: 20 MHz tone over 200-250 ns (dB) | <= 1 | 0.012 | 0.056 | 0.048 | 0.003 | 0.002 | system |
+| wake at the latest clock phase (cm mV / tone dB; 30.2 ns from bias_ok to the edge) | <= 10 / <= 1 | | 2.86 / 0.047 | 3.40 / 0.040 | | | system, t_clk |
 | preset released by 250 ns | 1 | 1 | 1 | 1 | 1 | 1 | system |
-| power after wake | <= 10 mW at tt | 9.39 | | | | | system |
-| power-down current | <= 1 uA at fast_hot | | | | | 0.0077 uA | powerdown |
-| bias start-up, mirror within 2% | <= 100 ns | 59 | 69 | 65 | 51 | 51 | startup (from enable; 0 from the supply ramp). These are from the run logs: that run voided the row on a device probe into the extracted M1, since removed; tt on 4d5befe reads 59.2 ns |
-| IF pole (MHz) | >= 40 | 180 | 146 | 142 | 235 | 230 | ifpole |
+| power after wake | <= 10 mW at tt | 9.34 | | | | | system |
+| power-down current | <= 1 uA at fast_hot | | | | | 0.0076 uA | powerdown |
+| bias start-up, mirror within 2% | <= 100 ns | 59 | 69 | 65 | 51 | 51 | startup (the later of from enable and from the supply ramp) |
+| IF pole (MHz) | >= 40 | 181 | 147 | 143 | 236 | 232 | ifpole |
 | injector low-pass (MHz) | >= 10 | 34.5 | 27.8 | 26.9 | 46.2 | 45.0 | injector |
 | preset switch R1 / R_on | >= 10 (project row) | 58 | 18.1 | 28.9 | 89.5 | 74.3 | injector |
-| DSB NF estimate, 1-20 MHz, two LO states (dB) | <= 14 (then a project row; now the locked model row) | 11.31 | 11.05 | 12.79 | 9.78 | 12.58 | noise (the deck the model now runs) |
-| the same, LO phase averaged (dB) | reported | 13.04 | 11.84 | 14.34 | 11.20 | 15.51 | noise |
-| V_DS - V_DSAT, M1 / quad (V) | >= 0.05 | 0.28 / 0.41 | 0.37 / 0.28 | 0.21 / 0.21 | 0.35 / 0.64 | 0.18 / 0.51 | headroom |
+| V_DS - V_DSAT, M1 / quad (V) | >= 0.05 | 0.26 / 0.42 | 0.36 / 0.29 | 0.20 / 0.22 | 0.34 / 0.64 | 0.16 / 0.52 | headroom |
 | regulator phase margin / gain margin | >= 45 deg / >= 10 dB | 68 / 22 | 67 / 22 | 69 / 23 | 67 / 21 | 69 / 23 | bias_loop |
 | vdeg - vb_ref (mV) | within 10 | 1.4 | 2.8 | 3.8 | 0.3 | 0.7 | bias_loop |
-| IF offset, untrimmed, 3 sigma of 8 samples | reported | 40 mV | | | | | conversion |
-| model: IIP3, 10 MHz spacing, worse side (dBm) | >= 0 (every corner) | 4.26 | -0.02 | 3.44 | 3.60 | 9.06 | model, below |
-| model: DSB NF estimate (dB) | <= 14 | 11.31 | 11.05 | 12.79 | 9.78 | 12.58 | model, below |
-| model against transistors, IIP3 (dB) | within 3 at tt (goal) | -1.59 | -0.41 | -0.72 | -2.51 | +0.17 | model, twotone |
-| model: the quad and load's own IM3, referred to the gate (dBm) | reported | 3.75 | -0.30 | 3.32 | 3.56 | 9.58 | model, below |
+| IF offset, untrimmed, 3 sigma of 8 samples | reported | 38 mV | | | | | conversion |
+| model: IIP3, 10 MHz spacing, worse side (dBm) | >= 0 (every corner) | 4.82 | **0.02** | 3.84 | 4.43 | 9.32 | model |
+| model against transistors, IIP3 (dB) | within 3 at tt (goal) | -1.43 | -0.52 | -0.62 | -1.51 | +0.80 | model, twotone |
+| model: DSB NF estimate, 1-20 MHz, two LO states (dB) | <= 14 | 11.33 | 11.06 | 12.81 | 9.84 | 12.67 | model (runs the noise bench's deck) |
+| model: the same, LO phase averaged (dB) | reported | 13.08 | 11.86 | 14.48 | 11.00 | 15.58 | model |
+| model: the injected term against the own H3's opposite (deg) | within 45 (project row) | 8.3 | 14.9 | 15.3 | 0.0 | -0.3 | model |
 
-The model's rows are from `signoff sim` of the model bench on the revision of commit 268a4d4 (drawn blocks
-extracted), beside the transistors' two-tone of the run above; IIP3 against tone spacing (1-40 MHz) is in
-doc/datasheet.md and doc/iip3_vs_spacing.png. The logic's bench (Icarus, RTL and kit-cell netlist at 32 and
-44 MHz: 0 failures in 7,598 compared cycles, 0 unknown outputs after reset; commit 8cebcee) and the flow
-(sky130hd, routed with 0 violations, 22.73 ns constrained with a 5% derate; setup slack 4.03 / 4.86 ns and
-hold slack 1.83 / 0.14 ns at slow / fast; commit d8ed65f) run once.
+The model's IIP3 meets 0 dBm at slow_cold by 0.02 dB: the quad and load's own IM3 sets a floor there
+(design notes 25 and 27). IIP3 against tone spacing (1-40 MHz) is in doc/datasheet.md and
+doc/iip3_vs_spacing.png (from the model runs of 268a4d4, quad W = 96). The logic's bench (Icarus, RTL and
+kit-cell netlist at 32 and 44 MHz: 0 failures in 7,598 compared cycles, 0 unknown outputs after reset) and
+the flow (sky130hd, routed with 0 violations, 22.73 ns constrained with a 5% derate; setup slack 4.03 /
+4.86 ns and hold slack 1.83 / 0.14 ns at slow / fast) ran in the same sign-off run.
 
 Areas of the drawn blocks (signoff run of each block's configuration): gm_stage 26,269 um2 (the two Cdeg
 arrays most of it), im2_injector 5,314 um2, quad 1,107 um2.
 
-Run time: the spec check of that run took 3,752 s (62.5 min) on 8 cores, and `bash .ci/run` on a clean
-clone of 264e63c with an empty HOME took 4,141 s (69 min; SIGNOFF PASS gm_stage, im2_injector, quad with
-its layout fault caught; SIGNOFF OPEN mixer, every failure on the pending list; exit 0), so CI overruns
-its 30-minute aim.
+Run time: the spec check of that run took 2,870 s (48 min) on 8 cores; the last clean-clone CI recorded
+here, of 264e63c with an empty HOME, took 4,141 s (69 min), so CI overruns its 30-minute aim.
 The cause: the drawn blocks simulate as separate fingers (gm_stage alone has about 130 devices), and the
-two-tone bench runs the conventional copy beside the IP at 5 corners and 8 mismatch samples; the noise,
-headroom and loop benches run at every corner. CI prints each bench's run count and CPU time
+two-tone bench runs the conventional copy beside the IP at 5 corners and 8 mismatch samples; the model
+(with the noise runs), headroom and loop benches run at every corner. CI prints each bench's run count and CPU time
 (scripts/bench_times.py).
 
 ## Set up and run
