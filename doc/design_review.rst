@@ -25,7 +25,8 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - R2 and Rb2 return to vr2, which bias_gen's regulator leaves unpowered in power-down; every bias
        output parks at vss; no Rb2 preset
      - ``mixer.toml`` row powerdown_current (fast_hot) and powerdown_by_block_agrees; planted fault
-       rb2_replica_to_vdd (bias_gen's Rb2 replica to vdd) must fail powerdown_current, in CI
+       rb2_replica_to_vdd (bias_gen's Rb2 replica to vdd) must fail powerdown_current, in CI (its patch
+       made again for the redrawn schematic, design note 28)
    * - R2
      - high
      - headroom budgeted at the benign temperature
@@ -156,8 +157,8 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - info
      - injection's benefit narrow in tone spacing
      - the model prints IIP3 at 1, 2, 5, 10, 20 and 40 MHz spacing (D2 carried by the IM2 path's
-       shape from an .ac of the injector): within 1.6 dB of the 10 MHz figure at every corner
-       (``signoff sim`` of 268a4d4; doc/datasheet.md)
+       shape from an .ac of the injector): within 1.7 dB of the 10 MHz figure at every corner
+       (signoff run of 111fef5; doc/datasheet.md)
      - the ``model`` bench at every corner, in CI (printed, no row)
    * - D10
      - high
@@ -262,7 +263,7 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
        111fef5), in CI
    * - G6
      - low
-     - the model's conversion gain reads 1.0-1.3 dB above the transistors' at every corner
+     - the model's conversion gain reads 0.9-1.3 dB above the transistors' at every corner
      - the model's H1 leaves out M1's gate-source and drain capacitances and the quad's loading of M1's
        output; reported, no row on it
      - ``model`` bench prints cg_db beside ``conversion``

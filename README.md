@@ -18,7 +18,9 @@ clock's latest phase, power, power-down, headroom and the regulator's loop. The 
 noise figure (9.8-12.8 dB) and its agreement with the transistors at typical (+4.82 against +6.25 dBm) are
 met. The sequencer has its self-checking bench and reset test in Icarus (`logic`) and goes through the
 kit's stock OpenROAD flow (`flow`, flow/): both met. Not met: the gain of injection (at least 3 dB at every
-corner) and IIP3 in every mismatch sample, listed in signoff/pending with their figures and design note 21.
+corner) and IIP3 in every mismatch sample (design note 21), the regulator's 10 mV at the crossing ss, 1.62 V,
+85 C, res low (note 24), and no equivalence check yet between the flow's netlist and the simulated one;
+each is listed in signoff/pending with its figure.
 The datasheet is doc/datasheet.md.
 
 ## Block diagram
@@ -69,7 +71,7 @@ doc/design_review.rst.
 | V_DS - V_DSAT, M1 / quad (V) | >= 0.05 | 0.26 / 0.42 | 0.36 / 0.29 | 0.20 / 0.22 | 0.34 / 0.64 | 0.16 / 0.52 | headroom |
 | regulator phase margin / gain margin | >= 45 deg / >= 10 dB | 68 / 22 | 67 / 22 | 69 / 23 | 67 / 21 | 69 / 23 | bias_loop |
 | vdeg - vb_ref (mV) | within 10 | 1.4 | 2.8 | 3.8 | 0.3 | 0.7 | bias_loop |
-| IF offset, untrimmed, 3 sigma of 8 samples | reported | 38 mV | | | | | conversion |
+| IF offset, untrimmed, 3 sigma of 8 samples | reported | -34.5 to +38.3 mV (about the mean) | | | | | conversion |
 | model: IIP3, 10 MHz spacing, worse side (dBm) | >= 0 (every corner) | 4.82 | **0.02** | 3.84 | 4.43 | 9.32 | model |
 | model against transistors, IIP3 (dB) | within 3 at tt (goal) | -1.43 | -0.52 | -0.62 | -1.51 | +0.80 | model, twotone |
 | model: DSB NF estimate, 1-20 MHz, two LO states (dB) | <= 14 | 11.33 | 11.06 | 12.81 | 9.84 | 12.67 | model (runs the noise bench's deck) |
@@ -78,7 +80,7 @@ doc/design_review.rst.
 
 The model's IIP3 meets 0 dBm at slow_cold by 0.02 dB: the quad and load's own IM3 sets a floor there
 (design notes 25 and 27). IIP3 against tone spacing (1-40 MHz) is in doc/datasheet.md and
-doc/iip3_vs_spacing.png (from the model runs of 268a4d4, quad W = 96). The logic's bench (Icarus, RTL and
+doc/iip3_vs_spacing.png (from the same run). The logic's bench (Icarus, RTL and
 kit-cell netlist at 32 and 44 MHz: 0 failures in 7,598 compared cycles, 0 unknown outputs after reset) and
 the flow (sky130hd, routed with 0 violations, 22.73 ns constrained with a 5% derate; setup slack 4.03 /
 4.86 ns and hold slack 1.83 / 0.14 ns at slow / fast) ran in the same sign-off run.

@@ -255,3 +255,8 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     on a copy with W = 84): +0.02 dBm at slow_cold (was -0.02) and +4.82 dBm at tt (was +4.26); the
     quad's floor term -0.24 and +4.28 dBm. The row is met by 0.02 dB at slow_cold: a thin margin, which
     the quad's floor sets; the headroom bench's bare quad copy follows (w_q = 84).
+28. **The planted fault rb2_replica_to_vdd no longer applied** (its patch, "Hunk #1 FAILED", in the fault
+    stage of the signoff run of 111fef5): it patched a label of bias_gen's label-only schematic, which was
+    redrawn with wires (design review D6). The patch now replaces the Rb2 replica's wire to the vr2 rail
+    with a vdd label; on a copy of the project, `signoff sim` of powerdown reads 113.5 uA at fast_hot
+    against 1 uA, so the row fails as it should.
