@@ -321,12 +321,12 @@ Planted faults, each a patch applied to a copy of the project by the same run's 
 
 - wake_seq_one_sync_stage (one synchroniser stage removed) fails the logic bench: 6184 failed
   comparisons against at most 0 (its log in the run of 111fef5).
-- rb2_replica_to_vdd (bias_gen's Rb2 replica to vdd, which must fail powerdown_current) **did not
-  apply** in the run of 111fef5: its patch log reads "Hunk #1 FAILED at 417" on bias_gen's schematic,
-  which was redrawn with wires after the patch was written. That fault was therefore not run, and a fault
-  that cannot be applied is no pass. See **Not met**.
+- rb2_replica_to_vdd (bias_gen's Rb2 replica to vdd, which must fail powerdown_current) did not apply
+  in the run of 111fef5: its patch was written for bias_gen's label-only schematic, redrawn with wires
+  since. The patch was made again (design note 28); on a copy, powerdown then reads 113.5 uA at fast_hot
+  against 1 uA. The whole fault stage runs again in CI.
 - c1_decade_small (C1 a decade small in im2_injector's layout script and schematic, which must fail
-  model_injection_phase) was still running when this sheet was written; its result was not read.
+  model_injection_phase): fast_cold read -53.9 deg against +-45 in that run's fault stage.
 
 ### Area
 
@@ -366,11 +366,6 @@ none is waived.
 - **The sequencer's two netlists (flow_netlist).** The flow routes its own synthesis of rtl/wake_seq.sv
   (with clock and port buffers), while the transistor benches simulate scripts/synth_wake_seq.ys's
   mapping of the same RTL. No equivalence check joins the two netlists yet (design review, G2).
-
-Found while writing this sheet, and not in signoff/pending when it was written:
-
-- **The planted fault rb2_replica_to_vdd did not apply** in the signoff run of 111fef5 (see **Logic and
-  flow**), so the power-down row's guard was not exercised in that run.
 
 These stretch and reported rows are not met. They are printed and gate nothing:
 
