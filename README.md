@@ -88,8 +88,11 @@ the flow (sky130hd, routed with 0 violations, 22.73 ns constrained with a 5% der
 Areas of the drawn blocks (signoff run of each block's configuration): gm_stage 26,269 um2 (the two Cdeg
 arrays most of it), im2_injector 5,314 um2, quad 1,107 um2.
 
-Run time: the spec check of that run took 2,870 s (48 min) on 8 cores; the last clean-clone CI recorded
-here, of 264e63c with an empty HOME, took 4,141 s (69 min), so CI overruns its 30-minute aim.
+Run time: the spec check of that run took 2,870 s (48 min) on 8 cores. `bash .ci/run` on a clean clone of
+c8c6056 with an empty HOME took 3,710 s (62 min; 115 tests passed; SIGNOFF PASS gm_stage, im2_injector,
+quad; SIGNOFF OPEN mixer, every failure on the pending list, its three planted faults caught; exit 0), so CI
+overruns its 30-minute aim. The run-time table that CI prints lists the deck benches only: the command
+benches (model, logic, flow) are not in it.
 The cause: the drawn blocks simulate as separate fingers (gm_stage alone has about 130 devices), and the
 two-tone bench runs the conventional copy beside the IP at 5 corners and 8 mismatch samples; the model
 (with the noise runs), headroom and loop benches run at every corner. CI prints each bench's run count and CPU time
