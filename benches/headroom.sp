@@ -14,7 +14,8 @@ headroom: V_DS - V_DSAT of M1/M2 and the quad, and Mdeg's triode margin, in pec-
 *          worst case.
 * Prints (volts): m1_margin_v (the smaller of M1 and M2, state cross), quad_margin_v (the conducting
 * switches M3 and M5, state peak), mdeg_margin_v (V_DSAT - V_DS of Mdeg, state cross: > 0 in triode),
-* the node voltages behind them, and i_m1_ma (from the load: (vdd - V_ifp) / RL at the peak).
+* the node voltages behind them (M1's gate vg_m1_v too: the Volterra model takes its operating point
+* from this bench), and i_m1_ma (from the load: (vdd - V_ifp) / RL at the peak).
 
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/im2_core.spice
@@ -93,6 +94,7 @@ let m1a = v(xdut.dp) - v(xdut.xgm.s1) - @m.xm1b.msky130_fd_pr__nfet_01v8[vdsat]
 let m1n_vds = v(xdut.dn) - v(xdut.xgm.s2)
 let degm = @m.xmdb.msky130_fd_pr__nfet_01v8[vdsat] - v(xdut.xgm.s1)
 let dpx = v(xdut.dp)
+let vgx = v(rfp)
 let s1x = v(xdut.xgm.s1)
 let vdx = v(xdut.vdeg)
 set m1as = "$&m1a"
@@ -100,6 +102,7 @@ set m1nv = "$&m1n_vds"
 set degms = "$&degm"
 set vdsat1 = "$&@m.xm1b.msky130_fd_pr__nfet_01v8[vdsat]"
 echo "dp_cross_v = $&dpx"
+echo "vg_m1_v = $&vgx"
 echo "s1_v = $&s1x"
 echo "vdeg_v = $&vdx"
 * state peak: lop high, lon low

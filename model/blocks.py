@@ -18,6 +18,7 @@ from .volterra import ModelError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 NOISE_DECK = os.path.join(ROOT, "benches", "noise.sp")
+HEADROOM_DECK = os.path.join(ROOT, "benches", "headroom.sp")
 
 
 def std_cells():
@@ -78,25 +79,26 @@ def ngspice(deck, run_dir, name, outputs):
 
 
 def run(name, run_dir, header, netlist, params, outputs, src=None):
+    """Run one deck; returns its log's path."""
     src = src or os.path.join(DECKS, f"{name}.sp")
     deck = write_deck(src, run_dir, header, netlist, params, name)
-    ngspice(deck, run_dir, name, outputs)
+    return ngspice(deck, run_dir, name, outputs)
 
 
-def read_pairs(path):
-    """Lines `name value` into a dict of floats."""
+def read_printed(path, names):
+    """The figures a deck printed as `name = number` lines in its log; each of names must be there."""
     out = {}
     with open(path) as f:
         for line in f:
-            tok = line.split()
-            if not tok:
-                continue
-            if len(tok) != 2:
-                raise ModelError(f"{path}: the line '{line.strip()}' is not `name value`")
-            try:
-                out[tok[0]] = float(tok[1])
-            except ValueError:
-                raise ModelError(f"{path}: '{tok[1]}' is not a number") from None
+            m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", line)
+            if m:
+                try:
+                    out[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    raise ModelError(f"{path}: '{line.strip()}' does not print a number") from None
+    missing = [n for n in names if n not in out]
+    if missing:
+        raise ModelError(f"{path}: no line `{missing[0]} = number`")
     return out
 
 

@@ -3,7 +3,8 @@ tone spacing, conversion gain and the noise estimate.
 
 Inputs (block simulations, benches/model/ and benches/noise.sp, at the corner and with the cells of
 $SIGNOFF_NETLIST, extracted where drawn):
-- op: M1's gate, source and drain voltages and vdeg at the IP's own operating point;
+- headroom (the headroom bench's deck, benches/headroom.sp): M1's gate, source and drain voltages and
+  vdeg at the IP's own operating point, the LO frozen at its zero crossing and at its peak;
 - devices: M1 alone swept in V_G x V_S about its operating point (its drain held), fitted to the Taylor
   coefficients a[m][n] (body term in); Mdeg alone at its operating V_DS: r_ds,deg and g_m,deg; one
   Cdeg plate's capacitance at 2.4 GHz, times the netlist's plate count, plus the netlist's wiring C on s1;
@@ -107,8 +108,8 @@ class D2:
     """D2(wa, wb) for the kernels: near the spacing, the measured value carried along the IM2 path's
     shape; near 2 w1, the measured D2(w1, w1); conjugate for negative sums (a real system)."""
 
-    def __init__(self, d2_ref, d2_2w, shape_f, shape, df_ref=DF_REF, scale=1.0):
-        self.ref, self.two_w = d2_ref * scale, d2_2w * scale
+    def __init__(self, d2_ref, d2_2w, shape_f, shape, df_ref=DF_REF):
+        self.ref, self.two_w = d2_ref, d2_2w
         self.f, self.shape = shape_f, shape
         self.at_ref = self.path(df_ref)
 
@@ -155,15 +156,13 @@ def simulate(run_dir, header, netlist_path, temp_c, noise=True):
     """Every block simulation of one corner, then the model. Returns an ordered dict of figures."""
     with open(netlist_path) as f:
         geo = netlist.gm_stage(f.read())
-    blocks.run("op", run_dir, header, netlist_path, {}, ["op.txt"])
-    op = blocks.read_pairs(os.path.join(run_dir, "op.txt"))
-    for k in ("vg_m1", "vs_m1", "vd_m1_cross", "vd_m1_peak", "vdeg"):
-        if k not in op:
-            raise ModelError(f"op.txt has no {k}")
-    vd0 = 0.5 * (op["vd_m1_cross"] + op["vd_m1_peak"])
+    # the operating point: the headroom bench's, read from the IP's own core (its labelled nets)
+    log = blocks.run("headroom", run_dir, header, netlist_path, {}, [], src=blocks.HEADROOM_DECK)
+    op = blocks.read_printed(log, ["vg_m1_v", "s1_v", "dp_cross_v", "dp_peak_v", "vdeg_v"])
+    vd0 = 0.5 * (op["dp_cross_v"] + op["dp_peak_v"])
     (w1, l1, n1), (wd, ld, nd), (wc, lc, nc) = geo["m1"], geo["deg"], geo["cdeg"]
     blocks.run("devices", run_dir, header, netlist_path,
-               {"vg0": op["vg_m1"], "vs0": op["vs_m1"], "vd0": vd0, "vdeg0": op["vdeg"],
+               {"vg0": op["vg_m1_v"], "vs0": op["s1_v"], "vd0": vd0, "vdeg0": op["vdeg_v"],
                 "w_m1": w1, "l_m1": l1, "n_m1": n1, "w_deg": wd, "l_deg": ld, "n_deg": nd,
                 "w_cdeg": wc, "l_cdeg": lc},
                ["m1.txt", "deg.txt", "cmim.txt"])

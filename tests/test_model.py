@@ -233,11 +233,16 @@ def test_truncated_record_fails(tmp_path):
         read_quad(str(tmp_path / "quad_tran.txt"))
 
 
-def test_garbled_pairs_fail(tmp_path):
-    p = tmp_path / "op.txt"
-    p.write_text("vg_m1 0.82\nvs_m1 abc\n")
+def test_printed_figures_garbled_or_missing_fail(tmp_path):
+    p = tmp_path / "headroom.log"
+    p.write_text("vg_m1_v = 0.82\ns1_v = abc\n")
     with pytest.raises(ModelError):
-        blocks.read_pairs(str(p))
+        blocks.read_printed(str(p), ["vg_m1_v", "s1_v"])
+    p.write_text("vg_m1_v = 0.82\n")
+    with pytest.raises(ModelError):
+        blocks.read_printed(str(p), ["vg_m1_v", "s1_v"])
+    p.write_text("vg_m1_v = 0.82\ns1_v = 0.033\n")
+    assert blocks.read_printed(str(p), ["vg_m1_v", "s1_v"]) == {"vg_m1_v": 0.82, "s1_v": 0.033}
 
 
 def test_failed_block_simulation_fails(tmp_path, monkeypatch):

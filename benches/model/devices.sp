@@ -5,7 +5,7 @@ model_devices: M1 and Mdeg alone, and one Cdeg plate, for the Volterra model of 
 * the instance's width) with its drain held at the operating voltage and its gate and source swept
 * around theirs, V_G x V_S, so that the body term is in. Mdeg alone, likewise, at its operating V_DS and
 * gate voltage. One MIM plate of Cdeg's size at 2.4 GHz gives its capacitance at this corner.
-* Parameters (NAME_params.spice, written by the model from op.txt and the netlist): vg0 vs0 vd0 vdeg0,
+* Parameters (NAME_params.spice, written by the model from the headroom bench's operating point and the netlist): vg0 vs0 vd0 vdeg0,
 * w_m1 l_m1 n_m1, w_deg l_deg n_deg, w_cdeg l_cdeg.
 * Writes m1.txt (dvg dvs id), deg.txt (dvd dvg id), cmim.txt (frequency, real and imaginary current
 * of a 1 V AC source across one plate).

@@ -72,7 +72,7 @@ document "Blocks, ports and operating points" give the device sizes.
 | clk | digital in | CMOS, 0 / vdd; **32 to 42 MHz**, edges at or under 2.5 ns | The sequencer's clock, needed from enable until ready. It may stop once ready is high and in power-down. See **Clock window**. |
 | ready | digital out | CMOS, 0 / vdd (kit cell) | 1 once the coupling network has been released and has settled. It is 0 while en or bias_ok is low. |
 
-The DC levels come from the model bench's operating-point run in the signoff run of 111fef5 (op.txt of
+The DC levels come from the model bench's operating-point run in the signoff run of 111fef5 (op.txt, written by that revision's operating-point deck, since replaced by the headroom bench's own run; of
 each corner), with the LO frozen at its zero crossing and at its peak, over the five corners. They are
 not a separate row.
 
@@ -391,7 +391,7 @@ Other open design-review findings:
 
 | run | what it gave |
 |---|---|
-| `signoff run signoff/mixer.toml` on commit 111fef5, drawn blocks extracted (the signoff run of 111fef5): build/signoff/mixer/spec/values.csv and table.md; the model bench's build/signoff/mixer/spec/model/<corner>/command.log and op.txt; the system bench's logs; the faults' patch and run logs. The README, section "Results", quotes the same run. | every X and M figure, the latest-phase wake rows, IIP3 against spacing, the DC levels of the pins, the logic and flow rows, the planted faults' state |
+| `signoff run signoff/mixer.toml` on commit 111fef5, drawn blocks extracted (the signoff run of 111fef5): build/signoff/mixer/spec/values.csv and table.md; the model bench's build/signoff/mixer/spec/model/<corner>/command.log and op.txt (that revision's operating-point deck); the system bench's logs; the faults' patch and run logs. The README, section "Results", quotes the same run. | every X and M figure, the latest-phase wake rows, IIP3 against spacing, the DC levels of the pins, the logic and flow rows, the planted faults' state |
 | `signoff run signoff/quad.toml` on a copy with W = 84 um (design notes, note 27) | the quad's on-resistance (28.1 ohm worst) and its area |
 | each other drawn block's own signoff run (README, section "Results") | the areas of gm_stage and im2_injector |
 | `make crossings` on commit d557416, quad W = 96 um (the document "Crossings") | the regulator at ss, 1.62 V, 85 C, resistors low; not run again since |
