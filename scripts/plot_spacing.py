@@ -17,6 +17,7 @@ model bench of `signoff run signoff/mixer.toml` on commit 111fef5 (quad W = 84 u
 extracted.
 """
 
+import argparse
 import os
 import re
 import sys
@@ -102,28 +103,16 @@ def plot(table, run_dir, out, run_label=None):
 
 
 def main(argv):
-    args = argv[1:]
-    table_only = "--table-only" in args
-    args = [a for a in args if a != "--table-only"]
-    out = DEFAULT_OUT
-    run_label = None
-    if "--run" in args:
-        i = args.index("--run")
-        if i + 1 >= len(args):
-            print("plot_spacing: --run needs a text", file=sys.stderr)
-            return 1
-        run_label = args[i + 1]
-        del args[i:i + 2]
-    if "--out" in args:
-        i = args.index("--out")
-        if i + 1 >= len(args):
-            print("plot_spacing: --out needs a file", file=sys.stderr)
-            return 1
-        out = args[i + 1]
-        del args[i:i + 2]
-    if len(args) > 1:
-        print(f"plot_spacing: unexpected arguments {args[1:]}", file=sys.stderr)
+    ap = argparse.ArgumentParser(prog="plot_spacing", description="the model's IIP3 against tone spacing")
+    ap.add_argument("run_dir", nargs="?", default=DEFAULT_DIR)
+    ap.add_argument("--out", default=DEFAULT_OUT)
+    ap.add_argument("--run", dest="run_label", default=None, help="the run's name, for the picture's footer")
+    ap.add_argument("--table-only", action="store_true")
+    try:
+        a = ap.parse_args(argv[1:])
+    except SystemExit:
         return 1
+    args, out, run_label, table_only = [a.run_dir], a.out, a.run_label, a.table_only
     run_dir = args[0] if args else DEFAULT_DIR
     try:
         table = read_run(run_dir)
