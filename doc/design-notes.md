@@ -260,3 +260,9 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     redrawn with wires (design review D6). The patch now replaces the Rb2 replica's wire to the vr2 rail
     with a vdd label; on a copy of the project, `signoff sim` of powerdown reads 113.5 uA at fast_hot
     against 1 uA, so the row fails as it should.
+29. **clk's window of 32-44 MHz left the preset no room at 44 MHz** (found by the logic bench's reading of
+    the sequencer's timing; design review G1): a release of the reset inside dfrtp_1's removal window
+    just after an edge may let that edge count, so the preset lasts 3T less up to 2.72 ns (the kit's
+    Liberty at ss, -40 C, 1.60 V, 2.5 ns edges), and 3T = 68.2 ns at 44 MHz only just covers 5 Rb1 C1 =
+    68 ns. Fix: the window is 32-42 MHz (3T = 71.4 ns) with clk edges of 2.5 ns or faster; the RTL is
+    unchanged. Worked out from the Liberty, not simulated.
