@@ -89,7 +89,7 @@ Areas of the drawn blocks (signoff run of each block's configuration): gm_stage 
 arrays most of it), im2_injector 5,314 um2, quad 1,107 um2.
 
 Run time: the spec check of that run took 2,870 s (48 min) on 8 cores. `bash .ci/run` on a clean clone of
-c8c6056 with an empty HOME took 3,710 s (62 min; 115 tests passed; SIGNOFF PASS gm_stage, im2_injector,
+782ac31 with an empty HOME took 4,087 s (68 min; 115 tests passed; SIGNOFF PASS gm_stage, im2_injector,
 quad; SIGNOFF OPEN mixer, every failure on the pending list, its three planted faults caught; exit 0), so CI
 overruns its 30-minute aim. The run-time table that CI prints lists the deck benches only: the command
 benches (model, logic, flow) are not in it.
