@@ -1,4 +1,5 @@
 # pec-im2-mixer: build, test and simulate.
+#   make venv               the Python packages (numpy, scipy, pytest) in build/venv
 #   make build              xschem netlists of the leaf cells and the wake sequencer's views (from source)
 #   make test               the project's own tests (pytest)
 #   make sim BENCH=conversion CORNER=tt    one bench at one corner, through signoff's simulator
@@ -15,8 +16,12 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 BENCH      ?= conversion
 CORNER     ?= tt
 PYTHON     ?= python3
+VENV       := build/venv
+# the project's Python (numpy, scipy, pytest) lives in $(VENV) (`make venv`): first on PATH for every
+# recipe, so python3 in the tests, the sign-off's post scripts and its command benches is that one
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all build netlists layouts test sim signoff crossings flow logic-bench clean
+.PHONY: all build venv netlists layouts test sim signoff crossings flow logic-bench clean
 all: build
 
 include scripts/logic.mk
@@ -25,6 +30,13 @@ LAYOUTS :=
 include $(wildcard layout/*.mk)
 
 build: netlists logic layouts
+
+# the Python packages that the project imports, in a virtual environment under build/ (a system python
+# may refuse pip: externally managed); .ci/run makes it first
+venv: $(VENV)/bin/python3
+$(VENV)/bin/python3:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check 'numpy>=1.24' 'scipy>=1.10' 'pytest>=7'
 
 layouts: $(LAYOUTS)
 
@@ -37,7 +49,7 @@ build/xschem/%.spice: xschem/%.sch
 	    -o $(abspath $(@D)) $< >/dev/null
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
-test: build
+test: build venv
 	$(PYTHON) -m pytest -q tests
 
 sim: build

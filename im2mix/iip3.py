@@ -27,8 +27,16 @@ the mean in dB of the two tones), fund_dbv (IF tone, the mean in dB of the two),
 im3_high_dbc (each against its side's IF tone), im2_leak_10_dbc and im2_leak_40_dbc (the even
 part on the 10 and 40 MHz bins, against the 20 and 30 MHz tone), floor_dbc (against fund_dbv).
 With two levels, these are the higher level's figures, and im3_slope_low and im3_slope_high
-(dB of IM3 per dB of input power, from the two levels; 3 for a cubic) are added. Nothing is
-printed when any check fails: the error goes to stderr and the exit status is 1.
+(dB of IM3 per dB of input power, from the two levels; 3 for a cubic) are added.
+With a conventional copy's pair conv_TAG_[pn].txt (one level, at the same drive within 1 dB), also:
+iip3_conv_dbm (its IIP3), injection_gain_db (iip3_dbm less iip3_conv_dbm), and the injected vector
+per IM3 side. Each side's IM3 phasor is referred to its gate tones, K = IM3 / (X1^2 conj X2) on the
+lower side (2 phi1 - phi2) and IM3 / (X2^2 conj X1) on the upper (2 phi2 - phi1), X the complex gate
+tones of that mixer's own record; the injected vector is K_ip - K_conv, printed as
+inj_phase_low_deg and inj_phase_high_deg (its angle against -K_conv, -180 to 180: 0 is the phase
+that cancels) and inj_ratio_low and inj_ratio_high (|K_ip - K_conv| / |K_conv|: 1 at 0 deg cancels
+the whole conventional IM3). Nothing is printed when any check fails: the error goes to stderr and
+the exit status is 1.
 """
 
 import os
@@ -120,8 +128,9 @@ def measure_level(p_path, n_path):
     t_start = tp[-1] - T_WIN
     if_p, if_n = spectrum(tp, vif_p, t_start), spectrum(tn, vif_n, t_start)
     g_p, g_n = spectrum(tp, vgate_p, t_start), spectrum(tn, vgate_n, t_start)
-    if_odd, if_even = abs(if_p - if_n) / 2, abs(if_p + if_n) / 2
-    g_odd, g_even = abs(g_p - g_n) / 2, abs(g_p + g_n) / 2
+    if_odd_c, g_odd_c = (if_p - if_n) / 2, (g_p - g_n) / 2
+    if_odd, if_even = abs(if_odd_c), abs(if_p + if_n) / 2
+    g_odd, g_even = abs(g_odd_c), abs(g_p + g_n) / 2
 
     k1, k2 = bin_of(F1), bin_of(F2)
     if g_even[k1] > INVERSION_RATIO * g_odd[k1] or g_even[k2] > INVERSION_RATIO * g_odd[k2]:
@@ -139,6 +148,12 @@ def measure_level(p_path, n_path):
             raise RecordError(f"{p_path}, {n_path}: {side} {dbv(m[side]):.1f} dBV is within "
                               f"{FLOOR_MARGIN_DB:.0f} dB of the floor {dbv(m['floor']):.1f} dBV")
     m["pin1"], m["pin2"] = dbm(m["vd1"]), dbm(m["vd2"])
+    # the IM3 phasors referred to their gate tones (X1, X2 complex): IM3 / (X1^2 conj X2) on the lower
+    # side (2 phi1 - phi2), IM3 / (X2^2 conj X1) on the upper (2 phi2 - phi1): the mixer's complex
+    # third-order transfer at each side, whatever the tones' phases and (to the cube) their levels
+    x1, x2 = g_odd_c[k1], g_odd_c[k2]
+    m["k3_low"] = if_odd_c[bin_of(F_IM3_LOW)] / (x1 ** 2 * np.conj(x2))
+    m["k3_high"] = if_odd_c[bin_of(F_IM3_HIGH)] / (x2 ** 2 * np.conj(x1))
     fund_dbv = (dbv(m["fund_low"]) + dbv(m["fund_high"])) / 2
     iip3_low = m["pin1"] + (dbv(m["fund_low"]) - dbv(m["im3_low"])) / 2
     iip3_high = m["pin2"] + (dbv(m["fund_high"]) - dbv(m["im3_high"])) / 2
@@ -155,6 +170,19 @@ def measure_level(p_path, n_path):
         "floor_dbc": dbv(m["floor"]) - fund_dbv,
     }
     return m
+
+
+def injected_vector(ip, conv):
+    """The injected vector per IM3 side: the IP's referred IM3 phasor less the conventional copy's.
+    Its angle against the opposite of the conventional one (0 cancels; -180..180 deg) and its size
+    over the conventional one (1 at 0 deg cancels the whole)."""
+    out = {}
+    for side in ("low", "high"):
+        k_ip, k_conv = ip[f"k3_{side}"], conv[f"k3_{side}"]
+        inj = k_ip - k_conv
+        out[f"inj_phase_{side}_deg"] = float(np.degrees(np.angle(inj / -k_conv)))
+        out[f"inj_ratio_{side}"] = float(abs(inj) / abs(k_conv))
+    return out
 
 
 def find_levels(directory, prefix="twotone"):
@@ -209,6 +237,7 @@ def analyse(directory):
                               f"{figures['pin_dbm']:.2f} dBm: not comparable")
         figures["iip3_conv_dbm"] = c["figures"]["iip3_dbm"]
         figures["injection_gain_db"] = figures["iip3_dbm"] - c["figures"]["iip3_dbm"]
+        figures.update(injected_vector(levels[-1], c))
     for name, value in figures.items():
         if not np.isfinite(value):
             raise RecordError(f"{directory}: {name} is not finite")

@@ -75,11 +75,12 @@ def write_level(directory, tag, lv, seed=1, t_stop_p=T_STOP, t_stop_n=T_STOP, pr
     for side, sign, t_stop in (("p", 1, t_stop_p), ("n", -1, t_stop_n)):
         t = jittered_time(t_stop, seed * 10 + (side == "n"))
         rng = np.random.default_rng(seed * 10 + 5 + (side == "n"))
-        vgate = (sign * (tone(t, lv["vd1"], 2.420e9, 0.3) + tone(t, lv["vd2"], 2.430e9, -1.1))
+        gp1, gp2 = lv.get("gate_phase1", 0.3), lv.get("gate_phase2", -1.1)
+        vgate = (sign * (tone(t, lv["vd1"], 2.420e9, gp1) + tone(t, lv["vd2"], 2.430e9, gp2))
                  + tone(t, lv["gate_even"], 2.420e9, 1.2) + tone(t, lv["gate_even"], 2.430e9, 2.0))
         odd = (tone(t, lv["fund_low"], 20e6, 0.7) + tone(t, lv["fund_high"], 30e6, 1.9)
-               + tone(t, lv["im3_low"], 10e6, 2 * 0.7 - 1.9)
-               + tone(t, lv["im3_high"], 40e6, 2 * 1.9 - 0.7))
+               + tone(t, lv["im3_low"], 10e6, lv.get("im3_phase_low", 2 * 0.7 - 1.9))
+               + tone(t, lv["im3_high"], 40e6, lv.get("im3_phase_high", 2 * 1.9 - 0.7)))
         even = (tone(t, lv["even_10"], 10e6, 0.4) + tone(t, lv["even_40"], 40e6, -2.2)
                 + tone(t, LO_FEEDTHROUGH, 2.4e9, 0.5) + tone(t, LO_FEEDTHROUGH, 4.8e9, 1.0))
         vif = sign * odd + even + rng.normal(0, SIGMA, t.size)
@@ -397,3 +398,81 @@ def test_conventional_copy_at_another_drive_fails():
     write_level(d, "m20", cubic_level(VD, A1, A3))
     write_level(d, "m20", cubic_level(VD * 2, A1, A3_CONV), seed=2, prefix="conv")
     expect_failure(d, "not comparable")
+
+
+# ---- the injected vector (the IP's IM3 phasor less the conventional copy's, per side) ----------------
+
+def vector_level(vd1, vd2, k3_low, k3_high, gate_phase1, gate_phase2, fund=0.2):
+    """A level whose IM3 phasors are K X1^2 conj(X2) (low) and K X2^2 conj(X1) (high): K the mixer's
+    complex third-order transfer at that side, X = vd exp(j phase) the gate tones."""
+    x1 = vd1 * np.exp(1j * gate_phase1)
+    x2 = vd2 * np.exp(1j * gate_phase2)
+    im3_l = k3_low * x1 ** 2 * np.conj(x2)
+    im3_h = k3_high * x2 ** 2 * np.conj(x1)
+    lv = level(vd1, vd2, fund, fund, abs(im3_l), abs(im3_h))
+    lv.update(gate_phase1=gate_phase1, gate_phase2=gate_phase2,
+              im3_phase_low=float(np.angle(im3_l)), im3_phase_high=float(np.angle(im3_h)))
+    return lv
+
+
+# V/V^3, the conventional copy's K on each side: IM3 about -60 dBc at -20 dBm a tone
+K_CONV_LOW = 6.0 * np.exp(1j * math.radians(148))
+K_CONV_HIGH = 7.5 * np.exp(1j * math.radians(-120))
+
+
+def injected(k_conv, ratio, angle_deg):
+    """The IP's K: the conventional one plus a vector of ratio |K_conv| at angle_deg from -K_conv."""
+    return k_conv + ratio * (-k_conv) * np.exp(1j * math.radians(angle_deg))
+
+
+def write_pair(d, ratio_low, angle_low, ratio_high, angle_high):
+    # the IP and its conventional copy see different gate phases and levels (0.5 dB apart): the
+    # vector must be referred to each mixer's own gate tones, to the cube of their amplitudes
+    ip = vector_level(VD, VD * 0.97, injected(K_CONV_LOW, ratio_low, angle_low),
+                      injected(K_CONV_HIGH, ratio_high, angle_high), 0.3, -1.1)
+    conv = vector_level(VD * 10 ** (0.5 / 20), VD * 0.95, K_CONV_LOW, K_CONV_HIGH, 1.4, 0.2)
+    write_level(d, "m20", ip)
+    write_level(d, "m20", conv, seed=2, prefix="conv")
+
+
+def test_injected_vector_known():
+    # a different vector on each side, so that a swapped side shows
+    d = case_dir("injected_vector")
+    write_pair(d, 0.8, 40.0, 1.3, -25.0)
+    rc, f, err = run(d)
+    assert rc == 0, err
+    assert f["inj_phase_low_deg"] == pytest.approx(40.0, abs=0.5)
+    assert f["inj_ratio_low"] == pytest.approx(0.8, rel=0.01)
+    assert f["inj_phase_high_deg"] == pytest.approx(-25.0, abs=0.5)
+    assert f["inj_ratio_high"] == pytest.approx(1.3, rel=0.01)
+
+
+def test_injected_vector_cancelling_reads_zero():
+    # a vector equal and opposite to the conventional IM3: angle 0, ratio 1 on both sides
+    d = case_dir("injected_vector_cancel")
+    write_pair(d, 0.9, 0.0, 0.9, 0.0)
+    rc, f, err = run(d)
+    assert rc == 0, err
+    for side in ("low", "high"):
+        assert f[f"inj_phase_{side}_deg"] == pytest.approx(0.0, abs=0.5)
+        assert f[f"inj_ratio_{side}"] == pytest.approx(0.9, rel=0.01)
+
+
+def test_injected_vector_adding_reads_180():
+    # a vector in phase with the conventional IM3 adds to it: 180 deg (a sign slip would read 0)
+    d = case_dir("injected_vector_adds")
+    write_pair(d, 0.5, 180.0, 0.5, 180.0)
+    rc, f, err = run(d)
+    assert rc == 0, err
+    for side in ("low", "high"):
+        assert abs(f[f"inj_phase_{side}_deg"]) == pytest.approx(180.0, abs=0.5)
+        assert f[f"inj_ratio_{side}"] == pytest.approx(0.5, rel=0.01)
+    assert f["injection_gain_db"] < 0
+
+
+def test_no_conventional_copy_prints_no_vector():
+    d = case_dir("injected_vector_none")
+    write_level(d, "m20", cubic_level(VD, A1, A3))
+    rc, f, err = run(d)
+    assert rc == 0, err
+    assert not any(k.startswith("inj_") for k in f)
