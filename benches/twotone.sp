@@ -9,9 +9,7 @@ twotone: two-tone IIP3 of pec-im2-mixer (tones 2.420 and 2.430 GHz, LO 2.400 GHz
 * floor). Each level is two runs with the RF drive inverted (design review R3); the post script
 * (python3 -m im2mix.iip3) separates odd and even orders and prints iip3_dbm, the worse side.
 * The conventional mixer (conv_core: no injector, Mdeg gates on the same reference) runs beside it in
-* the same transient at each corner (not in the mismatch samples, whose row is the IP's IIP3 alone: the
-* kit's MC_MM_SWITCH = 1 there drops the copy and its records, which halves a sample's run; shown equal
-* within 0.1 dB at tt, design note 30), so the post script also prints iip3_conv_dbm and injection_gain_db = iip3_dbm -
+* the same transient, so the post script also prints iip3_conv_dbm and injection_gain_db = iip3_dbm -
 * iip3_conv_dbm: the gain of injection at this corner, both on transistors (design review D1), and the
 * injected vector per IM3 side (design review H3): the IP's IM3 phasor less the conventional copy's,
 * each referred to its own gate tones, as inj_phase_low_deg / inj_phase_high_deg (its angle against
@@ -33,7 +31,6 @@ xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
 * ---- the conventional mixer in the same run: the same leaf cells with the Mdeg gates on bias_gen's
 * fixed reference and no injector (spice/conv_core.spice), on its own 25 ohm halves, match, LO coupling and
 * next stage from the same sources, so its records share the drive and the time steps ----
-.if (MC_MM_SWITCH == 0)
 rrfpc rfs_p rfa_pc 25
 rrfnc rfs_n rfa_nc 25
 xmatchc rfa_pc rfa_nc rfpc rfnc rf_match
@@ -44,35 +41,28 @@ clonc loa_nc lonc 2p
 cifpc ifpc 0 0.5p
 cifnc ifnc 0 0.5p
 xconv rfpc rfnc lopc lonc ifpc ifnc en bias_okc vdd 0 conv_core
-.endif
-* 1 at a corner (the copy is in), 0 in a mismatch sample: the control block reads it
-vconv_in conv_in 0 {1 - MC_MM_SWITCH}
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(rfp) v(rfn) v(ifpc) v(ifnc) v(rfpc) v(rfnc) v(conv_in)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(ifpc) v(ifnc) v(rfpc) v(rfnc)
 tran 5p 450n 0 5p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_p.txt vif vgate
-if v(conv_in)[0] > 0.5
-  let vif = v(ifpc) - v(ifnc)
-  let vgate = v(rfpc) - v(rfnc)
-  wrdata conv_m15_p.txt vif vgate
-end
+let vif = v(ifpc) - v(ifnc)
+let vgate = v(rfpc) - v(rfnc)
+wrdata conv_m15_p.txt vif vgate
 alterparam rfsign=-1
 reset
 tran 5p 450n 0 5p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_n.txt vif vgate
-if v(conv_in)[0] > 0.5
-  let vif = v(ifpc) - v(ifnc)
-  let vgate = v(rfpc) - v(rfnc)
-  wrdata conv_m15_n.txt vif vgate
-end
+let vif = v(ifpc) - v(ifnc)
+let vgate = v(rfpc) - v(rfnc)
+wrdata conv_m15_n.txt vif vgate
 .endc
 .end
