@@ -9,7 +9,9 @@
 #              common-centroid order: ABBA ABBA .. | .. BAAB BAAB when each device has a multiple of
 #              4 units (each half common-centroid; the right half is the mirror image of the left with
 #              M1 (A) and M2 (B) swapped, and a B unit is drawn as a mirrored A unit), else ABBA ABBA ..
-#              Straps (metal2) across the row, top to bottom: s1, dp, dn, s2; gate rails (metal2)
+#              Straps (metal2) across the row, top to bottom: s1, dp, dn, s2 (s1 and s2 on the
+#              finger's edges; dp and dn narrow, placed so that the gap between them is twice
+#              each one's gap to s1 or s2: dp-dn coupling loads the pair twice); gate rails (metal2)
 #              above and below: rfp inner / rfn outer on top, rfn inner / rfp outer below (each gate
 #              net has one inner and one outer rail).
 #   Mdeg row:  one diffusion, gate vdeg on every finger, sources on vss, drains (each shared by two
@@ -44,6 +46,15 @@ set strap_w   0.8     ;# metal2 straps over the rows (at most; narrower fingers 
 set strap_p   1.1     ;# their pitch (at most)
 set rail_w    0.5     ;# gate rails (metal2)
 set riser_w   0.8     ;# metal3 risers (ports)
+# dp / dn metal from the kit's electromigration limits (its technology LEF, Iavg at 90 C: metal2
+# 2.8 mA/um, metal3 6.8 mA/um, 0.48 mA a via2 cut) for i_side a side: a drain strap carries at most
+# the half row's current beyond the riser (0.53 of the side's, the riser being 1.53 um off the
+# axis), a riser and its via2 the whole side's.
+set i_side    3.4     ;# mA, worst DC current a side (M1: 2.25 at tt)
+set dd_w  [expr {ceil(100.0 * max(0.4, 0.53 * $i_side / 2.8)) / 100.0}]   ;# dp / dn straps
+set dd_rw [expr {ceil(100.0 * max(0.4, $i_side / 6.8)) / 100.0}]          ;# dp / dn risers
+set dd_nc [expr {int(ceil($i_side / 0.48))}]                              ;# via2 cuts a riser
+set dd_jl [expr {0.4 * $dd_nc - 0.04}]                                    ;# their row's length
 set vsscol_w  1.0     ;# metal1 vss columns beside the rows
 set bus_h     2.0     ;# metal1 vss bus along the bottom
 set cap_gx    0.6     ;# gap between Cdeg unit columns
@@ -164,14 +175,14 @@ set y1    0.0
 proc ux {i} { global nt up; return [expr {($i - ($nt - 1) / 2.0) * $up}] }
 
 # strap and rail heights
-# four straps within the finger (narrower fingers get a closer pitch)
-set sp1 [expr {min($strap_p, ($hw1 + 0.2) / 2.0)}]
-set sw1 [expr {min($strap_w, $sp1 - 0.3)}]
-if {$sw1 < 0.4} { error "gm_stage: M1 finger too narrow for four straps" }
-set y_s1 [expr {$y1 + 1.5 * $sp1}]
-set y_dp [expr {$y1 + 0.5 * $sp1}]
-set y_dn [expr {$y1 - 0.5 * $sp1}]
-set y_s2 [expr {$y1 - 1.5 * $sp1}]
+# four straps within the finger: s1 and s2 on its edges, dp and dn halfway between the axis and
+# s1's (s2's) inner edge, so that the dp-dn gap is twice the dp-s1 gap
+set sw1 $strap_w
+set y_s1 [expr {$y1 + $hw1 - 0.1 - $sw1 / 2.0}]
+set y_s2 [expr {$y1 - $hw1 + 0.1 + $sw1 / 2.0}]
+set y_dp [expr {$y1 + ($hw1 - 0.1 - $sw1) / 2.0}]
+set y_dn [expr {$y1 - ($hw1 - 0.1 - $sw1) / 2.0}]
+if {$y_dp - $dd_w / 2.0 < $y1 + 0.15} { error "gm_stage: M1 finger too narrow for four straps" }
 set ring1 [expr {$hw1 + 0.68}]                       ;# tap ring centre line, above and below
 set rail_in  [expr {$hw1 + 1.35}]
 set rail_out [expr {$hw1 + 2.15}]
@@ -222,8 +233,8 @@ foreach r [list $rail_in $rail_out] {
 }
 # drain straps span the drains; source straps run on to the arrays' collectors (set below)
 set xdr [expr {[ux [expr {$nt - 2}]] + 0.3}]
-rect m2 [expr {-$xdr}] [expr {$y_dp - $sw1/2}] $xdr [expr {$y_dp + $sw1/2}]
-rect m2 [expr {-$xdr}] [expr {$y_dn - $sw1/2}] $xdr [expr {$y_dn + $sw1/2}]
+rect m2 [expr {-$xdr}] [expr {$y_dp - $dd_w/2}] $xdr [expr {$y_dp + $dd_w/2}]
+rect m2 [expr {-$xdr}] [expr {$y_dn - $dd_w/2}] $xdr [expr {$y_dn + $dd_w/2}]
 
 # tap ring around the row, metal1 on its left and right sides, tied to the dummies
 set r1x [expr {$row1_hx + 0.6 + 0.085}]
@@ -376,9 +387,11 @@ set ybot [expr {$ybus - $bus_h / 2.0}]
 # ---------------------------------------------------------------- risers and ports
 set ytop $top_y
 foreach s {-1 1} yd [list $y_dp $y_dn] {
-    # dp / dn: both span from the lower drain strap to the top edge (mirror images), via at their own strap
-    rect m3 [expr {$s * $xd - $riser_w/2}] [expr {$y_dn - 0.4}] [expr {$s * $xd + $riser_w/2}] $ytop
-    v2 [expr {$s * $xd}] $yd
+    # dp / dn: both span from the lower drain strap to the top edge (mirror images), each joined to
+    # its own strap by a row of dd_nc via2 cuts along the strap (under a metal3 pad)
+    rect m3 [expr {$s * $xd - $dd_rw/2}] [expr {$y_dn - $dd_w/2}] [expr {$s * $xd + $dd_rw/2}] $ytop
+    rect m3 [expr {$s * $xd - $dd_jl/2 - 0.07}] [expr {$yd - $dd_w/2}] [expr {$s * $xd + $dd_jl/2 + 0.07}] [expr {$yd + $dd_w/2}]
+    v2 [expr {$s * $xd}] $yd $dd_jl 0.28
     # rfp / rfn: top edge to the RG terminal, via at the inner top rail (A) or outer (B) and the other below
     set x [expr {$s * $xr}]
     rect m3 [expr {$x - $riser_w/2}] [expr {$yrt - 0.4}] [expr {$x + $riser_w/2}] $ytop
@@ -396,8 +409,8 @@ v1 $xb $yrb
 
 port_label rfp m3 [expr {-$xr - $riser_w/2}] [expr {$ytop - 0.8}] [expr {-$xr + $riser_w/2}] $ytop 1
 port_label rfn m3 [expr {$xr - $riser_w/2}] [expr {$ytop - 0.8}] [expr {$xr + $riser_w/2}] $ytop 2
-port_label dp m3 [expr {-$xd - $riser_w/2}] [expr {$ytop - 0.8}] [expr {-$xd + $riser_w/2}] $ytop 3
-port_label dn m3 [expr {$xd - $riser_w/2}] [expr {$ytop - 0.8}] [expr {$xd + $riser_w/2}] $ytop 4
+port_label dp m3 [expr {-$xd - $dd_rw/2}] [expr {$ytop - 0.8}] [expr {-$xd + $dd_rw/2}] $ytop 3
+port_label dn m3 [expr {$xd - $dd_rw/2}] [expr {$ytop - 0.8}] [expr {$xd + $dd_rw/2}] $ytop 4
 port_label vdeg m3 [expr {-$riser_w/2}] $ybot [expr {$riser_w/2}] [expr {$ybot + 0.8}] 5
 port_label vb_rf m2 [expr {$xb - $riser_w/2}] $ybot [expr {$xb + $riser_w/2}] [expr {$ybot + 0.8}] 6
 port_label vss m1 [expr {$left_x + 1.0}] $ybot [expr {$left_x + 3.0}] [expr {$ybot + $bus_h}] 7
@@ -408,6 +421,7 @@ select top cell
 set bb {}
 foreach v [box values] { lappend bb [magic::i2u $v] }
 puts "gm_stage: bounding box $bb"
+puts "gm_stage: dp/dn straps $dd_w um at y = +-[format %.3f $y_dp], s1/s2 at +-[format %.3f $y_s1]; risers $dd_rw um at x = -+$xd with $dd_nc via2 cuts each, for $i_side mA a side"
 gds write [file join $out gm_stage.gds]
 puts "gm_stage: wrote [file join $out gm_stage.gds]"
 drc on

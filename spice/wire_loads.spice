@@ -3,7 +3,8 @@
 * (gm_stage, im2_injector and quad side by side, about 150 um across) implies, plus each MIM's bottom
 * plate at Magic's metal3 area capacitance (12.4 aF/um2, sky130A.tech). gm_stage, im2_injector and quad
 * are drawn and simulated extracted: their own wiring and MIM plates come from the extraction, and what
-* stays here is the routing between the blocks (there is no top-level layout), with one overlap: Cc's
+* stays here is the routing between the blocks (there is no top-level layout; the gm_stage-quad join
+* alone is drawn, below), with one overlap: Cc's
 * bottom plate (3 fF on rfp and rfn) is in the extracted injector as well, counted twice.
 .subckt wire_loads rfp rfn lop lon dp dn ifp ifn vdeg vb_rf vb_lo vb_a vb_3 vb_deg vr2 pre pre_b vss
 * RF gates: about 120 um of route to M1/M2 and to Cc, plus Cc's bottom plate (15 x 15 um: 3 fF)
@@ -12,9 +13,14 @@ cw_rfn rfn vss 33f
 * LO gates: about 150 um of route to the quad's four gates
 cw_lop lop vss 30f
 cw_lon lon vss 30f
-* gm_stage drains to the quad's sources: short, wide (current-carrying)
-cw_dp dp vss 25f
-cw_dn dn vss 25f
+* gm_stage drains to the quad's sources: drawn, not estimated. The quad abuts the gm stage's top edge
+* and their dp and dn risers meet end to end (layout/join.tcl, built by `make layouts` into
+* build/layout/join.txt): the join draws no metal, and the placed pair extracts -0.034 fF (dp) and
+* -0.032 fF (dn) against the two blocks extracted alone (99.27 fF against 55.30 + 44.00 on dp), so 0.
+* Figures from layout/join.tcl on the blocks as drawn on this file's commit; the build fails when they
+* differ from this file by more than 0.05 fF.
+cw_dp dp vss 0f
+cw_dn dn vss 0f
 * IF outputs: route to the load and the output, plus CL's bottom plate (27 x 27 um: 9 fF) on ifn
 cw_ifp ifp vss 30f
 cw_ifn ifn vss 39f
