@@ -55,7 +55,11 @@ set dd_w  [expr {ceil(100.0 * max(0.4, 0.53 * $i_side / 2.8)) / 100.0}]   ;# dp 
 set dd_rw [expr {ceil(100.0 * max(0.4, $i_side / 6.8)) / 100.0}]          ;# dp / dn risers
 set dd_nc [expr {int(ceil($i_side / 0.48))}]                              ;# via2 cuts a riser
 set dd_jl [expr {0.4 * $dd_nc - 0.04}]                                    ;# their row's length
-set vsscol_w  1.0     ;# metal1 vss columns beside the rows
+# the DC path of each side (M1's sources, s1 / s2, the collector, Mdeg's drains, Mdeg's sources, the
+# vss columns) by the same limits: each strap that carries a side's whole current at one end
+# ss_w wide, each via stack between them 3 x 3 cuts (via2 and via3) or 3 x 12 (via1, 0.29 mA a cut)
+set ss_w  [expr {ceil(100.0 * $i_side / 2.8) / 100.0}]
+set vsscol_w  1.25    ;# metal1 vss columns beside the rows (each carries a side's current: 3.5 mA)
 set bus_h     2.0     ;# metal1 vss bus along the bottom
 set cap_gx    0.6     ;# gap between Cdeg unit columns
 set cap_gy    2.0     ;# gap between Cdeg unit rows (room for the metal4 bars)
@@ -277,7 +281,7 @@ rect m1 [expr {[sx [expr {$ndf - 1}]] - $strip_hx}] [expr {$y2 - $hw2}] [expr {[
 # straps: s1, vss, s2
 set row2_hx [expr {-$x0 + $dsur}]
 set r2x [expr {$row2_hx + 0.6 + 0.085}]
-rect m2 [expr {-$r2x - 0.3}] [expr {$y2 - $sw2/2}] [expr {$r2x + 0.3}] [expr {$y2 + $sw2/2}]
+rect m2 [expr {-$r2x - 0.3}] [expr {$y2 - $ss_w/2}] [expr {$r2x + 0.3}] [expr {$y2 + $ss_w/2}]
 box values [g [expr {-$r2x}]]um [g [expr {$y2 - $ring2}]]um [g $r2x]um [g [expr {$y2 + $ring2}]]um
 sky130::subconn_guard_draw
 foreach s {-1 1} {
@@ -350,12 +354,21 @@ foreach s {-1 1} {
 foreach s {-1 1} ys [list $y_s1 $y_s2] yd [list $y_d1 $y_d2] {
     set xe [expr {$s * $xs}]
     # M1 row source strap and Mdeg row drain strap, each from the far end of its row to the collector
-    rect m2 [expr {min($xe, -$s * ($row1_hx - 0.3))}] [expr {$ys - $sw1/2}] [expr {max($xe, -$s * ($row1_hx - 0.3))}] [expr {$ys + $sw1/2}]
-    rect m2 [expr {min($xe, -$s * ($row2_hx - 0.3))}] [expr {$yd - $sw2/2}] [expr {max($xe, -$s * ($row2_hx - 0.3))}] [expr {$yd + $sw2/2}]
-    foreach y [list $ys $yd] w [list $sw1 $sw2] {
-        rect m2 [expr {$xe - 0.4}] [expr {$y - $w/2}] [expr {$xe + 0.4}] [expr {$y + $w/2}]
-        v2 $xe $y [expr {min(0.6, $w - 0.1)}] [expr {min(0.6, $w - 0.1)}]
-        v3 $xe $y 0.6 0.6
+    # each strap is ss_w wide: the M1 row's from s1's (s2's) inner edge outwards over the finger's
+    # edge, the Mdeg row's from its drain vias' outer edge inwards; the via stack (3 x 3 via2 and via3
+    # cuts) sits on the collector at xs
+    set xe2 [expr {$s * ($xs + 0.75)}]
+    set bs [expr {$s * ($hw1 - 0.1 - $sw1)}]
+    set bs [list [expr {$y1 + $bs}] [expr {$y1 + $bs + $s * $ss_w}]]
+    set bd [expr {$s * (1.5 * $sp2 + $sw2 / 2.0)}]
+    set bd [list [expr {$y2 + $bd}] [expr {$y2 + $bd - $s * $ss_w}]]
+    foreach b [list $bs $bd] hx [list [expr {$row1_hx - 0.3}] [expr {$row2_hx - 0.3}]] {
+        lassign $b ya yb
+        rect m2 [expr {min($xe2, -$s * $hx)}] [expr {min($ya, $yb)}] [expr {max($xe2, -$s * $hx)}] [expr {max($ya, $yb)}]
+        set yc [expr {($ya + $yb) / 2.0}]
+        set xc [expr {$s * ($xs + 0.1)}]
+        v2 $xc $yc 1.08 1.08
+        v3 $xc $yc 1.3 1.3
     }
 }
 
@@ -368,9 +381,11 @@ foreach s {-1 1} {
     rect m1 [expr {$x - $vsscol_w/2}] $ybus [expr {$x + $vsscol_w/2}] [expr {$y1 + $ring1}]
     # to the M1 ring side
     rect m1 [expr {min($x, $s * $r1x)}] [expr {$y1 - 1.0}] [expr {max($x, $s * $r1x)}] [expr {$y1 + 1.0}]
-    # Mdeg vss strap to the column
-    rect m2 [expr {min($x, $s * $r2x)}] [expr {$y2 - $sw2/2}] [expr {max($x, $s * $r2x)}] [expr {$y2 + $sw2/2}]
-    v1 $x $y2 0.6 0.6
+    # Mdeg vss strap to the column, over a metal1 band from the ring to the column that takes the
+    # side's current through 3 x 12 via1 cuts
+    rect m2 [expr {min($x, $s * $r2x)}] [expr {$y2 - $ss_w/2}] [expr {max($x, $s * $r2x)}] [expr {$y2 + $ss_w/2}]
+    rect m1 [expr {min($x, $s * $r2x)}] [expr {$y2 - $ss_w/2}] [expr {max($x, $s * $r2x)}] [expr {$y2 + $ss_w/2}]
+    v1 [expr {$s * ($r2x + 2.6)}] $y2 4.0 [expr {$ss_w - 0.12}]
     # RG ring (outer side) to the column
     set xo [expr {$s * ($xr + $rg_hx - 0.18 - 0.085)}]
     rect m1 [expr {min($x, $xo)}] [expr {$yr - 1.0}] [expr {max($x, $xo)}] [expr {$yr + 1.0}]

@@ -16,7 +16,7 @@ cw_lon lon vss 30f
 * gm_stage drains to the quad's sources: drawn, not estimated. The quad abuts the gm stage's top edge
 * and their dp and dn risers meet end to end (layout/join.tcl, built by `make layouts` into
 * build/layout/join.txt): the join draws no metal, and the placed pair extracts -0.034 fF (dp) and
-* -0.032 fF (dn) against the two blocks extracted alone (99.27 fF against 55.30 + 44.00 on dp), so 0.
+* -0.032 fF (dn) against the two blocks extracted alone (99.68 fF against 55.71 + 44.00 on dp), so 0.
 * Figures from layout/join.tcl on the blocks as drawn on this file's commit; the build fails when they
 * differ from this file by more than 0.05 fF.
 cw_dp dp vss 0f
