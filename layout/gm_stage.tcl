@@ -9,7 +9,9 @@
 #              common-centroid order: ABBA ABBA .. | .. BAAB BAAB when each device has a multiple of
 #              4 units (each half common-centroid; the right half is the mirror image of the left with
 #              M1 (A) and M2 (B) swapped, and a B unit is drawn as a mirrored A unit), else ABBA ABBA ..
-#              Straps (metal2) across the row, top to bottom: s1, dp, dn, s2; gate rails (metal2)
+#              Straps (metal2) across the row, top to bottom: s1, dp, dn, s2 (s1 and s2 on the
+#              finger's edges; dp and dn narrow, placed so that the gap between them is twice
+#              each one's gap to s1 or s2: dp-dn coupling loads the pair twice); gate rails (metal2)
 #              above and below: rfp inner / rfn outer on top, rfn inner / rfp outer below (each gate
 #              net has one inner and one outer rail).
 #   Mdeg row:  one diffusion, gate vdeg on every finger, sources on vss, drains (each shared by two
@@ -44,7 +46,20 @@ set strap_w   0.8     ;# metal2 straps over the rows (at most; narrower fingers 
 set strap_p   1.1     ;# their pitch (at most)
 set rail_w    0.5     ;# gate rails (metal2)
 set riser_w   0.8     ;# metal3 risers (ports)
-set vsscol_w  1.0     ;# metal1 vss columns beside the rows
+# dp / dn metal from the kit's electromigration limits (its technology LEF, Iavg at 90 C: metal2
+# 2.8 mA/um, metal3 6.8 mA/um, 0.48 mA a via2 cut) for i_side a side: a drain strap carries at most
+# the half row's current beyond the riser (0.53 of the side's, the riser being 1.53 um off the
+# axis), a riser and its via2 the whole side's.
+set i_side    3.4     ;# mA, worst DC current a side (M1: 2.25 at tt)
+set dd_w  [expr {ceil(100.0 * max(0.4, 0.53 * $i_side / 2.8)) / 100.0}]   ;# dp / dn straps
+set dd_rw [expr {ceil(100.0 * max(0.4, $i_side / 6.8)) / 100.0}]          ;# dp / dn risers
+set dd_nc [expr {int(ceil($i_side / 0.48))}]                              ;# via2 cuts a riser
+set dd_jl [expr {0.4 * $dd_nc - 0.04}]                                    ;# their row's length
+# the DC path of each side (M1's sources, s1 / s2, the collector, Mdeg's drains, Mdeg's sources, the
+# vss columns) by the same limits: each strap that carries a side's whole current at one end
+# ss_w wide, each via stack between them 3 x 3 cuts (via2 and via3) or 3 x 12 (via1, 0.29 mA a cut)
+set ss_w  [expr {ceil(100.0 * $i_side / 2.8) / 100.0}]
+set vsscol_w  1.25    ;# metal1 vss columns beside the rows (each carries a side's current: 3.5 mA)
 set bus_h     2.0     ;# metal1 vss bus along the bottom
 set cap_gx    0.6     ;# gap between Cdeg unit columns
 set cap_gy    2.0     ;# gap between Cdeg unit rows (room for the metal4 bars)
@@ -164,14 +179,14 @@ set y1    0.0
 proc ux {i} { global nt up; return [expr {($i - ($nt - 1) / 2.0) * $up}] }
 
 # strap and rail heights
-# four straps within the finger (narrower fingers get a closer pitch)
-set sp1 [expr {min($strap_p, ($hw1 + 0.2) / 2.0)}]
-set sw1 [expr {min($strap_w, $sp1 - 0.3)}]
-if {$sw1 < 0.4} { error "gm_stage: M1 finger too narrow for four straps" }
-set y_s1 [expr {$y1 + 1.5 * $sp1}]
-set y_dp [expr {$y1 + 0.5 * $sp1}]
-set y_dn [expr {$y1 - 0.5 * $sp1}]
-set y_s2 [expr {$y1 - 1.5 * $sp1}]
+# four straps within the finger: s1 and s2 on its edges, dp and dn halfway between the axis and
+# s1's (s2's) inner edge, so that the dp-dn gap is twice the dp-s1 gap
+set sw1 $strap_w
+set y_s1 [expr {$y1 + $hw1 - 0.1 - $sw1 / 2.0}]
+set y_s2 [expr {$y1 - $hw1 + 0.1 + $sw1 / 2.0}]
+set y_dp [expr {$y1 + ($hw1 - 0.1 - $sw1) / 2.0}]
+set y_dn [expr {$y1 - ($hw1 - 0.1 - $sw1) / 2.0}]
+if {$y_dp - $dd_w / 2.0 < $y1 + 0.15} { error "gm_stage: M1 finger too narrow for four straps" }
 set ring1 [expr {$hw1 + 0.68}]                       ;# tap ring centre line, above and below
 set rail_in  [expr {$hw1 + 1.35}]
 set rail_out [expr {$hw1 + 2.15}]
@@ -222,8 +237,8 @@ foreach r [list $rail_in $rail_out] {
 }
 # drain straps span the drains; source straps run on to the arrays' collectors (set below)
 set xdr [expr {[ux [expr {$nt - 2}]] + 0.3}]
-rect m2 [expr {-$xdr}] [expr {$y_dp - $sw1/2}] $xdr [expr {$y_dp + $sw1/2}]
-rect m2 [expr {-$xdr}] [expr {$y_dn - $sw1/2}] $xdr [expr {$y_dn + $sw1/2}]
+rect m2 [expr {-$xdr}] [expr {$y_dp - $dd_w/2}] $xdr [expr {$y_dp + $dd_w/2}]
+rect m2 [expr {-$xdr}] [expr {$y_dn - $dd_w/2}] $xdr [expr {$y_dn + $dd_w/2}]
 
 # tap ring around the row, metal1 on its left and right sides, tied to the dummies
 set r1x [expr {$row1_hx + 0.6 + 0.085}]
@@ -266,7 +281,7 @@ rect m1 [expr {[sx [expr {$ndf - 1}]] - $strip_hx}] [expr {$y2 - $hw2}] [expr {[
 # straps: s1, vss, s2
 set row2_hx [expr {-$x0 + $dsur}]
 set r2x [expr {$row2_hx + 0.6 + 0.085}]
-rect m2 [expr {-$r2x - 0.3}] [expr {$y2 - $sw2/2}] [expr {$r2x + 0.3}] [expr {$y2 + $sw2/2}]
+rect m2 [expr {-$r2x - 0.3}] [expr {$y2 - $ss_w/2}] [expr {$r2x + 0.3}] [expr {$y2 + $ss_w/2}]
 box values [g [expr {-$r2x}]]um [g [expr {$y2 - $ring2}]]um [g $r2x]um [g [expr {$y2 + $ring2}]]um
 sky130::subconn_guard_draw
 foreach s {-1 1} {
@@ -339,12 +354,21 @@ foreach s {-1 1} {
 foreach s {-1 1} ys [list $y_s1 $y_s2] yd [list $y_d1 $y_d2] {
     set xe [expr {$s * $xs}]
     # M1 row source strap and Mdeg row drain strap, each from the far end of its row to the collector
-    rect m2 [expr {min($xe, -$s * ($row1_hx - 0.3))}] [expr {$ys - $sw1/2}] [expr {max($xe, -$s * ($row1_hx - 0.3))}] [expr {$ys + $sw1/2}]
-    rect m2 [expr {min($xe, -$s * ($row2_hx - 0.3))}] [expr {$yd - $sw2/2}] [expr {max($xe, -$s * ($row2_hx - 0.3))}] [expr {$yd + $sw2/2}]
-    foreach y [list $ys $yd] w [list $sw1 $sw2] {
-        rect m2 [expr {$xe - 0.4}] [expr {$y - $w/2}] [expr {$xe + 0.4}] [expr {$y + $w/2}]
-        v2 $xe $y [expr {min(0.6, $w - 0.1)}] [expr {min(0.6, $w - 0.1)}]
-        v3 $xe $y 0.6 0.6
+    # each strap is ss_w wide: the M1 row's from s1's (s2's) inner edge outwards over the finger's
+    # edge, the Mdeg row's from its drain vias' outer edge inwards; the via stack (3 x 3 via2 and via3
+    # cuts) sits on the collector at xs
+    set xe2 [expr {$s * ($xs + 0.75)}]
+    set bs [expr {$s * ($hw1 - 0.1 - $sw1)}]
+    set bs [list [expr {$y1 + $bs}] [expr {$y1 + $bs + $s * $ss_w}]]
+    set bd [expr {$s * (1.5 * $sp2 + $sw2 / 2.0)}]
+    set bd [list [expr {$y2 + $bd}] [expr {$y2 + $bd - $s * $ss_w}]]
+    foreach b [list $bs $bd] hx [list [expr {$row1_hx - 0.3}] [expr {$row2_hx - 0.3}]] {
+        lassign $b ya yb
+        rect m2 [expr {min($xe2, -$s * $hx)}] [expr {min($ya, $yb)}] [expr {max($xe2, -$s * $hx)}] [expr {max($ya, $yb)}]
+        set yc [expr {($ya + $yb) / 2.0}]
+        set xc [expr {$s * ($xs + 0.1)}]
+        v2 $xc $yc 1.08 1.08
+        v3 $xc $yc 1.3 1.3
     }
 }
 
@@ -357,9 +381,11 @@ foreach s {-1 1} {
     rect m1 [expr {$x - $vsscol_w/2}] $ybus [expr {$x + $vsscol_w/2}] [expr {$y1 + $ring1}]
     # to the M1 ring side
     rect m1 [expr {min($x, $s * $r1x)}] [expr {$y1 - 1.0}] [expr {max($x, $s * $r1x)}] [expr {$y1 + 1.0}]
-    # Mdeg vss strap to the column
-    rect m2 [expr {min($x, $s * $r2x)}] [expr {$y2 - $sw2/2}] [expr {max($x, $s * $r2x)}] [expr {$y2 + $sw2/2}]
-    v1 $x $y2 0.6 0.6
+    # Mdeg vss strap to the column, over a metal1 band from the ring to the column that takes the
+    # side's current through 3 x 12 via1 cuts
+    rect m2 [expr {min($x, $s * $r2x)}] [expr {$y2 - $ss_w/2}] [expr {max($x, $s * $r2x)}] [expr {$y2 + $ss_w/2}]
+    rect m1 [expr {min($x, $s * $r2x)}] [expr {$y2 - $ss_w/2}] [expr {max($x, $s * $r2x)}] [expr {$y2 + $ss_w/2}]
+    v1 [expr {$s * ($r2x + 2.6)}] $y2 4.0 [expr {$ss_w - 0.12}]
     # RG ring (outer side) to the column
     set xo [expr {$s * ($xr + $rg_hx - 0.18 - 0.085)}]
     rect m1 [expr {min($x, $xo)}] [expr {$yr - 1.0}] [expr {max($x, $xo)}] [expr {$yr + 1.0}]
@@ -376,9 +402,11 @@ set ybot [expr {$ybus - $bus_h / 2.0}]
 # ---------------------------------------------------------------- risers and ports
 set ytop $top_y
 foreach s {-1 1} yd [list $y_dp $y_dn] {
-    # dp / dn: both span from the lower drain strap to the top edge (mirror images), via at their own strap
-    rect m3 [expr {$s * $xd - $riser_w/2}] [expr {$y_dn - 0.4}] [expr {$s * $xd + $riser_w/2}] $ytop
-    v2 [expr {$s * $xd}] $yd
+    # dp / dn: both span from the lower drain strap to the top edge (mirror images), each joined to
+    # its own strap by a row of dd_nc via2 cuts along the strap (under a metal3 pad)
+    rect m3 [expr {$s * $xd - $dd_rw/2}] [expr {$y_dn - $dd_w/2}] [expr {$s * $xd + $dd_rw/2}] $ytop
+    rect m3 [expr {$s * $xd - $dd_jl/2 - 0.07}] [expr {$yd - $dd_w/2}] [expr {$s * $xd + $dd_jl/2 + 0.07}] [expr {$yd + $dd_w/2}]
+    v2 [expr {$s * $xd}] $yd $dd_jl 0.28
     # rfp / rfn: top edge to the RG terminal, via at the inner top rail (A) or outer (B) and the other below
     set x [expr {$s * $xr}]
     rect m3 [expr {$x - $riser_w/2}] [expr {$yrt - 0.4}] [expr {$x + $riser_w/2}] $ytop
@@ -396,8 +424,8 @@ v1 $xb $yrb
 
 port_label rfp m3 [expr {-$xr - $riser_w/2}] [expr {$ytop - 0.8}] [expr {-$xr + $riser_w/2}] $ytop 1
 port_label rfn m3 [expr {$xr - $riser_w/2}] [expr {$ytop - 0.8}] [expr {$xr + $riser_w/2}] $ytop 2
-port_label dp m3 [expr {-$xd - $riser_w/2}] [expr {$ytop - 0.8}] [expr {-$xd + $riser_w/2}] $ytop 3
-port_label dn m3 [expr {$xd - $riser_w/2}] [expr {$ytop - 0.8}] [expr {$xd + $riser_w/2}] $ytop 4
+port_label dp m3 [expr {-$xd - $dd_rw/2}] [expr {$ytop - 0.8}] [expr {-$xd + $dd_rw/2}] $ytop 3
+port_label dn m3 [expr {$xd - $dd_rw/2}] [expr {$ytop - 0.8}] [expr {$xd + $dd_rw/2}] $ytop 4
 port_label vdeg m3 [expr {-$riser_w/2}] $ybot [expr {$riser_w/2}] [expr {$ybot + 0.8}] 5
 port_label vb_rf m2 [expr {$xb - $riser_w/2}] $ybot [expr {$xb + $riser_w/2}] [expr {$ybot + 0.8}] 6
 port_label vss m1 [expr {$left_x + 1.0}] $ybot [expr {$left_x + 3.0}] [expr {$ybot + $bus_h}] 7
@@ -408,6 +436,7 @@ select top cell
 set bb {}
 foreach v [box values] { lappend bb [magic::i2u $v] }
 puts "gm_stage: bounding box $bb"
+puts "gm_stage: dp/dn straps $dd_w um at y = +-[format %.3f $y_dp], s1/s2 at +-[format %.3f $y_s1]; risers $dd_rw um at x = -+$xd with $dd_nc via2 cuts each, for $i_side mA a side"
 gds write [file join $out gm_stage.gds]
 puts "gm_stage: wrote [file join $out gm_stage.gds]"
 drc on
