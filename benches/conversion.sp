@@ -46,11 +46,13 @@ cifn ifn 0 0.5p
 
 xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
 
+* Time step at most 10 ps (gear): at tt cg_db 11.10, power 9.352 mW, offset 0.0106 mV, against 11.0986,
+* 9.3526 and 0.0105 with 5 ps on the same circuit (design note 31).
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
-tran 5p 450n 0 5p
+tran 10p 450n 0 10p
 * DFT over the record, on a uniform 5 ps grid
 linearize v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
 let n0 = length(time) - 40000

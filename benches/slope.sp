@@ -23,32 +23,33 @@ rpre pre_s pre 50
 
 xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
 
+* Time step at most 10 ps, as the two-tone bench (design note 31).
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 5p 450n 0 5p
+tran 10p 450n 0 10p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_p.txt vif vgate
 alterparam rfsign=-1
 reset
-tran 5p 450n 0 5p
+tran 10p 450n 0 10p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_n.txt vif vgate
 alterparam pav_dbm=-25
 alterparam rfsign=1
 reset
-tran 5p 450n 0 5p
+tran 10p 450n 0 10p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m25_p.txt vif vgate
 alterparam rfsign=-1
 reset
-tran 5p 450n 0 5p
+tran 10p 450n 0 10p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m25_n.txt vif vgate

@@ -42,13 +42,16 @@ cifpc ifpc 0 0.5p
 cifnc ifnc 0 0.5p
 xconv rfpc rfnc lopc lonc ifpc ifnc en bias_okc vdd 0 conv_core
 
+* Time step at most 10 ps (gear): at tt it reads IIP3 +6.197 dBm, conventional +5.252, against +6.25 and
+* +5.24 with 5 ps (sign-off run of 111fef5, the same circuit); 20 ps read +5.41 and was not taken;
+* with 5 ps one run took over 30 CPU-minutes here (design note 31).
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(ifpc) v(ifnc) v(rfpc) v(rfnc)
-tran 5p 450n 0 5p
+tran 10p 450n 0 10p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_p.txt vif vgate
@@ -57,7 +60,7 @@ let vgate = v(rfpc) - v(rfnc)
 wrdata conv_m15_p.txt vif vgate
 alterparam rfsign=-1
 reset
-tran 5p 450n 0 5p
+tran 10p 450n 0 10p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_n.txt vif vgate
