@@ -1,5 +1,5 @@
 """What the model reads from the cells' netlist ($SIGNOFF_NETLIST, extracted where drawn): M1's and
-Mdeg's fingers, the Cdeg plates and the extracted capacitance on M1's source node.
+Mdeg's fingers, the Cdeg plates and the extracted capacitance on M1's source node and on its drain.
 
 Extracted devices are renumbered and have no source port to hold (design review E3), so devices are
 found by their nets: in gm_stage, M1 is the nfet with its gate on rfp between dp and s1, Mdeg the nfet
@@ -123,11 +123,12 @@ def wiring_c(lines, net):
 
 
 def gm_stage(text):
-    """M1, Mdeg, Cdeg and the wiring capacitance on s1, from the netlist's gm_stage."""
+    """M1, Mdeg, Cdeg and the wiring capacitance on s1 and on dp, from the netlist's gm_stage."""
     lines = subckt_lines(text, "gm_stage")
     return {
         "m1": fingers(lines, "rfp", ("dp", "s1")),
         "deg": fingers(lines, "vdeg", ("s1", "vss")),
         "cdeg": plates(lines, "s1", "vss"),
         "c_wire_s1": wiring_c(lines, "s1"),
+        "c_wire_dp": wiring_c(lines, "dp"),
     }

@@ -36,6 +36,7 @@ added to the transconductor's H3 as a complex number (the record keeps the phase
 """
 
 import cmath
+import itertools
 import math
 
 import numpy as np
@@ -49,32 +50,43 @@ class ModelError(Exception):
 
 # ---- the device's Taylor coefficients ----------------------------------------------------------------
 
-def taylor2d(x, y, z, order=3, fit_order=5):
-    """Coefficients a[m][n] of z = sum a[m][n] x^m y^n (m + n <= order) about (0, 0), from a least-squares
-    polynomial fit of total degree fit_order to samples on a grid around the origin.
+def taylor(xs, z, order=3, fit_order=5):
+    """Coefficients a[k] of z = sum a[k] prod x_i^k_i (|k| <= order) about the origin, from a
+    least-squares polynomial fit of total degree fit_order to samples on a grid around the origin.
 
-    Returns a dict {(m, n): a_mn}. The fit's higher terms absorb the curvature so that the low ones are
-    the Taylor coefficients, not a secant through the grid's span."""
-    x = np.asarray(x, float).ravel()
-    y = np.asarray(y, float).ravel()
+    xs: the sample vectors of each variable; returns a dict {k: a_k}, k a tuple of powers. The fit's
+    higher terms absorb the curvature so that the low ones are the Taylor coefficients, not a secant
+    through the grid's span."""
+    xs = [np.asarray(x, float).ravel() for x in xs]
     z = np.asarray(z, float).ravel()
-    if not (len(x) == len(y) == len(z)) or len(x) == 0:
-        raise ModelError("taylor2d: the sample vectors differ in length or are empty")
-    if not np.all(np.isfinite(x) & np.isfinite(y) & np.isfinite(z)):
-        raise ModelError("taylor2d: a sample is not a number")
-    terms = [(m, k - m) for k in range(fit_order + 1) for m in range(k, -1, -1)]
-    if len(x) < 2 * len(terms):
-        raise ModelError(f"taylor2d: {len(x)} samples are too few for a degree-{fit_order} fit")
-    sx = max(np.max(np.abs(x)), 1e-30)
-    sy = max(np.max(np.abs(y)), 1e-30)
-    u, v = x / sx, y / sy
-    mat = np.column_stack([u ** m * v ** n for m, n in terms])
+    if any(len(x) != len(z) for x in xs) or len(z) == 0:
+        raise ModelError("taylor: the sample vectors differ in length or are empty")
+    if not all(np.all(np.isfinite(x)) for x in xs + [z]):
+        raise ModelError("taylor: a sample is not a number")
+    dim = len(xs)
+    terms = [k for k in itertools.product(range(fit_order + 1), repeat=dim) if sum(k) <= fit_order]
+    terms.sort(key=lambda k: (sum(k), [-p for p in k]))
+    if len(z) < 2 * len(terms):
+        raise ModelError(f"taylor: {len(z)} samples are too few for a degree-{fit_order} fit")
+    scale = [max(np.max(np.abs(x)), 1e-30) for x in xs]
+    us = [x / sc for x, sc in zip(xs, scale)]
+    mat = np.column_stack([np.prod([u ** p for u, p in zip(us, k)], axis=0) for k in terms])
     coef, *_ = np.linalg.lstsq(mat, z, rcond=None)
     out = {}
-    for (m, n), c in zip(terms, coef):
-        if m + n <= order:
-            out[(m, n)] = c / (sx ** m * sy ** n)
+    for k, c in zip(terms, coef):
+        if sum(k) <= order:
+            out[k] = c / math.prod(sc ** p for sc, p in zip(scale, k))
     return out
+
+
+def taylor2d(x, y, z, order=3, fit_order=5):
+    """a[m][n] of z = sum a[m][n] x^m y^n (m + n <= order): taylor() in two variables."""
+    return taylor([x, y], z, order, fit_order)
+
+
+def taylor3d(x, y, w, z, order=3, fit_order=5):
+    """a[l][m][n] of z = sum a[l][m][n] x^l y^m w^n (l + m + n <= order): taylor() in three variables."""
+    return taylor([x, y, w], z, order, fit_order)
 
 
 def coefficients_no_body(gm, gm2, gm3):
@@ -86,56 +98,152 @@ def coefficients_no_body(gm, gm2, gm3):
 
 # ---- the kernels -------------------------------------------------------------------------------------
 
-class Transconductor:
-    """gm_stage's half circuit with its injection: a (dict of Taylor coefficients), r (ohm), c (F),
-    gm_deg (S), d2 (a function of two angular frequencies giving D2 in V/V^2)."""
+NODES = ("g", "s", "d")
+ORDER1 = [(1, 0, 0), (0, 1, 0), (0, 0, 1)]
+ORDER2 = [(l, m, n) for l in range(3) for m in range(3) for n in range(3) if l + m + n == 2]
+ORDER3 = [(l, m, n) for l in range(4) for m in range(4) for n in range(4) if l + m + n == 3]
 
-    def __init__(self, a, r, c, gm_deg, d2):
-        for key in [(1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (3, 0), (2, 1), (1, 2), (0, 3)]:
-            if key not in a or not np.isfinite(a[key]):
-                raise ModelError(f"the coefficient a{key[0]}{key[1]} is missing")
+
+def three_d(a):
+    """a[m][n] (V_G x V_S, drain held) as a[l][m][n] with every drain term zero; a[l][m][n] as it is."""
+    out = {}
+    for k, v in a.items():
+        out[k if len(k) == 3 else (k[0], k[1], 0)] = v
+    return out
+
+
+def forms(a):
+    """The quadratic and cubic forms of i_d1 in x = (v_g, v_s, v_d): Q[j][k] and T[j][k][l], symmetric,
+    so that sum a[l][m][n] v_g^l v_s^m v_d^n = Q[x, x] + T[x, x, x] at orders 2 and 3."""
+    q = np.zeros((3, 3))
+    t = np.zeros((3, 3, 3))
+    for j in range(3):
+        for k in range(3):
+            e = [0, 0, 0]
+            e[j] += 1
+            e[k] += 1
+            q[j, k] = a[tuple(e)] * (1.0 if j == k else 0.5)
+            for l in range(3):
+                e3 = list(e)
+                e3[l] += 1
+                ways = math.factorial(3) / math.prod(math.factorial(p) for p in e3)
+                t[j, k, l] = a[tuple(e3)] / ways
+    return q, t
+
+
+class Transconductor:
+    """gm_stage's half circuit with its injection: a (dict of Taylor coefficients a[l][m][n] of
+    v_g^l v_s^m v_d^n, or a[m][n] of a drain held), r (ohm), c (F), gm_deg (S), d2 (a function of two
+    angular frequencies giving D2 in V/V^2), y_d (a function of the angular frequency giving the drain
+    node's admittance, the quad's input and the drain's own capacitance; None: the drain held, Y_d
+    infinite), y_out (the part of y_d that is the quad's input, whose current the quad converts; None:
+    all of it).
+
+    The kernels, order by order (W the sum of the order's frequencies; u = (1, S, D) the gate's, the
+    source's and the drain's voltage kernels of order 1, U2 = (0, S2, D2d) those of order 2; Q and T the
+    quadratic and cubic forms of the Taylor expansion, see forms()):
+
+        KCL at the source:  H_n = Y_s(W) S_n + g_m,deg G_n     (G_2 = D2 o v_in^2 on Mdeg's gate)
+        KCL at the drain:   H_n = -Y_d(W) D_n
+        the device:         H_n = N_n + a010 S_n + a001 D_n
+        so                  H_n = [N_n - a010 g_m,deg G_n / Y_s(W)] / Delta(W),
+                            Delta(W) = 1 - a010 / Y_s(W) + a001 / Y_d(W)
+
+        N_1 = a100
+        N_2(wa, wb)     = Q[u(wa), u(wb)]
+        N_3(wa, wb, wc) = T[u(wa), u(wb), u(wc)]
+                          + (2/3) (Q[u(wa), U2(wb, wc)] + Q[u(wb), U2(wa, wc)] + Q[u(wc), U2(wa, wb)])
+
+    H_n is M1's channel current; the quad converts the part that enters it, H_n Y_out(W) / Y_d(W).
+    With the drain held (Y_d infinite, every a[l][m][n>0] zero) these are the kernels of the drain-held
+    model: A1 = S_1, A2 = S_2 and H3 = N3 Y_s / (Y_s - a01).
+    """
+
+    def __init__(self, a, r, c, gm_deg, d2, y_d=None, y_out=None):
+        held = all(len(k) == 2 for k in a)         # a[m][n]: a drain held, no drain terms
+        a = three_d(a)
+        for key in ORDER1 + ORDER2 + ORDER3:
+            if key not in a:
+                if key[2] == 0 or not held or y_d is not None:
+                    raise ModelError(f"the coefficient a{key[0]}{key[1]}{key[2]} is missing")
+                a[key] = 0.0
+            if not np.isfinite(a[key]):
+                raise ModelError(f"the coefficient a{key[0]}{key[1]}{key[2]} is not a number")
         if not (r > 0 and c >= 0 and np.isfinite(gm_deg)):
             raise ModelError(f"r = {r}, C = {c}, g_m,deg = {gm_deg} are not a degeneration")
         self.a = a
+        self.q, self.t = forms(a)
         self.r = r
         self.c = c
         self.gm_deg = gm_deg
         self.d2 = d2
+        self.y_d = y_d
+        self.y_out = y_out
 
     def y(self, w):
-        """The source node's admittance: 1 / r + j w C."""
+        """The source node's admittance Y_s: 1 / r + j w C."""
         return 1.0 / self.r + 1j * w * self.c
 
-    def a1(self, w):
-        return self.a[(1, 0)] / (self.y(w) - self.a[(0, 1)])
+    def inv_yd(self, w):
+        """1 / Y_d(w): zero for a held drain."""
+        if self.y_d is None:
+            return 0.0
+        yd = self.y_d(w)
+        if yd == 0 or not np.isfinite(abs(yd)):
+            raise ModelError(f"the drain's admittance at {w / (2 * math.pi) / 1e6:.1f} MHz is {yd}")
+        return 1.0 / yd
+
+    def delta(self, w):
+        return 1.0 - self.a[(0, 1, 0)] / self.y(w) + self.a[(0, 0, 1)] * self.inv_yd(w)
+
+    def out(self, w):
+        """The part of M1's current at w that enters the quad: Y_out / Y_d (1 for a held drain)."""
+        if self.y_d is None or self.y_out is None:
+            return 1.0
+        return self.y_out(w) * self.inv_yd(w)
+
+    def _close(self, w, n, g=0.0):
+        """H_n from N_n and the gate term G_n at the order's frequency w: H, and the node kernels."""
+        h = (n - self.a[(0, 1, 0)] * self.gm_deg * g / self.y(w)) / self.delta(w)
+        return h, np.array([0.0, (h - self.gm_deg * g) / self.y(w), -h * self.inv_yd(w)])
 
     def h1(self, w):
-        return self.y(w) * self.a1(w)
+        return self._close(w, self.a[(1, 0, 0)])[0]
+
+    def u1(self, w):
+        """(1, S_1, D_1): the gate's, source's and drain's first-order kernels."""
+        h, u = self._close(w, self.a[(1, 0, 0)])
+        u[0] = 1.0
+        return u
+
+    def a1(self, w):
+        return self.u1(w)[1]
+
+    def h2(self, wa, wb, injected=True):
+        n2 = self.u1(wa) @ self.q @ self.u1(wb)
+        g = self.d2(wa, wb) if injected else 0.0
+        return self._close(wa + wb, n2, g)
 
     def a2(self, wa, wb, injected=True):
-        a = self.a
-        a1a, a1b = self.a1(wa), self.a1(wb)
-        n2 = a[(2, 0)] + a[(1, 1)] * (a1a + a1b) / 2 + a[(0, 2)] * a1a * a1b
-        if injected:
-            n2 = n2 - self.gm_deg * self.d2(wa, wb)
-        return n2 / (self.y(wa + wb) - a[(0, 1)])
+        return self.h2(wa, wb, injected)[1][1]
+
+    def h1_out(self, w):
+        """H1 of the current that enters the quad."""
+        return self.out(w) * self.h1(w)
+
+    def h3_out(self, w1, w2, w3, injected=True):
+        """H3 of the current that enters the quad."""
+        return self.out(w1 + w2 + w3) * self.h3(w1, w2, w3, injected)
 
     def h3(self, w1, w2, w3, injected=True):
         """The symmetric third-order kernel of M1's drain current at (w1, w2, w3)."""
-        a = self.a
         ws = (w1, w2, w3)
-        a1 = [self.a1(w) for w in ws]
+        u = [self.u1(w) for w in ws]
         others = [(1, 2), (0, 2), (0, 1)]          # the two indices left when index k is alone
-        t21 = sum(a1) / 3
-        t12 = sum(a1[i] * a1[j] for i, j in others) / 3
-        t03 = a1[0] * a1[1] * a1[2]
-        a2 = [self.a2(ws[i], ws[j], injected) for i, j in others]
-        t11 = sum(a2) / 3
-        t02 = 2 * sum(a1[k] * a2[k] for k in range(3)) / 3
-        n3 = (a[(3, 0)] + a[(2, 1)] * t21 + a[(1, 2)] * t12 + a[(0, 3)] * t03
-              + a[(1, 1)] * t11 + a[(0, 2)] * t02)
-        wt = w1 + w2 + w3
-        return n3 * self.y(wt) / (self.y(wt) - a[(0, 1)])
+        u2 = [self.h2(ws[i], ws[j], injected)[1] for i, j in others]
+        n3 = np.einsum("jkl,j,k,l->", self.t, u[0], u[1], u[2])
+        n3 = n3 + 2.0 / 3.0 * sum(u[k] @ self.q @ u2[k] for k in range(3))
+        return self._close(w1 + w2 + w3, n3)[0]
 
 
 # ---- the intercept -----------------------------------------------------------------------------------
@@ -161,12 +269,13 @@ def floor_h3(q3, g, h1_a, h1_b):
     return q3 * h1_a ** 2 * np.conj(h1_b) / g
 
 
-def im3_sides(tc, w1, w2, floor=None):
-    """H1 and the total H3 at the lower (2 w1 - w2) and upper (2 w2 - w1) sides.
-    floor: None, or ((q3_low, g_1), (q3_high, g_2)) from the quad's block two-tone."""
-    h1a, h1b = tc.h1(w1), tc.h1(w2)
-    low = tc.h3(w1, w1, -w2)
-    high = tc.h3(w2, w2, -w1)
+def im3_sides(tc, w1, w2, floor=None, injected=True):
+    """H1 and the total H3 at the lower (2 w1 - w2) and upper (2 w2 - w1) sides, of the current that
+    enters the quad. floor: None, or ((q3_low, g_1), (q3_high, g_2)) from the quad's block two-tone.
+    injected=False: D2 = 0 (the conventional mixer)."""
+    h1a, h1b = tc.h1_out(w1), tc.h1_out(w2)
+    low = tc.h3_out(w1, w1, -w2, injected)
+    high = tc.h3_out(w2, w2, -w1, injected)
     if floor is not None:
         (q3l, g1), (q3h, g2) = floor
         low = low + floor_h3(q3l, g1, h1a, h1b)
@@ -174,12 +283,28 @@ def im3_sides(tc, w1, w2, floor=None):
     return h1a, h1b, low, high
 
 
-def iip3_dbm(tc, w1, w2, floor=None):
+def iip3_dbm(tc, w1, w2, floor=None, injected=True):
     """The worse side's IIP3 in dBm, and both sides: (worst, low, high)."""
-    h1a, h1b, low, high = im3_sides(tc, w1, w2, floor)
+    h1a, h1b, low, high = im3_sides(tc, w1, w2, floor, injected)
     p_low = dbm_of_gate_amplitude(iip3_amplitude(h1a, low))
     p_high = dbm_of_gate_amplitude(iip3_amplitude(h1b, high))
     return min(p_low, p_high), p_low, p_high
+
+
+def injected_vector(tc, w1, w2, floor=None):
+    """The injected vector per side, in the two-tone bench's frame: [H3_total(injected) -
+    H3_total(D2 = 0)] against the opposite of H3_total(D2 = 0), the floor in both, at 2 w1 - w2 (low)
+    and 2 w2 - w1 (high). Returns ((angle_low_deg, ratio_low), (angle_high_deg, ratio_high)); angle 0
+    cancels, wrapped to -180..180; ratio the vector's size over |H3_total(D2 = 0)|."""
+    _, _, l_on, h_on = im3_sides(tc, w1, w2, floor, injected=True)
+    _, _, l_off, h_off = im3_sides(tc, w1, w2, floor, injected=False)
+    out = []
+    for on, off in ((l_on, l_off), (h_on, h_off)):
+        if off == 0:
+            raise ModelError("the conventional H3 is zero: no frame for the injected vector")
+        v = (on - off) / -off
+        out.append((math.degrees(cmath.phase(v)), abs(v)))
+    return tuple(out)
 
 
 def compressive(tc, w1, w2):
