@@ -205,7 +205,7 @@ class DrainLoad:
     c_extra (F): the drain's own capacitance besides the quad's input (M1's drain junction and overlap
     and gm_stage's wiring on dp), whose current does not enter the quad."""
 
-    EXTEND = 25e6
+    EXTEND = 35e6
 
     def __init__(self, bands, c_extra=0.0):
         self.bands = bands
@@ -260,21 +260,27 @@ def simulate(run_dir, header, netlist_path, temp_c, noise=True):
                 "w_m1": w1, "l_m1": l1, "n_m1": n1, "w_deg": wd, "l_deg": ld, "n_deg": nd,
                 "w_cdeg": wc, "l_cdeg": lc},
                m1_files + ["deg.txt", "cmim.txt"])
-    a, i0 = read_m1([os.path.join(run_dir, f) for f in m1_files])
-    r_deg, gm_deg = read_deg(os.path.join(run_dir, "deg.txt"))
-    c_plate, c_m1d = read_cmim(os.path.join(run_dir, "cmim.txt"))
-    c_src = nc * c_plate + geo["c_wire_s1"]
+    _, i0 = read_m1([os.path.join(run_dir, f) for f in m1_files])
     blocks.run("d2", run_dir, header, netlist_path, {"vd0": vd0, "pav_dbm": PAV_DBM},
                ["d2_tran.txt", "d2_ac.txt"])
+    blocks.run("quad", run_dir, header, netlist_path, {"i0": i0, "irf": I_RF}, ["quad_tran.txt"])
+    blocks.run("quad_y", run_dir, header, netlist_path, {"i0": i0, "iy": I_Y}, ["quad_y.txt"])
+    return evaluate(**read_records(run_dir, geo), run_dir=run_dir, header=header,
+                    netlist_path=netlist_path, temp_c=temp_c, noise=noise)
+
+
+def read_records(run_dir, geo):
+    """The model's inputs from the block simulations' records in run_dir (as simulate leaves them)."""
+    nc = geo["cdeg"][2]
+    a, i0 = read_m1([os.path.join(run_dir, f"m1_{k}.txt") for k in range(M1_STEPS)])
+    r_deg, gm_deg = read_deg(os.path.join(run_dir, "deg.txt"))
+    c_plate, c_m1d = read_cmim(os.path.join(run_dir, "cmim.txt"))
     d2_ref, d2_2w, shape_f, shape, _ = read_d2(os.path.join(run_dir, "d2_tran.txt"),
                                                  os.path.join(run_dir, "d2_ac.txt"))
-    d2 = D2(d2_ref, d2_2w, shape_f, shape)
-    blocks.run("quad", run_dir, header, netlist_path, {"i0": i0, "irf": I_RF}, ["quad_tran.txt"])
     q = read_quad(os.path.join(run_dir, "quad_tran.txt"))
-    blocks.run("quad_y", run_dir, header, netlist_path, {"i0": i0, "iy": I_Y}, ["quad_y.txt"])
     load = read_quad_y(os.path.join(run_dir, "quad_y.txt")).with_extra(c_m1d + geo["c_wire_dp"])
-    return evaluate(a, i0, r_deg, gm_deg, c_src, c_plate * nc, d2, q, run_dir, header, netlist_path,
-                    temp_c, noise, load=load)
+    return {"a": a, "i0": i0, "r_deg": r_deg, "gm_deg": gm_deg, "c_src": nc * c_plate + geo["c_wire_s1"],
+            "c_deg": nc * c_plate, "d2": D2(d2_ref, d2_2w, shape_f, shape), "q": q, "load": load}
 
 
 def floor_terms(q):
@@ -286,8 +292,8 @@ def floor_terms(q):
     return ((q["q3l"], q["g1"]), (q["q3h"], q["g2"]))
 
 
-def evaluate(a, i0, r_deg, gm_deg, c_src, c_deg, d2, q, run_dir, header, netlist_path, temp_c,
-             noise=True, load=None):
+def evaluate(a, i0, r_deg, gm_deg, c_src, c_deg, d2, q, run_dir=None, header=None, netlist_path=None,
+             temp_c=None, noise=True, load=None):
     if load is None:
         tc = Transconductor(a, r_deg, c_src, gm_deg, d2)
     else:
