@@ -5,6 +5,11 @@ Runs the block simulations of one corner in $SIGNOFF_DIR, through $SIGNOFF_HEADE
 Section 2) and the noise estimate, and prints one `name = number` a line:
 
     iip3_dbm            IIP3 at 10 MHz spacing, the worse side (model.iip3_dbm)
+    iip3_conv_dbm       the same for the conventional mixer (D2 = 0), the quad's floor in
+    inj_phase_low_deg, inj_phase_high_deg  the injected vector [H3_total - H3_total(D2 = 0)] against the
+                        opposite of H3_total(D2 = 0), floor in both, at 2 w1 - w2 and 2 w2 - w1 (0 cancels)
+    inj_ratio_low, inj_ratio_high  its size over |H3_total(D2 = 0)|
+    floor_iip3_dbm      the quad and load's own IM3 alone, referred to the gate
     nf_dsb_db           DSB noise figure over a 1-20 MHz IF, an estimate from .noise (model.nf_dsb_db)
     nf_phase_avg_db     the same with the quad's noise averaged over eight LO phases (reported)
     cg_db               conversion gain, differential gate to differential IF, 20 MHz IF
@@ -12,7 +17,8 @@ Section 2) and the noise estimate, and prints one `name = number` a line:
     h3_uninjected_sign  -1: the transconductor's own H3 is compressive (injection can cancel it), +1 not;
     h3_uninjected_compressive  1 when it is compressive, else 0
     injected_term_phase_deg  the injected term of H3 against the opposite of the own H3 (0: it cancels)
-    ... and the inputs (gm1, g'm1, g''m1, body ratio, r_ds,deg, g_m,deg, Cdeg, D2) for the record.
+    ... and the inputs (gm1, g'm1, g''m1, body ratio, M1's drain terms, the quad's input admittance
+    Y_q, r_ds,deg, g_m,deg, Cdeg, D2) for the record.
 
 Any failed simulation or unreadable output prints nothing but the reason (stderr) and exits 1.
 """
