@@ -263,24 +263,66 @@ def simulate(run_dir, header, netlist_path, temp_c, noise=True):
     _, i0 = read_m1([os.path.join(run_dir, f) for f in m1_files])
     blocks.run("d2", run_dir, header, netlist_path, {"vd0": vd0, "pav_dbm": PAV_DBM},
                ["d2_tran.txt", "d2_ac.txt"])
-    blocks.run("quad", run_dir, header, netlist_path, {"i0": i0, "irf": I_RF}, ["quad_tran.txt"])
     blocks.run("quad_y", run_dir, header, netlist_path, {"i0": i0, "iy": I_Y}, ["quad_y.txt"])
+    rec = read_records(run_dir, geo, quads=False)
+    tc = transconductor(rec)
+    # the quad: bare (its own IM3), then carrying M1's second-order currents without and with injection
+    for kind, drive in (("bare", second_order_drive(tc, None)), ("conv", second_order_drive(tc, False)),
+                        ("inj", second_order_drive(tc, True))):
+        blocks.run(f"quad_{kind}", run_dir, header, netlist_path, dict({"i0": i0, "irf": I_RF}, **drive),
+                   ["quad_tran.txt"], src=os.path.join(blocks.DECKS, "quad.sp"))
+        os.replace(os.path.join(run_dir, "quad_tran.txt"), os.path.join(run_dir, f"quad_{kind}.txt"))
     return evaluate(**read_records(run_dir, geo), run_dir=run_dir, header=header,
                     netlist_path=netlist_path, temp_c=temp_c, noise=noise)
 
 
-def read_records(run_dir, geo):
-    """The model's inputs from the block simulations' records in run_dir (as simulate leaves them)."""
+def read_records(run_dir, geo, quads=True):
+    """The model's inputs from the block simulations' records in run_dir (as simulate leaves them);
+    quads=False: all but the quad deck's three runs."""
     nc = geo["cdeg"][2]
     a, i0 = read_m1([os.path.join(run_dir, f"m1_{k}.txt") for k in range(M1_STEPS)])
     r_deg, gm_deg = read_deg(os.path.join(run_dir, "deg.txt"))
     c_plate, c_m1d = read_cmim(os.path.join(run_dir, "cmim.txt"))
     d2_ref, d2_2w, shape_f, shape, _ = read_d2(os.path.join(run_dir, "d2_tran.txt"),
                                                  os.path.join(run_dir, "d2_ac.txt"))
-    q = read_quad(os.path.join(run_dir, "quad_tran.txt"))
     load = read_quad_y(os.path.join(run_dir, "quad_y.txt")).with_extra(c_m1d + geo["c_wire_dp"])
-    return {"a": a, "i0": i0, "r_deg": r_deg, "gm_deg": gm_deg, "c_src": nc * c_plate + geo["c_wire_s1"],
-            "c_deg": nc * c_plate, "d2": D2(d2_ref, d2_2w, shape_f, shape), "q": q, "load": load}
+    rec = {"a": a, "i0": i0, "r_deg": r_deg, "gm_deg": gm_deg, "c_src": nc * c_plate + geo["c_wire_s1"],
+           "c_deg": nc * c_plate, "d2": D2(d2_ref, d2_2w, shape_f, shape), "load": load}
+    if quads:
+        for kind in ("bare", "conv", "inj"):
+            rec[f"q_{kind}"] = read_quad(os.path.join(run_dir, f"quad_{kind}.txt"))
+    return rec
+
+
+def transconductor(rec):
+    """The half circuit's kernels from the records: M1, Mdeg, Cdeg, D2 and the quad's admittance."""
+    load = rec["load"]
+    return Transconductor(rec["a"], rec["r_deg"], rec["c_src"], rec["gm_deg"], rec["d2"], y_d=load.y_d,
+                          y_out=load.y_q)
+
+
+def second_order_drive(tc, injected, irf=I_RF, df=DF_REF):
+    """The quad deck's parameters for M1's second-order currents (those that enter the quad, in phase on
+    dp and dn) at the deck's tone level: the tones of irf drawn at dp are M1's at gate amplitudes
+    X = -j irf / H1 (sin(w t) = Re(-j exp(j w t))), and its second-order currents are
+    H2(w2, -w1) X2 conj X1 at f2 - f1, H2(w1, w1) X1^2 / 2 at 2 f1, H2(w2, w2) X2^2 / 2 at 2 f2 and
+    H2(w1, w2) X1 X2 at f1 + f2. injected: D2 in (True), D2 = 0 (False), or None: no second-order
+    currents (the bare quad)."""
+    names = ("i2d", "i2a", "i2b", "i2s")
+    if injected is None:
+        return {k: 0.0 for n in names for k in (f"{n}_a", f"{n}_p")}
+    w1, w2 = TWO_PI * F1, TWO_PI * (F1 + df)
+    x1, x2 = -1j * irf / tc.h1_out(w1), -1j * irf / tc.h1_out(w2)
+
+    def h2(wa, wb):
+        return tc.out(wa + wb) * tc.h2(wa, wb, injected)[0]
+    phasors = (h2(w2, -w1) * x2 * np.conj(x1), h2(w1, w1) * x1 ** 2 / 2, h2(w2, w2) * x2 ** 2 / 2,
+               h2(w1, w2) * x1 * x2)
+    out = {}
+    for n, p in zip(names, phasors):
+        out[f"{n}_a"] = abs(p)
+        out[f"{n}_p"] = math.degrees(np.angle(p))
+    return out
 
 
 def floor_terms(q):
@@ -292,27 +334,30 @@ def floor_terms(q):
     return ((q["q3l"], q["g1"]), (q["q3h"], q["g2"]))
 
 
-def evaluate(a, i0, r_deg, gm_deg, c_src, c_deg, d2, q, run_dir=None, header=None, netlist_path=None,
-             temp_c=None, noise=True, load=None):
-    if load is None:
-        tc = Transconductor(a, r_deg, c_src, gm_deg, d2)
-    else:
-        tc = Transconductor(a, r_deg, c_src, gm_deg, d2, y_d=load.y_d, y_out=load.y_q)
+def evaluate(a, i0, r_deg, gm_deg, c_src, c_deg, d2, load, q_bare, q_conv, q_inj, run_dir=None,
+             header=None, netlist_path=None, temp_c=None, noise=True):
+    """The figures of one corner. q_bare: the quad deck bare; q_conv, q_inj: carrying M1's second-order
+    currents for D2 = 0 and for the injected D2. The IP's IM3 takes the quad's IM3 of q_inj, the
+    conventional mixer's that of q_conv, the floor alone (floor_iip3_dbm) that of q_bare."""
+    tc = Transconductor(a, r_deg, c_src, gm_deg, d2, y_d=load.y_d, y_out=load.y_q)
+    q = q_bare
     w1 = TWO_PI * F1
     res = {}
     w2 = TWO_PI * (F1 + DF_REF)
-    floor = floor_terms(q)
+    floor = floor_terms(q_inj)
+    floor_conv = floor_terms(q_conv)
+    floor_bare = floor_terms(q_bare)
     worst, low, high = iip3_dbm(tc, w1, w2, floor)
     res["iip3_dbm"] = worst
     res["iip3_low_dbm"] = low
     res["iip3_high_dbm"] = high
     # the conventional mixer (D2 = 0), the quad's floor in: the two-tone bench's conventional copy
-    conv, conv_low, conv_high = iip3_dbm(tc, w1, w2, floor, injected=False)
+    conv, conv_low, conv_high = iip3_dbm(tc, w1, w2, floor_conv, injected=False)
     res["iip3_conv_dbm"] = conv
     res["iip3_conv_low_dbm"] = conv_low
     res["iip3_conv_high_dbm"] = conv_high
     # the injected vector per side in the two-tone bench's frame (floor in both)
-    (ph_l, r_l), (ph_h, r_h) = injected_vector(tc, w1, w2, floor)
+    (ph_l, r_l), (ph_h, r_h) = injected_vector(tc, w1, w2, floor, floor_conv)
     res["inj_phase_low_deg"] = ph_l
     res["inj_phase_high_deg"] = ph_h
     res["inj_ratio_low"] = r_l
@@ -332,10 +377,10 @@ def evaluate(a, i0, r_deg, gm_deg, c_src, c_deg, d2, q, run_dir=None, header=Non
     # the injected term's phase against the opposite of the own H3: 0 is exact cancellation's phase
     res["injected_term_phase_deg"] = math.degrees(np.angle(inj / -h3u))
     res["injected_over_own"] = abs(inj) / abs(h3u)
-    fl = floor_h3(floor[0][0], floor[0][1], h1a, h1b)
+    fl = floor_h3(floor_bare[0][0], floor_bare[0][1], h1a, h1b)
     res["floor_iip3_dbm"] = dbm_of_gate_amplitude(iip3_amplitude(h1a, fl))
     res["floor_phase_deg"] = math.degrees(np.angle(fl / h1a))
-    res["quad_im3_above_floor"] = 1 if q["above"] else 0
+    res["quad_im3_above_floor"] = 1 if all(x["above"] for x in (q_bare, q_conv, q_inj)) else 0
     # conversion gain: differential gate (2 A) to differential IF (G H1 A)
     res["cg_db"] = 20 * math.log10(abs(q["g1"] * h1a) / 2)
     for df in SPACINGS:

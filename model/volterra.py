@@ -296,13 +296,15 @@ def iip3_dbm(tc, w1, w2, floor=None, injected=True):
     return min(p_low, p_high), p_low, p_high
 
 
-def injected_vector(tc, w1, w2, floor=None):
+def injected_vector(tc, w1, w2, floor=None, floor_off=None):
     """The injected vector per side, in the two-tone bench's frame: [H3_total(injected) -
     H3_total(D2 = 0)] against the opposite of H3_total(D2 = 0), the floor in both, at 2 w1 - w2 (low)
-    and 2 w2 - w1 (high). Returns ((angle_low_deg, ratio_low), (angle_high_deg, ratio_high)); angle 0
-    cancels, wrapped to -180..180; ratio the vector's size over |H3_total(D2 = 0)|."""
+    and 2 w2 - w1 (high). floor_off: the quad's term for D2 = 0 where it differs from the injected
+    mixer's (the quad carries M1's second-order currents); None: the same floor. Returns
+    ((angle_low_deg, ratio_low), (angle_high_deg, ratio_high)); angle 0 cancels, wrapped to -180..180;
+    ratio the vector's size over |H3_total(D2 = 0)|."""
     _, _, l_on, h_on = im3_sides(tc, w1, w2, floor, injected=True)
-    _, _, l_off, h_off = im3_sides(tc, w1, w2, floor, injected=False)
+    _, _, l_off, h_off = im3_sides(tc, w1, w2, floor if floor_off is None else floor_off, injected=False)
     out = []
     for on, off in ((l_on, l_off), (h_on, h_off)):
         if off == 0:

@@ -543,3 +543,43 @@ def test_quad_admittance_with_a_missing_tone_fails(tmp_path):
     path = synthetic_quad_y(tmp_path, lambda f: 0.03 + 0j, drop=F_LO + 20e6)
     with pytest.raises(ModelError):
         read_quad_y(path)
+
+
+def test_second_order_drive_by_hand():
+    """The quad deck's second-order currents at the tone level irf: X = -j irf / H1, so with H1 = 25 mS
+    (real) and irf = 0.5 mA, X = -j 0.02 V; H2 = 0.1 S/V^2 at every pair (the drain's part Y_q / Y_d = 1):
+    at f2 - f1, H2 X2 conj X1 = 0.1 * 4e-4 = 40 uA at 0 deg; at 2 f1 and 2 f2, H2 X^2 / 2 = 20 uA at
+    180 deg; at f1 + f2, H2 X1 X2 = 40 uA at 180 deg. A factor of 2 or a conjugate slip moves these."""
+    from model.mixer import second_order_drive
+
+    class H2Stub:
+        def h1_out(self, w):
+            return 0.025
+
+        def out(self, w):
+            return 1.0
+
+        def h2(self, wa, wb, injected=True):
+            return (0.1 * (1.0 if injected else 0.5), None)
+
+    d = second_order_drive(H2Stub(), True, irf=0.5e-3)
+    assert d["i2d_a"] == pytest.approx(40e-6, rel=1e-12)
+    assert d["i2d_p"] == pytest.approx(0.0, abs=1e-9)
+    assert d["i2a_a"] == pytest.approx(20e-6, rel=1e-12)
+    assert abs(d["i2a_p"]) == pytest.approx(180.0, abs=1e-9)
+    assert d["i2b_a"] == pytest.approx(20e-6, rel=1e-12)
+    assert d["i2s_a"] == pytest.approx(40e-6, rel=1e-12)
+    assert abs(d["i2s_p"]) == pytest.approx(180.0, abs=1e-9)
+    assert second_order_drive(H2Stub(), False, irf=0.5e-3)["i2d_a"] == pytest.approx(20e-6, rel=1e-12)
+    assert set(second_order_drive(H2Stub(), None).values()) == {0.0}
+
+
+def test_injected_vector_with_its_own_conventional_floor():
+    """The quad's term differs between the injected and the conventional mixer: H3 = -1 (both, in units
+    of 1e-4), floor +0.5 j injected, 0 conventional: the vector is +0.5 j against +1: +90 deg, 0.5."""
+    off = {"low": -1e-4 + 0j, "high": -1e-4 + 0j}
+    q_on, q_off, g = 0.5j * 1e4, 0.0, 100.0
+    (ph_l, r_l), _ = injected_vector(Stub(0.01, off, off), W1, W2, ((q_on, g), (q_on, g)),
+                                     ((q_off, g), (q_off, g)))
+    assert ph_l == pytest.approx(90.0, abs=1e-9)
+    assert r_l == pytest.approx(0.5, rel=1e-12)

@@ -4,8 +4,15 @@ model_quad: the quad and load's own IM3, a short block two-tone, for the model o
 * stage a side, driven at the quad's sources dp and dn by M1's stand-in: bench current sources carrying
 * M1's operating current i0 and two tones of irf a side (2.420 and 2.430 GHz, antiphase on dn), so
 * the IM3 at the IF is the quad's and the load's own. The model refers it to the gate through H1.
+* Design review H1: in the IP the quad also carries M1's second-order currents, in phase on dp and dn
+* (at f2 - f1, 2 f1, 2 f2 and f1 + f2), which its own second-order action mixes with the tones into the
+* IM3 bins. The model runs the deck three times: bare (i2* = 0: the quad and load's own IM3, the floor
+* of floor_iip3_dbm), and with M1's second-order currents from its kernels at the tones' level
+* (X = irf / H1 at the gate) for D2 = 0 (the conventional mixer) and for the injected D2.
 * The transient starts from the operating point; the record is the last 200 ns of 300 ns.
-* Parameters (NAME_params.spice, written by the model): i0, irf (A).
+* Parameters (NAME_params.spice, written by the model): i0, irf (A); the second-order currents drawn
+* from dp and dn, each an amplitude (A) and the phase (deg) of its phasor: i2d_a i2d_p (f2 - f1),
+* i2a_a i2a_p (2 f1), i2b_a i2b_p (2 f2), i2s_a i2s_p (f1 + f2).
 * Writes quad_tran.txt (time vif).
 
 .include $ROOT/spice/wire_loads.spice
@@ -29,6 +36,15 @@ idp1 dp 0 dc {i0} sin({i0} {irf} 2.42e9)
 idp2 dp 0 dc 0 sin(0 {irf} 2.43e9)
 idn1 dn 0 dc {i0} sin({i0} {-irf} 2.42e9)
 idn2 dn 0 dc 0 sin(0 {-irf} 2.43e9)
+* M1's second-order currents, in phase on dp and dn (SIN's phase is the phasor's angle plus 90 deg)
+i2dp dp 0 dc 0 sin(0 {i2d_a} 10e6 0 0 {i2d_p + 90})
+i2dn dn 0 dc 0 sin(0 {i2d_a} 10e6 0 0 {i2d_p + 90})
+i2ap dp 0 dc 0 sin(0 {i2a_a} 4.84e9 0 0 {i2a_p + 90})
+i2an dn 0 dc 0 sin(0 {i2a_a} 4.84e9 0 0 {i2a_p + 90})
+i2bp dp 0 dc 0 sin(0 {i2b_a} 4.86e9 0 0 {i2b_p + 90})
+i2bn dn 0 dc 0 sin(0 {i2b_a} 4.86e9 0 0 {i2b_p + 90})
+i2sp dp 0 dc 0 sin(0 {i2s_a} 4.85e9 0 0 {i2s_p + 90})
+i2sn dn 0 dc 0 sin(0 {i2s_a} 4.85e9 0 0 {i2s_p + 90})
 
 xquad lop lon dp dn ifp ifn vb_lo 0 quad
 xload ifp ifn vdd if_load
