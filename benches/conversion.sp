@@ -6,7 +6,11 @@ conversion: voltage conversion gain of pec-im2-mixer, one tone at 2.420 GHz agai
 * The transient starts from the operating point with the preset on; RF and LO start at t = 0; the
 * record is the last 200 ns (250-450 ns), two periods of 10 MHz, so 20 MHz and 2.42 GHz are coherent.
 * Prints: cg_db = |V_IF(20 MHz)| / |V_gate(2.42 GHz)| (both differential), if_offset_mv (mean
-* differential IF over the record, untrimmed) and supply power. The headroom (V_DS - V_DSAT, design review
+* differential IF over the record, untrimmed), supply power and i_m1_ma, M1's drain current (the mean of
+* M1 and M2) from the loads' mean drop over the record: (2 vdd - V_ifp - V_ifn) / (2 RL), RL read from an
+* array of bare kit resistors of if_load's unit with 1 V across it at this corner (below). The quad passes all of M1's
+* and M2's current to the two loads and nothing else flows there, so the loads' sum is M1 + M2; it reads
+* labelled nets only, so it holds once extracted. The headroom (V_DS - V_DSAT, design review
 * R2) is the headroom bench's, read from labelled nets (E3): device probes would break once extracted.
 
 .include $ROOT/benches/rf_match.spice
@@ -46,13 +50,27 @@ cifn ifn 0 0.5p
 
 xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
 
+* RL's value at this corner: an 8 x 8 series-parallel array of if_load's RL unit (res_high_po W=2.85 L=0.87),
+* the same resistance as one RL, 1 V across it. Each string of 8 parallel units (mult=8) takes one draw scaled
+* by 1/sqrt(8), and 8 strings in series average 8 draws: its mismatch is 1/8 of one RL's (about 1.9% at
+* this size, head and body), so the reading's error is RL1 and RL2's own, about 1.3% of the pair.
+vrl rl1 0 1
+xrlb1 rl1 rl2 0 sky130_fd_pr__res_high_po W=2.85 L=0.87 mult=8 m=8
+xrlb2 rl2 rl3 0 sky130_fd_pr__res_high_po W=2.85 L=0.87 mult=8 m=8
+xrlb3 rl3 rl4 0 sky130_fd_pr__res_high_po W=2.85 L=0.87 mult=8 m=8
+xrlb4 rl4 rl5 0 sky130_fd_pr__res_high_po W=2.85 L=0.87 mult=8 m=8
+xrlb5 rl5 rl6 0 sky130_fd_pr__res_high_po W=2.85 L=0.87 mult=8 m=8
+xrlb6 rl6 rl7 0 sky130_fd_pr__res_high_po W=2.85 L=0.87 mult=8 m=8
+xrlb7 rl7 rl8 0 sky130_fd_pr__res_high_po W=2.85 L=0.87 mult=8 m=8
+xrlb8 rl8 0 0 sky130_fd_pr__res_high_po W=2.85 L=0.87 mult=8 m=8
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
+save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) i(vrl)
 tran 5p 450n 0 5p
 * DFT over the record, on a uniform 5 ps grid
-linearize v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
+linearize v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) i(vrl)
 let n0 = length(time) - 40000
 let n1 = length(time) - 1
 let tt = time[n0,n1]
@@ -69,9 +87,12 @@ let a_rf = sqrt(rf_c^2 + rf_s^2)
 let cg = 20*log10(a_if/a_rf)
 let offs = 1e3*mean(vif)
 let pwr = -1e3*mean(i(vdd)[n0,n1]*v(vdd)[n0,n1])
+let rl = -1/mean(i(vrl)[n0,n1])
+let im1 = 1e3*mean(2*v(vdd)[n0,n1] - v(ifp)[n0,n1] - v(ifn)[n0,n1])/(2*rl)
 echo "cg_db = $&cg"
 echo "if_offset_mv = $&offs"
 echo "power_mw = $&pwr"
+echo "i_m1_ma = $&im1"
 echo "vif_20mhz_mv = $&a_if"
 .endc
 .end
