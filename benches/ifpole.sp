@@ -1,6 +1,7 @@
 ifpole: -3 dB frequency of pec-im2-mixer's IF output, quad held in one switch state
 * The LO ports are driven from DC through 50 ohm at vb_lo + 0.45 V and vb_lo - 0.45 V (the LO's
-* peak, a side), read from the operating point of each corner, so M3/M5 are on and M4/M6 off. A small
+* peak, a side), vb_lo read from an operating point of each corner with those sources opened, so
+* M3/M5 are on and M4/M6 off. A small
 * differential AC current stands for the gm stage's signal current: it enters the quad's sources
 * (dp, dn: the transconductor's drains stay connected and load them as in operation) and reaches
 * ifp/ifn through the static quad. The -3 dB point of |V_IF / I| against its value at 2 MHz is the IF
@@ -38,8 +39,14 @@ iacn 0 xdut.dn dc 0 ac -0.5
 
 .control
 set num_threads=1
+* the LO at rest: vb_lo read with the LO sources opened (their 50 ohm made 1 Tohm), as the LO's coupling
+* capacitors leave it in operation (design note 17: with the sources attached they pull vb_lo)
+alter rlop = 1e12
+alter rlon = 1e12
 op
 let vbl = v(xdut.vb_lo)
+alter rlop = 50
+alter rlon = 50
 let vhi = vbl + 0.45
 let vlow = vbl - 0.45
 alter vlop dc = $&vhi
