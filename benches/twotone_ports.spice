@@ -1,4 +1,4 @@
-* twotone_ports: the two-tone benches' stimulus and loads (twotone, slope, twotone_conv), one copy.
+* twotone_ports: the two-tone benches' stimulus and loads (twotone, slope), one copy.
 * Bench conventions (architecture): supply and en from the bench; RF tones 2.420 and 2.430 GHz, each
 * antiphase 25 ohm half carrying both in series, through the bench's RF match (benches/rf_match.spice), with the 50 ohm termination
 * across the gates; rfsign = -1 inverts the RF drive (design review R3); the LO at 3 dBm available,
