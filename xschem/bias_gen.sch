@@ -22,11 +22,11 @@ T {2x nfet} 810 -565 0 0 0.2 0.2 {}
 T {enb: to the park switches across the block} 300 -475 0 0 0.2 0.2 {}
 T {enbuf: to MPD1, MS5, MS2, MU2, MU4, MSW3, MSWLO, MPKO} 860 -475 0 0 0.2 0.2 {}
 T {CONSTANT-GM CORE: gm(MN1) = 1/Rs, K = 4} 1300 -1030 0 0 0.3 0.3 {}
-T {mirror unit; L=0.5 for match and low leakage} 1370 -885 0 1 0.2 0.2 {}
-T {diode; same as MP1} 1790 -885 0 0 0.2 0.2 {}
-T {diode; L=1 for square law} 1370 -705 0 1 0.2 0.2 {}
-T {K=4: 4x the fingers of MN1} 1790 -705 0 0 0.2 0.2 {}
-T {Rs about 5.3 k: res_high_po of RL width (2.85 um), so gm RL tracks} 1790 -545 0 0 0.2 0.2 {}
+T {mirror unit (2 x 4 um, L=0.5: match, low leakage); 8 copies (mult=8)} 1370 -885 0 1 0.2 0.2 {}
+T {diode; same as MP1, 8 copies} 1790 -885 0 0 0.2 0.2 {}
+T {diode; L=1 for square law; 8 copies} 1370 -705 0 1 0.2 0.2 {}
+T {K=4: 4x the fingers of MN1; 8 copies} 1790 -705 0 0 0.2 0.2 {}
+T {Rs: 8 copies in parallel of 5.3 k, res_high_po of RL width (2.85 um), so gm RL tracks} 1790 -545 0 0 0.2 0.2 {}
 T {ns: MN2 source to Rs} 1800 -605 0 0 0.2 0.2 {}
 T {vbp: about 100 um across the PMOS array} 1840 -755 0 0 0.2 0.2 {}
 T {vbn: MN1, MN2, MS3, MAT gates} 1840 -415 0 0 0.2 0.2 {}
@@ -77,7 +77,7 @@ T {mirror load, diode; W=16 so that its V_SG leaves the pair in saturation at 1.
 T {mirror load} 12080 -885 0 0 0.2 0.2 {}
 T {pair (sense: deg_fb, joined to vb_deg one level up)} 12080 -665 0 0 0.2 0.2 {}
 T {pair (reference)} 12080 -645 0 0 0.2 0.2 {}
-T {tail: 4 units of MN1, about 64 uA (slews o1 at wake)} 11960 -465 0 0 0.2 0.2 {}
+T {tail: 8 fingers of MN1's 2 um unit (4 times one copy of MN1), about 64 uA (slews o1 at wake)} 11960 -465 0 0 0.2 0.2 {}
 T {power-down: o1 to vdd, the pass device off (vr2 open, review R1)} 12820 -885 0 0 0.2 0.2 {}
 T {pass device: sources vr2 (M3a and its replica, about 0.1 mA); wide, so that its gate o1 sits near the mirror diode oa1 (the OTA then has little systematic offset) and it keeps regulating at 1.62 V} 13380 -885 0 0 0.2 0.2 {}
 T {nulling resistor about 1/gm(MPASS): moves the Miller zero off the right half-plane} 13400 -645 0 0 0.2 0.2 {}
@@ -107,11 +107,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -680 0 0 {name=MI1P W=0.84 L=0.25 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 200 -540 0 0 {name=MI1N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -680 0 0 {name=MI2P W=1.68 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -540 0 0 {name=MI2N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 -860 0 1 {name=MP1 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -860 0 0 {name=MP2 W=8 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 -680 0 1 {name=MN1 W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -680 0 0 {name=MN2 W=16 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1700 -520 0 0 {name=RS W=2.85 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -860 0 1 {name=MP1 W=8 L=0.5 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -860 0 0 {name=MP2 W=8 L=0.5 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -680 0 1 {name=MN1 W=4 L=1 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -680 0 0 {name=MN2 W=16 L=1 nf=8 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1700 -520 0 0 {name=RS W=2.85 L=45 model=res_high_po spiceprefix=X mult=8}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 -860 0 0 {name=MPD1 W=0.42 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 -380 0 0 {name=MND1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -860 0 0 {name=MS4 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
