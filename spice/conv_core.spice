@@ -1,7 +1,7 @@
 * conv_core: the conventional source-degenerated mixer, for comparison only (not part of the IP).
 * The same leaf cells as im2_core (gm_stage, quad, if_load, bias_gen) with no im2_injector: the Mdeg
 * gates sit on bias_gen's fixed vb_deg, which is the DC that the injector would hold them at. The
-* twotone_conv bench measures its IIP3, so that the README shows IIP3 with and without injection.
+* two-tone bench (benches/twotone.sp) runs it beside the IP and prints its IIP3 (iip3_conv_dbm).
 .subckt conv_core rfp rfn lop lon ifp ifn en bias_ok vdd vss
 xgm    rfp rfn dp dn vb_deg vb_rf vss gm_stage
 xquad  lop lon dp dn ifp ifn vb_lo vss quad
