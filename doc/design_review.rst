@@ -6,7 +6,8 @@ review of the architecture"), the second review of the plan (S1-S3, its cases 1-
 first cut (D1-D10, same document, "Review of the first cut"), the review of the plan for the remaining
 work (E1-E5, "Review of the plan for the remaining work") and the fresh reader's review of the Mdeg
 gate reference change (F1-F5, below the table) and the findings met while building the model, the logic's bench, the flow and
-the datasheet (G1-G6). "CI" is ``bash .ci/run`` on a clean clone, which runs
+the datasheet (G1-G6), and the review of the drawn core and of the plan for the retune (H1-H9, P1-P5,
+"Review of the drawn core" and "Review of the plan for the retune"). "CI" is ``bash .ci/run`` on a clean clone, which runs
 ``signoff run`` whole on each configuration in ``signoff/``; a row named there is a row of that
 configuration. "Open" means the finding is not yet handled; its item stands in ``signoff/pending``.
 
@@ -267,6 +268,94 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - the model's H1 leaves out M1's gate-source and drain capacitances and the quad's loading of M1's
        output; reported, no row on it
      - ``model`` bench prints cg_db beside ``conversion``
+   * - H1
+     - high
+     - the model could not see what detunes the transistors: M1's drain held at DC, its own H3 at the
+       schematic's phase
+     - M1 swept in V_G x V_S x V_D, its drain loaded by the quad's LO-averaged input admittance, the quad
+       carrying M1's second-order currents (design note 33); the uninjected IIP3 within 2 dB at every
+       corner on the blocks before the dp/dn redraw; the injected vector's angle still 20-50 deg off: open
+     - ``model`` bench, rows agree_conv_* and agree_phase_* with their goals (within 2 dB, within 20 deg)
+       at every corner, in CI; the angle goals listed in signoff/pending
+   * - H2
+     - high
+     - the injection tuned against the wrong target (the transconductor's own H3, not own H3 and floor)
+     - the model's and the transistors' injected vectors are now measured against the opposite of the whole
+       uninjected IM3 (floor in); the retune itself is the next package of work: open
+     - twotone.inj_* and model.inj_* rows at every corner, in CI; injection_gain in signoff/pending
+   * - H3
+     - high
+     - the transistors gave no phase of the injected term
+     - the two-tone post script prints the injected vector per side (angle against the opposite of the
+       conventional IM3, size ratio), each mixer's IM3 referred to its own gate tones
+     - tests/test_iip3.py (known vectors with different gate phases and levels, a vector that cancels, one
+       that adds, a different vector each side); rows twotone_inj_* at every corner, in CI
+   * - H4
+     - high
+     - the floor spread over corners through dp/dn capacitance
+     - dp and dn drawn short and narrow, the gm_stage-quad join drawn and extracted (0 fF; layout/join.tcl)
+       (design note 32); the floor rose 2.2 dB at tt and 1.4 dB at slow_cold; the +8 dBm stretch unmet
+       (the switches' own capacitance sets it)
+     - ``model`` bench, stretch row model_floor_iip3 at every corner, in CI; quad_m6_drain made again for
+       the new quad script (``quad.toml``, in CI)
+   * - H5
+     - high
+     - injection a liability under mismatch, driven by the bias's spread
+     - bias_gen's constant-gm core eight copies of its unit (the core, not M1's replica, set the spread:
+       design note 35); M1's current -10.4 to +6.6 % over the samples (was -17.9 to +16.4 %); vdeg's
+       replicas (F3) not yet sized: open
+     - rows m1_current_mismatch and power_mismatch (reported, 8 samples), iip3_mismatch, in CI; pending
+   * - H6
+     - med
+     - D2's phase reference conjugated
+     - read_d2 divides by X2 conj X1
+     - tests/test_model.py, tones starting at different phases
+   * - H7
+     - low
+     - stale bench details and notes
+     - ifpole opens the LO's DC sources before reading vb_lo; im2_injector_lp takes bias_gen's biases;
+       bias_dc.sp and twotone_conv.sp deleted (run by no configuration); the device notes in the
+       schematics (quad vb_lo, Mdeg's vdeg, Rb2's DC) not yet corrected: open
+     - ``ifpole`` rows, ``im2_injector.toml`` (PASS on a worktree), in CI; signoff/pending device_notes
+   * - H8
+     - high
+     - CI 68 min on 8 cores and 406 CPU-minutes; set-up refused by an externally managed python
+     - the Python packages in a virtual environment under build/ (make venv, first on PATH); the two-tone,
+       slope and conversion decks at a 10 ps step (design note 31); c1_decade_small aimed at one corner;
+       the model now takes about 20 CPU-minutes a corner, so the budget is still overrun: open
+     - .ci/run's time table and the README's run-time line; signoff/pending ci_time
+   * - H9
+     - high
+     - power over its limit in mismatch
+     - as H5; one of 8 samples still 10.28 mW
+     - row power_mismatch (reported, 8 samples), in CI; signoff/pending
+   * - P1
+     - high
+     - a retune on a wrong model, then a layout that moves its target
+     - order kept: instruments (H1, H3) and the floor (H4) first, no retune in this package
+     - the agreement rows and goals above
+   * - P2
+     - high
+     - the knobs' costs
+     - the knob study is not made yet: open
+     - signoff/pending knob_study
+   * - P3
+     - high
+     - model rows that pass while the transistors' injection is wrong
+     - the model's angle held within 20 deg of the transistors' injected vector per side; the floor fails
+       rather than falls back; V_D a sweep variable; c1_decade_small kept (now on one corner)
+     - goals agree_phase_*, tests/test_model.py, fault c1_decade_small in CI
+   * - P4
+     - med
+     - sizing for matching breaks the corner tracking
+     - area by more copies of the same unit (bias_gen's core: mult=8 of the unit; every node voltage as
+       before, headroom and bias_loop rows identical to 4 digits at every corner)
+     - ``headroom``, ``bias_loop`` rows at every corner, in CI
+   * - P5
+     - high
+     - one package cannot hold it all
+     - split: this package the instruments, the floor, M1's bias and CI; the retune and matching next
+     - signoff/pending
 
 The F rows are the findings of one fresh reader who was given only the specification and the change (the
 netlists of bias_gen, im2_injector and im2_core before and after, and the schematic diff), asked for

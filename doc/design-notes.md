@@ -266,3 +266,72 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     Liberty at ss, -40 C, 1.60 V, 2.5 ns edges), and 3T = 68.2 ns at 44 MHz only just covers 5 Rb1 C1 =
     68 ns. Fix: the window is 32-42 MHz (3T = 71.4 ns) with clk edges of 2.5 ns or faster; the RTL is
     unchanged. Worked out from the Liberty, not simulated.
+
+## The instruments, the floor and M1's bias (drawn blocks extracted)
+
+30. **The conventional copy could not be dropped from the two-tone bench's mismatch samples.** The plan
+    was an ngspice netlist `.if (MC_MM_SWITCH == 0)` around the copy (the kit sets MC_MM_SWITCH = 1 in its
+    mismatch sections). Cause: any netlist `.if` in a deck with the kit's models, even `.if (1)`, makes
+    ngspice lose the kit's parameters ("Undefined parameter [rrdl]", "[cp1f]", ...; a plain .op of the
+    twotone deck, with and without the block, with and without hsa behaviour). Fix: none; the copy stays in
+    every run, so each sample also carries the injected vector.
+31. **A two-tone run at tt with a 5 ps step did not finish within signoff's 30 minutes on this machine**
+    (`signoff sim` of twotone at tt, twice, machine busy and then nearly idle). Fix: the two-tone, slope and
+    conversion decks step at most 10 ps (gear). At tt with 10 ps: IIP3 +6.197 dBm, conventional +5.252,
+    injected vector 1.154 at +43.4 deg (low) and 1.151 at +35.6 deg (high), against +6.25 and +5.24 dBm
+    with 5 ps (sign-off run of 111fef5, the same circuit) and the vector read by hand from the CI run of
+    6258bec (1.15 at +42, 1.14 at +35); conversion 11.10 dB, 9.352 mW and 0.0106 mV against 11.0986,
+    9.3526 and 0.0105 with 5 ps. 20 ps read +5.41 dBm (0.8 dB off) and was not taken; KLU gave no gain
+    (17.9 against 18.2 CPU-minutes a run); the system bench at 10 ps read a wake common mode of 1.71 mV
+    against 1.03 (more than 0.1 mV apart) and took as long (8.5 CPU-minutes), so it stays at 5 ps. The
+    twotone bench's time-out is 45 minutes: a run takes about 18 CPU-minutes with the machine busy.
+32. **The quad's dp and dn carried 67 fF of wiring against a 25 fF estimate, and the join another 25 fF
+    (design review H4).** Cause: dp's devices took both ends of each row, so dp and dn each ran four
+    full-row metal2 tracks 0.4 um from the IF tracks and metal3 trunks at both row ends. Fix: a
+    common-centroid order (M6 M5 M4 M3 over M3 M4 M5 M6) that keeps every centroid at the array's centre
+    but puts each of dp's and dn's devices in half a row; half-row tracks sized to the kit's
+    electromigration limits (technology LEF: metal1/2 2.8 mA/um, metal3/4 6.8 mA/um, 0.29 mA a via1 cut,
+    0.48 mA a via2/via3 cut; 3.4 mA a side against 3.28 mA measured at fast_hot), 2.3 um from the IF
+    tracks; risers to the bottom edge, where the gm stage abuts (layout/join.tcl places and extracts the
+    pair: the join is 0 fF, which spice/wire_loads.spice now holds, and the build fails if they part).
+    Extracted dp 66.7 -> 44.0 fF in the quad, 59.6 -> 55.7 fF in gm_stage; the switches' own junctions,
+    overlap and channel are 174 fF of dp's 220 fF at 2.42 GHz. The model's floor (model.floor_iip3_dbm,
+    `signoff sim` of the model bench at each corner on the redraw, before the new model): tt +4.28 ->
+    +6.45, slow_cold -0.24 -> +1.12 dBm; slow_hot +5.50, fast_cold +7.02, fast_hot +11.91 dBm after. The
+    stretch (+8 dBm at every corner) is unmet: the switches now set it, and no more wiring can be cut.
+    Met on the way: LVS shorted ifp to ifn (a port label left on the trunk that is now ifp); the first
+    join found two dp nets (the quad placed in Magic's default units, not um); moving gm_stage's s1 via
+    stack broke capm.11 (kept 1.6 um from the MIM layer); gm_stage's DC path ran each side's 2.2 mA
+    through one via2 and one via3 cut (0.48 mA each), now 3 x 3 cut stacks, 1.22 um straps and 36 via1
+    cuts to each vss column.
+33. **The model's own H3 sat at the schematic's phase while the transistors' had turned (design review
+    H1).** Cause: M1's drain was held at a DC value. Fix: M1 swept in V_G x V_S x V_D (9 x 9 x 9, across
+    dp's LO swing), its drain loaded by the quad's LO-averaged input admittance (benches/model/quad_y.sp,
+    with M1's drain junction and gm_stage's dp wiring), the kernels re-derived with the drain's KCL, and
+    the quad deck run three times (bare; carrying M1's second-order currents with D2 = 0; and injected).
+    With it the uninjected IIP3 lands within 2 dB of the transistors' conventional copy at every corner
+    (model / twotone, the model on the blocks before the dp/dn redraw: tt +5.41 / +5.24, slow_cold +2.82 /
+    +2.66, slow_hot +5.19 / +4.77, fast_cold +4.34 / +3.74, fast_hot +8.13 / +7.23 dBm). The injected
+    vector's angle does not: at tt +5 / +2 deg against the transistors' +42 / +35 (then) and +32 / +24
+    (after the redraw, note 34). Three attempts at tt: (1) the drain's 211 fF inside the quad decks: the
+    quad's IM3 grew 4.5 dB and the angle went to -44 deg, not taken; (2) M1's coefficients averaged over
+    the drain's LO swing: under 1 deg, not taken; (3) the quad carrying M1's second-order currents: taken.
+    The injected term alone has the transistors' phase (+11 against +10 deg); what is off is the
+    conventional IM3's. A cause not tried: the LO-periodic image conversion at dp. Open (signoff/pending).
+    Also fixed: read_d2 divided the +df product by X1 conj X2; it is X2 conj X1 (H6), and the floor now
+    fails rather than falls back when the quad's IM3 is under the record's floor (P3).
+34. **After the dp/dn redraw the transistors still cancel nothing at slow_cold** (`signoff sim` of twotone,
+    this revision less the bias change, one corner each): tt +7.63 dBm (conventional +5.29, gain 2.34 dB,
+    vector 1.09 at +32.5 deg low, 1.07 at +24.5 high); slow_cold +1.34 (conventional +3.27, gain -1.93,
+    1.41 at +80.5 / 1.38 at +59.3); fast_hot +8.66 (+7.43, gain 1.23, 0.27 at +18.6 / 0.28 at +26.8). The
+    redraw turned the vector about 10 deg towards cancelling at tt; at slow_cold it is too deep and too far
+    round, at fast_hot too shallow. This is the retune's work (the knob study first), not done here.
+35. **M1's current spread with bias_gen's mismatch (-17.9 to +16.4 % over the 8 samples at tt; design
+    review H5, H9).** Cause, from .op runs of the conversion deck over the 8 seeds: the constant-gm core's
+    own current moved -13 to +14 %, mostly MP1 against MP2; M1 against its replica moved only -5.6 to
+    +1.1 %, and replica and mirror (MRRF, MPRF) ten times larger moved no sample by more than about 2
+    points. Fix: the core (MP1, MP2, MN1, MN2, Rs) is eight copies of its unit, every node voltage as
+    before. Over the 8 samples at tt (`signoff sim` of conversion): M1's current 1.910-2.273 mA (-10.4 to
+    +6.6 % of 2.132), power 8.97-10.28 mW (was 7.75-10.74), conversion gain 10.43-11.45 dB; power at tt
+    +0.40 mW (9.75 mW nominal). Sample 6 still draws 10.28 mW; the rest of the spread is vdeg's replicas
+    (F3, later) and M1 against its replica.
