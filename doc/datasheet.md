@@ -7,6 +7,14 @@ run, the **signoff run of 111fef5, drawn blocks extracted**, and **Sources and r
 every run. Nothing was simulated to write this sheet. Every figure was copied, or worked out by
 arithmetic, from the run outputs, project documents and the kit's Liberty named in the text.
 
+**Later revisions not yet in this sheet.** After 111fef5 the quad and gm_stage were redrawn with dp and dn
+short and the join drawn (design note 32), bias_gen's core became eight copies of its unit (note 35), the
+two-tone, slope and conversion decks step at 10 ps (note 31) and the model loads M1's drain (note 33).
+Single-bench runs of that revision (`signoff sim`, drawn blocks extracted, before the bias change):
+IIP3 +7.63 dBm at tt, +1.34 at slow_cold, +8.66 at fast_hot (conventional +5.29, +3.27, +7.43); gain of
+injection +2.34, -1.93, +1.23 dB (design note 34). The tables below are still 111fef5's; the README
+names the whole sign-off run of the current revision where one has been made.
+
 ## Description
 
 pec-im2-mixer converts a 2.4 GHz differential RF input to a differential IF of up to 40 MHz. It is
