@@ -335,3 +335,9 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     +6.6 % of 2.132), power 8.97-10.28 mW (was 7.75-10.74), conversion gain 10.43-11.45 dB; power at tt
     +0.40 mW (9.75 mW nominal). Sample 6 still draws 10.28 mW; the rest of the spread is vdeg's replicas
     (F3, later) and M1 against its replica.
+36. **The latest-phase wake rows lost their phase after bias_gen's core became eight copies of its unit**
+    (`signoff sim` of system at slow_cold, t_clk = 13.5n: ok_to_edge 5.36 ns against 29). Cause: the
+    start-up circuit's fixed current charges eight times the core's capacitance, so bias_ok rises 50.75 ns
+    after enable (about 45.9 before). Fix: t_clk 7.1n at slow_cold (6.4 ns earlier, worked out from that
+    run) and 9.5n at slow_hot (the same shift, not simulated at slow_hot). In the same run the wake's common
+    mode read 7.64 mV (limit 10; 3.40 before) and the tone 0.13 dB: the slower start eats the wake's margin.
