@@ -24,13 +24,14 @@ each is listed in signoff/pending with its figure.
 The datasheet is doc/datasheet.md.
 
 This revision (not yet through a whole sign-off run when written; the figures here are from `signoff sim`
-of one bench at one corner, named in design notes 30-35): the two-tone bench prints the transistors'
+of one bench at one corner, drawn blocks extracted, each run named in design notes 30-36): the two-tone bench prints the transistors'
 injected vector per IM3 side (twotone.inj_*), the model loads M1's drain with the quad and prints its own
 vector beside it (model.inj_*, model.iip3_conv_dbm, model.floor_iip3_dbm) with agreement goals at every
 corner, dp and dn are drawn short with the gm_stage-quad join drawn (0 fF), bias_gen's core is eight
 copies of its unit (M1's current -10.4 to +6.6 % over the samples), and the two-tone, slope and conversion
-decks step at 10 ps. After the redraw the transistors read IIP3 +7.63 dBm at tt (conventional +5.29),
-+1.34 at slow_cold and +8.66 at fast_hot (design note 34). The results table below is the earlier run's.
+decks step at 10 ps. After the redraw the extracted transistors read IIP3 +7.63 dBm at tt (conventional +5.29),
++1.34 at slow_cold and +8.66 at fast_hot (`signoff sim` of twotone at each corner, before the bias change;
+design note 34); the model (offline from its tt records) reads +14.04 dBm at tt, over-stating the injection. The results table below is the earlier run's.
 
 ## Block diagram
 
