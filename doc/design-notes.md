@@ -338,6 +338,9 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
 36. **The latest-phase wake rows lost their phase after bias_gen's core became eight copies of its unit**
     (`signoff sim` of system at slow_cold, t_clk = 13.5n: ok_to_edge 5.36 ns against 29). Cause: the
     start-up circuit's fixed current charges eight times the core's capacitance, so bias_ok rises 50.75 ns
-    after enable (about 45.9 before). Fix: t_clk 7.1n at slow_cold (6.4 ns earlier, worked out from that
-    run) and 9.5n at slow_hot (the same shift, not simulated at slow_hot). In the same run the wake's common
-    mode read 7.64 mV (limit 10; 3.40 before) and the tone 0.13 dB: the slower start eats the wake's margin.
+    after enable (about 45.9 before) and 51.70 ns at slow_hot (48.3 before; `signoff sim` of system at
+    slow_hot with t_clk = 9.5n, a first guess that read 0.42 ns to the next edge). Fix: t_clk 7.1n at
+    slow_cold and 8.0n at slow_hot, each worked out from its own run so that an edge falls about 1 ns
+    before bias_ok; neither was simulated again at the new value. In those runs the wake's common mode read
+    7.64 mV at slow_cold and 7.87 mV at slow_hot (limit 10; 3.40 and 4.08 before) and the tone 0.13 and
+    0.09 dB: the slower start eats the wake's margin.
