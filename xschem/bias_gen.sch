@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {bias_gen: constant-gm bias of pec-im2-mixer, with start-up, bias_ok, power-down and replicas} 0 -1560 0 0 0.45 0.45 {}
-T {Supply 1.62-1.98 V, -20..85 C. Current (benches/bias_dc.sp run by signoff sim at each corner, schematic): 280 uA at tt, 191 uA at slow_cold, 418 uA at fast_hot, not counting the injector's R2 and M3a fed through vr2 (111 uA at tt). Power-down (en = 0): 0.23 nA at fast_hot.} 0 -1510 0 0 0.25 0.25 {}
+T {Supply 1.62-1.98 V, -20..85 C. Current in the first cut, before the regulator and the eight-copy core (a DC deck since deleted, schematic): 280 uA at tt, 191 uA at slow_cold, 418 uA at fast_hot, not counting the injector's R2 and M3a fed through vr2; no bench of this revision prints bias_gen's own current. Power-down of the whole IP (en = 0): the powerdown bench at fast_hot, 7.9 nA (signoff run of 8a2ced4).} 0 -1510 0 0 0.25 0.25 {}
 T {Core: MP1/MP2 over MN1/MN2 (K = 4) with Rs: gm(MN1) = 1/Rs; Rs is res_high_po of RL's width, so gm RL holds over process and temperature. No feedback amplifier: the loop is the two-branch current loop, gain below 1 at the operating point.} 0 -1475 0 0 0.25 0.25 {}
 T {Start-up: st is pulled up weakly (MS4) and pulled down by MS3 once vbn is up; while st is high and en is high, MS1/MS2 pull vbp down. The zero-current state has st high, so it cannot hold. bias_ok: okr, pulled up by one mirror finger against a weak pull-down, so it is 0 at any supply until current flows (st alone read low at 0.6 V on a ramp at fast_hot: nothing pulls it up there); COK holds okr against the coupling of a supply ramp while the supply is too low for anything to conduct.} 0 -1440 0 0 0.25 0.25 {}
 T {Power-down: enb parks vbn, every output and the replica stack nodes at vss; enbuf parks vbp at vdd; vr2 opens (MPKO holds the pass device MPASS's gate o1 at vdd) and sits at vss through the R2 replica; st at vdd, okr and bias_ok at 0. No resistor then joins two nodes at different potentials.} 0 -1405 0 0 0.25 0.25 {}
-T {Operating point at tt in the first cut (1.8 V, 27 C, loads of bias_dc; stale since the regulator was added): vbp 0.682 V, vbn 0.762 V, ns 0.084 V, st 0.046 V, vb_rf 0.879 V, rf_s 0.066 V, dg_m 0.032 V, vb_lo 1.410 V, cs_lo 0.620 V, vb_a 0.872 V, vb_3 0.867 V, vb_deg 1.215 V, vr2 1.759 V, bias_ok 1.8 V.} 0 -1370 0 0 0.25 0.25 {}
+T {This revision over the five corners (signoff run of 8a2ced4; ifpole and bias_loop benches, in the IP): vb_lo 1.061 V (fast_hot) to 1.333 V (slow_cold), 1.198 V at tt; vdeg 1.092 (slow_cold) to 1.208 V (fast_hot), 1.124 V at tt, within 0.3-3.8 mV of vb_ref. Operating point at tt in the first cut (1.8 V, 27 C, the first cut's own DC deck, since deleted; stale since the regulator was added): vbp 0.682 V, vbn 0.762 V, ns 0.084 V, st 0.046 V, vb_rf 0.879 V, rf_s 0.066 V, dg_m 0.032 V, vb_lo 1.410 V, cs_lo 0.620 V, vb_a 0.872 V, vb_3 0.867 V, vb_deg 1.215 V, vr2 1.759 V, bias_ok 1.8 V.} 0 -1370 0 0 0.25 0.25 {}
 T {Branch currents at tt in the first cut (stale since: MPRF now feeds about 225 uA, M3a about 64 uA; doc/blocks.md gives this revision): core 15.9 uA each side; MPRF 86.3 uA (M1 replica: M1 gets 1.23 mA); MPLO 44.2 uA; MPA 62.8 uA (M1a 70 uA); MP3 23.6 uA (M3a 111 uA); R2 replica and MR3D 27.9 uA; start-up pull-up 1.4 uA; run detector 1.8 uA (okr 1.78 V).} 0 -1335 0 0 0.25 0.25 {}
 T {Matching (layout intent): MP1/MP2 and all mirror copies one common-centroid array of 4 um x 0.5 um fingers; MN1/MN2 common centroid; each replica beside its own PMOS copy; the replicas keep the main devices' L and finger width (M1 5 um, Mdeg 4 um, quad 5 um, M1a 2 um, M3a 1 um).} 0 -1300 0 0 0.25 0.25 {}
 T {WIRE LOADS (estimates, about 0.2 fF/um of route)} 0 -1260 0 0 0.3 0.3 {}

@@ -193,7 +193,7 @@ smaller for the same gain: the stack keeps 50 mV over V_DSAT at 1.62 V and 85 C;
 Minimum L for f_T at 2.4 GHz. Gate poly contacted at one end: about 13 ohm a device by hand (48 ohm/sq), not in the netlist} 560 -470 0 0 0.2 0.2 {}
 T {Cdeg1/Cdeg2: 9 separate cap_mim_m3_1 units of 30 x 30 um a side (Magic's unit limit), 16.4 pF at tt;
 top plate on s1/s2, bottom plate (metal3) on vss} 560 -370 0 0 0.2 0.2 {}
-T {Mdeg1/Mdeg2: nfet_01v8 W=96 (24 x 4 um fingers) L=0.15 in triode at vdeg about 0.9 V (bias_gen's tracking reference):
+T {Mdeg1/Mdeg2: nfet_01v8 W=96 (24 x 4 um fingers) L=0.15 in triode at vdeg 1.09 to 1.21 V over the corners, 1.124 V at tt (bias_gen's tracking reference; bias_loop bench, signoff run of 8a2ced4):
 wide, so that the gate sits low enough for vr2 = vdeg + I3a (R2 || Rb2) to fit under 1.62 V} 560 -170 0 0 0.2 0.2 {}
 T {RG1/RG2: res_high_po W=1.41 L=12.5, about 3.3 kohm:
 bias into the gates; with the benches' 4 pF coupling

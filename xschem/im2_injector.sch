@@ -158,8 +158,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {R2: 4.9 kohm from vr2 carries M3a's current (0.7 V drop); Rb2:
-19 kohm to vb_deg, which bias_gen makes equal to vdeg, so Rb2
-carries no DC} 1000 -230 0 0 0.2 0.2 {}
+19 kohm to vb_deg, which bias_gen holds near vdeg: 0.3 to 3.8 mV
+apart over the corners (bias_loop, signoff run of 8a2ced4), so
+Rb2 carries at most about 0.2 uA of DC} 1000 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 -60 0 0 {name=R2
 W=1.41
 L=20

@@ -6,7 +6,7 @@ S {}
 E {}
 T {quad: Gilbert switching quad of pec-im2-mixer
 M3..M6 steer the gm_stage drain currents (dp, dn) to the IF (ifp, ifn) at the LO rate: lop high sends dp to ifp (M3) and dn to ifn (M5); lon high, dp to ifn (M4) and dn to ifp (M6).
-The LO (3 dBm available from 50 ohm: 0.447 V peak a side) is AC-coupled by the bench's 2 pF; RLO1/RLO2 bias the gates at vb_lo (bias_gen, 1.41 V at tt, 1.30 to 1.51 V over the corners).
+The LO (3 dBm available from 50 ohm: 0.447 V peak a side) is AC-coupled by the bench's 2 pF; RLO1/RLO2 bias the gates at vb_lo (bias_gen: 1.198 V at tt, 1.061 V at fast_hot to 1.333 V at slow_cold; ifpole bench, signoff run of 8a2ced4).
 The on switch carries the whole gm-device current, about 1.86 mA; with the LO balanced each switch carries half.
 On-resistance of one switch at the LO peak (gate at vb_lo + 0.447 V, source and drain at bias_gen's replica common source, 0.57 to 0.67 V), quad_ron bench:
 schematic 15.5 ohm (fast_cold) to 25.2 ohm (fast_hot), 20.0 ohm at tt; extracted layout 13.7 to 23.3 ohm, 18.2 ohm at tt; limit 30 ohm, against the gm stage's output impedance at 2.42 GHz of 659 to 786 ohm.
