@@ -4,7 +4,9 @@ conversion: voltage conversion gain of pec-im2-mixer, one tone at 2.420 GHz agai
 * gates; the LO is 3 dBm available, unterminated; 0.5 pF of next stage on each IF output; pre comes
 * from a bench source through 50 ohm with 200 ps edges (preset for the first 50 ns, then released).
 * The transient starts from the operating point with the preset on; RF and LO start at t = 0; the
-* record is the last 200 ns (250-450 ns), two periods of 10 MHz, so 20 MHz and 2.42 GHz are coherent.
+* record is the last 100 ns (150-250 ns), two periods of 20 MHz and 242 of 2.42 GHz, so both are
+* coherent. At tt it reads cg_db 11.2771, power 9.7476 mW, offset -0.6555 mV and i_m1_ma 2.1300 against
+* 11.2784, 9.7492, -0.6556 and 2.1304 with the record of 250-450 ns (design note 37).
 * Prints: cg_db = |V_IF(20 MHz)| / |V_gate(2.42 GHz)| (both differential), if_offset_mv (mean
 * differential IF over the record, untrimmed), supply power and i_m1_ma, M1's drain current (the mean of
 * M1 and M2) from the loads' mean drop over the record: (2 vdd - V_ifp - V_ifn) / (2 RL), RL read from an
@@ -70,11 +72,12 @@ xrlb8 rl8 0 0 sky130_fd_pr__res_high_po W=2.85 L=0.87 mult=8 m=8
 .control
 set num_threads=1
 save v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) i(vrl)
-tran 10p 450n 0 10p
-* DFT over the record, on a uniform 5 ps grid
+tran 10p 250n 0 10p
+* DFT over the record, on linearize's uniform grid (the tran step, 10 ps)
 linearize v(vdd) v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) i(vrl)
-let n0 = length(time) - 40000
+* the record's points from linearize's step (a count written for one step is wrong at another: note 37)
 let n1 = length(time) - 1
+let n0 = n1 + 1 - floor(100e-9 / (time[1] - time[0]) + 0.5)
 let tt = time[n0,n1]
 let vif = v(ifp)[n0,n1] - v(ifn)[n0,n1]
 let vg = v(rfp)[n0,n1] - v(rfn)[n0,n1]

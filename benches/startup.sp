@@ -3,8 +3,9 @@ startup: bias_gen start-up from an enable edge and from a supply ramp, with wake
 * (build/spice/wake_seq.spice, made by `make logic`): the IP, im2_mixer, so every bias output carries
 * the blocks it feeds, and the preset acts on the injector as built.
 * The mirror's output current is the drain current of MPRF, the copy of the constant-gm core that feeds
-* the M1 replica (it sets the transconductor's current). Settling: the last time it is outside 2% of
-* its final value (the mean over the last 0.5 us of each phase), from the event; 0 if never outside.
+* the M1 replica (it sets the transconductor's current). Settling: its last crossing into 2% of its
+* final value (the mean over the last 0.5 us of each phase), interpolated between the steps, from the
+* event; 0 if never outside.
 *
 * Run 1, one transient:
 *   0-1 us    supply ramp 0 -> vdd with en high (en follows the supply through 50 ohm)
@@ -55,18 +56,23 @@ cifn ifn 0 0.5p
 .control
 set num_threads=1
 save v(vdd) v(en) v(xdut.bias_ok) v(xdut.pre) v(ready) @m.xdut.xcore.xbias.xmprf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
-tran 0.1n 6u 0 0.25n
+* Step at most 1 ns in runs 1 and 2: at tt settle_ns 36.15 ns, bias_ok_ns 33.30, pre_fall_ns 140.98, against
+* 36.11, 33.31 and 140.98 with 0.25 ns (signoff sim of startup at tt, both with the interpolated settling;
+* design note 37)
+tran 0.1n 6u 0 1n
 let imir = @m.xdut.xcore.xbias.xmprf.msky130_fd_pr__pfet_01v8[id]
 * (no probe into gm_stage: it is drawn and extracted, and its devices are renumbered; design review E3)
 let vdd_f = v(vdd)[length(v(vdd)) - 1]
 let vh = vdd_f / 2
 * ---- supply ramp: from its end at 1 us ----
 meas tran ifin_r avg imir from=2.5u to=3u
-let outr = (abs(imir - ifin_r) gt 0.02 * abs(ifin_r)) * (time ge 1u) * (time le 3u) * time
+let devr = abs(imir - ifin_r) / abs(ifin_r)
+let outr = (devr gt 0.02) * (time ge 1u) * (time le 3u) * time
 let tlast_r = vecmax(outr)
 let settle_ramp_ns = 0
 if tlast_r > 1u
-  let settle_ramp_ns = (tlast_r - 1u) * 1e9
+  meas tran tx_r when devr=0.02 cross=last from=1u to=3u
+  let settle_ramp_ns = (tx_r - 1u) * 1e9
 end
 * pre and ready during the ramp, from its start (the sequence runs before the supply is full)
 meas tran t_pre_r when v(xdut.pre)=vh fall=1 from=1n
@@ -85,18 +91,22 @@ let ready_rise_ramp_ns = t_rdy_r * 1e9
 * ---- enable edge at 4 us ----
 meas tran t_en when v(en)=vh rise=1 from=3.5u
 meas tran ifin_e avg imir from=5.5u to=6u
-let oute = (abs(imir - ifin_e) gt 0.02 * abs(ifin_e)) * (time ge t_en) * (time le 6u) * time
+let deve = abs(imir - ifin_e) / abs(ifin_e)
+let oute = (deve gt 0.02) * (time ge t_en) * (time le 6u) * time
 let tlast_e = vecmax(oute)
 let settle_en_ns = 0
 if tlast_e > t_en
-  let settle_en_ns = (tlast_e - t_en) * 1e9
+  meas tran tx_e when deve=0.02 cross=last from=4u to=6u
+  let settle_en_ns = (tx_e - t_en) * 1e9
 end
 let icore = @m.xdut.xcore.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 meas tran icore_fin avg icore from=5.5u to=6u
-let outc = (abs(icore - icore_fin) gt 0.02 * abs(icore_fin)) * (time ge t_en) * (time le 6u) * time
+let devc = abs(icore - icore_fin) / abs(icore_fin)
+let outc = (devc gt 0.02) * (time ge t_en) * (time le 6u) * time
 let settle_core_en_ns = 0
 if vecmax(outc) > t_en
-  let settle_core_en_ns = (vecmax(outc) - t_en) * 1e9
+  meas tran tx_c when devc=0.02 cross=last from=4u to=6u
+  let settle_core_en_ns = (tx_c - t_en) * 1e9
 end
 meas tran t_ok when v(xdut.bias_ok)=vh rise=1 from=3.5u
 meas tran t_pre_e when v(xdut.pre)=vh fall=1 from=3.5u
@@ -134,7 +144,7 @@ set tp4v = "$&tp4"
 set vhv = "$&vh"
 alter @vsup[pwl] = [ 0 $&vdd_f 1 $&vdd_f ]
 alter @ven[pwl] = [ 0 0 93.75n 0 93.95n $&vdd_f $&tp1 $&vdd_f $&tp2 0 $&tp3 0 $&tp4 $&vdd_f ]
-tran 0.1n 800n 0 0.25n
+tran 0.1n 800n 0 1n
 meas tran pre_pulse_start find v(xdut.pre) at=$tp1v
 meas tran pre_max max v(xdut.pre) from=$tp1v to=$tp4v
 meas tran t_up when v(en)=$vhv rise=2
@@ -149,7 +159,9 @@ echo "pre_after_pulse = $&pre_after_pulse"
 echo "pre_fall_pulse_ns = $&pre_fall_pulse_ns"
 echo "ready_rise_pulse_ns = $&ready_rise_pulse_ns"
 * ---- runs 3 and 4: no zero-current state from a slow or a fast ramp (clock stopped, en high) ----
-alter @vclk[pulse] = [ 0 0 0 1n 1n 1n 2n ]
+* the clock stopped: a zero pulse whose period (1 s) sets no breakpoint in the run (a 2 ns period set
+* one every nanosecond: 92,000 steps in 21 us; design note 37)
+alter @vclk[pulse] = [ 0 0 0 1n 1n 1n 1 ]
 alter @vsup[pwl] = [ 0 0 20u $vddv ]
 alter @ven[pwl] = [ 0 0 20u $vddv ]
 tran 10n 21u 0 20n

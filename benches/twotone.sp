@@ -4,9 +4,12 @@ twotone: two-tone IIP3 of pec-im2-mixer (tones 2.420 and 2.430 GHz, LO 2.400 GHz
 * pre from a bench source through 50 ohm with 200 ps edges. The transient starts from the operating point
 * with the coupling network preset (pre = 1); RF and LO start at t = 0 and pre is released at 50 ns,
 * so C1 has charged to the RF-on operating point (5 Rb1 C1 = 50 ns) before it is released.
-* The injector's high-pass settles with C1 (Rb1 + R1) = 50 ns after the release, so the record is the
-* last 200 ns of 450 ns (two periods of 10 MHz; every product on a 10 MHz bin, odd 5 MHz bins read the
-* floor). Each level is two runs with the RF drive inverted (design review R3); the post script
+* The injector's high-pass settles with C1 (Rb1 + R1) = 50 ns after the release; the record is the
+* last 200 ns of 350 ns (150-350 ns, from two time constants after the release; two periods of 10 MHz;
+* every product on a 10 MHz bin, odd 5 MHz bins read the floor). At tt the record of 150-350 ns reads
+* IIP3 +7.659 dBm, conventional +5.284, injected vector 1.076 at +32.4 deg (low) and 1.062 at +24.6 deg
+* (high), against +7.635, +5.280, 1.084 at +32.4 and 1.070 at +24.1 with 250-450 ns; 100-300 ns read
+* +7.27 dBm, not settled (design note 37). Each level is two runs with the RF drive inverted (design review R3); the post script
 * (python3 -m im2mix.iip3) separates odd and even orders and prints iip3_dbm, the worse side.
 * The conventional mixer (conv_core: no injector, Mdeg gates on the same reference) runs beside it in
 * the same transient, so the post script also prints iip3_conv_dbm and injection_gain_db = iip3_dbm -
@@ -51,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(ifpc) v(ifnc) v(rfpc) v(rfnc)
-tran 10p 450n 0 10p
+tran 10p 350n 0 10p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_p.txt vif vgate
@@ -60,7 +63,7 @@ let vgate = v(rfpc) - v(rfnc)
 wrdata conv_m15_p.txt vif vgate
 alterparam rfsign=-1
 reset
-tran 10p 450n 0 10p
+tran 10p 350n 0 10p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_n.txt vif vgate
