@@ -45,16 +45,18 @@ cifpc ifpc 0 0.5p
 cifnc ifnc 0 0.5p
 xconv rfpc rfnc lopc lonc ifpc ifnc en bias_okc vdd 0 conv_core
 
-* Time step at most 10 ps (gear): at tt it reads IIP3 +6.197 dBm, conventional +5.252, against +6.25 and
-* +5.24 with 5 ps (sign-off run of 111fef5, the same circuit); 20 ps read +5.41 and was not taken;
-* with 5 ps one run took over 30 CPU-minutes here (design note 31).
-.options method=gear reltol=1e-4
+* Trapezoidal integration, step at most 15 ps: at tt (records of 150-350 ns) IIP3 +7.722 dBm, conventional
+* +5.297, injected vector 1.078 at +31.8 deg (low) and 1.075 at +24.3 deg (high), against +7.659, +5.284,
+* 1.076 at +32.4 and 1.062 at +24.6 with gear at 10 ps, in 15 minutes against 19 with the machine full;
+* trapezoidal at 20 ps read +7.36 dBm and was not taken (design note 37). Gear at 10 ps had read within
+* 0.06 dB of gear at 5 ps (design note 31).
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(ifpc) v(ifnc) v(rfpc) v(rfnc)
-tran 10p 350n 0 10p
+tran 15p 350n 0 15p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_p.txt vif vgate
@@ -63,7 +65,7 @@ let vgate = v(rfpc) - v(rfnc)
 wrdata conv_m15_p.txt vif vgate
 alterparam rfsign=-1
 reset
-tran 10p 350n 0 10p
+tran 15p 350n 0 15p
 let vif = v(ifp) - v(ifn)
 let vgate = v(rfp) - v(rfn)
 wrdata twotone_m15_n.txt vif vgate
