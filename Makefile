@@ -5,6 +5,7 @@
 #   make sim BENCH=conversion CORNER=tt    one bench at one corner, through signoff's simulator
 #   make signoff            the sign-off run on signoff/mixer.toml
 #   make crossings          the crossing corners, outside CI (doc/crossings.md)
+#   make knobs              the knob study (outside CI): each knob's effect on the injected vector and cost
 #   make flow               wake_seq through the kit's stock OpenROAD flow (sky130hd), timed at slow and fast
 # Needs PDK_ROOT (the kit, sky130A), xschem, ngspice, iverilog, yosys, python3 with numpy and pytest.
 
@@ -21,7 +22,7 @@ VENV       := build/venv
 # recipe, so python3 in the tests, the sign-off's post scripts and its command benches is that one
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all build venv netlists layouts test sim signoff crossings flow logic-bench clean
+.PHONY: all build venv netlists layouts test sim signoff crossings knobs flow logic-bench clean
 all: build
 
 include scripts/logic.mk
@@ -61,6 +62,22 @@ signoff: build
 # the crossings (outside CI; results, failures too, go into doc/crossings.md with this command)
 crossings: build
 	set -o pipefail; signoff run signoff/crossings/crossings.toml 2>&1 | tee build/crossings.txt
+
+# the knob study (outside CI; doc/knob_study.md, generated): each knob of the injection's retune applied
+# to a copy of the cells' netlist, the model's block simulations rerun where the change reaches them and
+# the corner's other records reused from a model run (KNOB_BASE/CORNER: the model bench's folder of a
+# sign-off run, which holds its records), at most three simulations at a time. KNOB_CHECK, when set
+# (KNOB:BASE_POST_LOG:KNOB_POST_LOG, from `scripts/knob_study.py check`), adds the two-tone run.
+KNOB_BASE    ?= build/signoff/mixer/spec/model
+KNOB_OUT     ?= build/knobs
+KNOB_CORNERS ?= tt slow_cold fast_hot
+KNOB_CHECK   ?=
+knobs: build
+	for c in $(KNOB_CORNERS); do \
+	    $(PYTHON) scripts/knob_study.py run --base $(KNOB_BASE)/$$c --corner $$c --out $(KNOB_OUT) -j 3 || exit 1; \
+	done
+	$(PYTHON) scripts/knob_study.py table --out $(KNOB_OUT) --md doc/knob_study.md \
+	    $(if $(KNOB_CHECK),--check $(KNOB_CHECK))
 
 # the wake sequencer's self-checking bench and reset test in Icarus (RTL and kit-cell netlist)
 logic-bench: logic
