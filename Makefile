@@ -71,13 +71,18 @@ crossings: build
 KNOB_BASE    ?= build/signoff/mixer/spec/model
 KNOB_OUT     ?= build/knobs
 KNOB_CORNERS ?= tt slow_cold fast_hot
+# the knobs run at the corners other than tt (empty: all), and further table arguments (--about, --samples,
+# --records: see scripts/knob_study.py)
+KNOB_CORNER_KNOBS ?=
 KNOB_CHECK   ?=
+KNOB_TABLE_ARGS ?=
 knobs: build
 	for c in $(KNOB_CORNERS); do \
-	    $(PYTHON) scripts/knob_study.py run --base $(KNOB_BASE)/$$c --corner $$c --out $(KNOB_OUT) -j 3 || exit 1; \
+	    k=""; if [ "$$c" != tt ] && [ -n "$(KNOB_CORNER_KNOBS)" ]; then k="--knobs $(KNOB_CORNER_KNOBS)"; fi; \
+	    $(PYTHON) scripts/knob_study.py run --base $(KNOB_BASE)/$$c --corner $$c --out $(KNOB_OUT) -j 3 $$k || exit 1; \
 	done
 	$(PYTHON) scripts/knob_study.py table --out $(KNOB_OUT) --md doc/knob_study.md \
-	    $(if $(KNOB_CHECK),--check $(KNOB_CHECK))
+	    $(if $(KNOB_CHECK),--check $(KNOB_CHECK)) $(KNOB_TABLE_ARGS)
 
 # the wake sequencer's self-checking bench and reset test in Icarus (RTL and kit-cell netlist)
 logic-bench: logic

@@ -609,6 +609,62 @@ def check_lines(spec, out_root):
     return lines
 
 
+# ---- mismatch: the probes per sample -----------------------------------------------------------------------
+
+M3A = ("x1", "x4", "x7", "x8", "x14", "x17", "x18", "x19")     # M3a's eight devices, as extracted
+SAMPLE_PROBES = (
+    'let isup = -1e3 * i(vdd)\necho "supply_cross_ma = $&isup"\n'
+    'let vr2x = v(xdut.vr2)\necho "vr2_v = $&vr2x"\n'
+    'let vbdx = v(xdut.vb_deg)\necho "vb_deg_v = $&vbdx"\n'
+    'let vbax = v(xdut.vb_a)\necho "vb_a_v = $&vbax"\n'
+    'let vb3x = v(xdut.vb_3)\necho "vb_3_v = $&vb3x"\n'
+    'let vrfx = v(xdut.vb_rf)\necho "vb_rf_v = $&vrfx"\n'
+    'let i1a = 1e3 * @m.xdut.xinj.x11.msky130_fd_pr__nfet_01v8[id]\necho "i_m1a_ma = $&i1a"\n'
+    'let i2a = 1e3 * @m.xdut.xinj.x3.msky130_fd_pr__nfet_01v8[id]\necho "i_m2a_ma = $&i2a"\n'
+    'let i3a = 1e3 * (' + " + ".join(f"@m.xdut.xinj.{d}.msky130_fd_pr__nfet_01v8[id]" for d in M3A)
+    + ')\necho "i_m3a_ma = $&i3a"\n')
+
+
+def cmd_samples(args):
+    """The headroom bench's mismatch samples as signoff wrote them (DIR/tt_sample_N/run.sp, from
+    `signoff sim signoff/mixer.toml headroom --corner tt --samples 8`), each run again, one at a time,
+    with probes at the LO's crossing: supply current, vr2, the bias lines and the injector's currents
+    (M1a, M2a, M3a's eight devices). Writes OUT/sample_N.txt."""
+    os.makedirs(args.out, exist_ok=True)
+    n = 0
+    for k in range(1, 9):
+        src = os.path.join(args.headroom_dir, f"tt_sample_{k}", "run.sp")
+        if not os.path.isfile(src):
+            raise StudyError(f"no {src}")
+        d = os.path.join(args.out, f"sample_{k}")
+        os.makedirs(d, exist_ok=True)
+        shutil.copy(os.path.join(os.path.dirname(src), "cells.spice"), os.path.join(d, "cells.spice"))
+        with open(src) as f:
+            text = f.read()
+        anchor = 'echo "vdeg_v = $&vdx"\n'
+        if anchor not in text:
+            raise StudyError(f"{src}: no vdeg_v line")
+        with open(os.path.join(d, "run.sp"), "w") as f:
+            f.write(text.replace(anchor, anchor + SAMPLE_PROBES))
+        with open(os.path.join(d, ".spiceinit"), "w") as f:
+            f.write(SPICEINIT)
+        with open(os.path.join(d, "run.log"), "w") as f:
+            r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+        with open(os.path.join(d, "run.log")) as f:
+            log = f.read()
+        if r.returncode != 0:
+            raise StudyError(f"sample {k}: ngspice exited {r.returncode}")
+        res = {}
+        for m in re.finditer(r"^(\w+) = (\S+)\s*$", log, re.M):
+            res[m.group(1)] = float(m.group(2))
+        need = ("vdeg_v", "supply_cross_ma", "i_m1a_ma", "i_m3a_ma", "vr2_v", "i_m1_ma")
+        if any(x not in res for x in need):
+            raise StudyError(f"sample {k}: a probe printed nothing ({[x for x in need if x not in res]})")
+        write_results(os.path.join(args.out, f"sample_{k}.txt"), res)
+        n += 1
+    print(f"{n} samples written to {args.out}")
+
+
 # ---- the table --------------------------------------------------------------------------------------------
 
 NEED = ("inj_phase_low_deg", "inj_phase_high_deg", "inj_ratio_low", "inj_ratio_high", "floor_iip3_dbm",
@@ -646,6 +702,32 @@ def fmt(x, nd=2):
     return f"{x:+.{nd}f}"
 
 
+def sample_lines(probe_dir, records):
+    """Per sample: M1's current and power (conversion bench), the probes at the LO's crossing (the
+    headroom deck's samples run again with probes: `samples`), and the injected vector (two-tone bench)."""
+    lines = [f"M1's current and power: the conversion bench's samples ({records}/conversion/tt_sample_N/run.log); "
+             f"the injected vector and IIP3: the two-tone bench's ({records}/twotone/tt_sample_N/post.log); "
+             f"vdeg, vr2, vb_3, M1a's, M2a's and M3a's currents at the LO's crossing: the headroom bench's samples "
+             f"(`signoff sim signoff/mixer.toml headroom --corner tt --samples 8 -j 1`) run again with probes "
+             f"(`scripts/knob_study.py samples`, {probe_dir}). The same seeds (1 to 8) in each.", "",
+             "| sample | M1 mA (conversion) | power mW | vdeg mV | vr2 mV | vb_3 mV | M1a uA | M2a uA | M3a uA (8) | "
+             "vector low | vector high | IIP3 / conventional dBm |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for n in range(1, 9):
+        d = read_results(os.path.join(probe_dir, f"sample_{n}.txt"),
+                         ("vdeg_v", "vr2_v", "vb_3_v", "i_m1a_ma", "i_m2a_ma", "i_m3a_ma"))
+        with open(os.path.join(records, "conversion", f"tt_sample_{n}", "run.log")) as f:
+            c = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)\s*$", f.read(), re.M)}
+        if "i_m1_ma" not in c or "power_mw" not in c:
+            raise StudyError(f"conversion sample {n}: no i_m1_ma or power_mw")
+        t = read_results(os.path.join(records, "twotone", f"tt_sample_{n}", "post.log"), TT_KEYS)
+        lines.append(f"| {n} | {c['i_m1_ma']:.3f} | {c['power_mw']:.2f} | {1e3 * d['vdeg_v']:.1f} | "
+                     f"{1e3 * d['vr2_v']:.1f} | {1e3 * d['vb_3_v']:.1f} | {1e3 * d['i_m1a_ma']:.1f} | "
+                     f"{1e3 * d['i_m2a_ma']:.1f} | {1e3 * d['i_m3a_ma']:.1f} | {t['inj_ratio_low']:.3f} at "
+                     f"{t['inj_phase_low_deg']:+.1f} | {t['inj_ratio_high']:.3f} at {t['inj_phase_high_deg']:+.1f} | "
+                     f"{t['iip3_dbm']:+.2f} / {t['iip3_conv_dbm']:+.2f} |")
+    return lines
+
+
 def cmd_table(args):
     commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
@@ -664,7 +746,7 @@ def cmd_table(args):
         "the floor's own IIP3 (floor_iip3_dbm) and the model's IIP3 per unit; the model's absolute angle "
         "is not trusted (design note 33), its change per unit is what the table gives.",
         "",
-    ]
+    ] + ([args.about, ""] if args.about else [])
     for c in corners:
         base, rows = table_rows(args.out, c)
         lines += [f"## {c}", "",
@@ -706,7 +788,9 @@ def cmd_table(args):
               "scaled by the inverse of the model's gm1 change, an estimate (no noise run made); limit 14 dB. "
               "Preset: 5 Rb1 C1 = 68.0 ns at slow_hot scaled by Rb1 and C1 (limit 68.7 ns). Area: the "
               "changed devices' drawn area (plates, channels and resistor bodies), an estimate without "
-              "spacing. vr2: the change of vr2 at tt (a lower vr2 leaves the pass device more drop).", "",
+              "spacing. vr2: the change of vr2 at tt; vr2's pass device (MPASS, from vdd) is short of drop at the crossing "
+              "(ss, 1.62 V, 85 C, res low), so a knob that raises vr2, or the current drawn from it (M3a's), makes "
+              "that worse. The LO's swing costs the LO's driver, not the core (not in the power column).", "",
               "| knob | power mW | CG fast_hot dB | NF slow_hot dB | preset ns | area um2 | vr2 mV change | "
               "vdeg mV change | M1 mA change |", "|---|---|---|---|---|---|---|---|---|"]
     fh = None
@@ -735,6 +819,8 @@ def cmd_table(args):
     lines.append("")
     if args.check:
         lines += ["## The model against the transistors", ""] + check_lines(args.check, args.out) + [""]
+    if args.samples:
+        lines += ["## Mismatch at tt (the 8 fixed-seed samples)", ""] + sample_lines(args.samples, args.records) + [""]
     with open(args.md, "w") as f:
         f.write("\n".join(lines))
     print(f"wrote {args.md}")
@@ -752,17 +838,23 @@ def main(argv):
     t = sub.add_parser("table")
     t.add_argument("--out", required=True)
     t.add_argument("--md", required=True)
+    t.add_argument("--about", default="", help="a line naming the base run and what was left out")
     t.add_argument("--check", default="")
+    t.add_argument("--samples", default="", help="the `samples` output folder")
+    t.add_argument("--records", default="", help="a sign-off run's spec folder (conversion, twotone samples)")
     c = sub.add_parser("check")
     c.add_argument("--knob", required=True)
     c.add_argument("--twotone-base", required=True)
     c.add_argument("--out", required=True)
+    m = sub.add_parser("samples")
+    m.add_argument("--headroom-dir", required=True)
+    m.add_argument("--out", required=True)
     a = ap.parse_args(argv[1:])
     if getattr(a, "jobs", 1) > 3:
         print("knob_study: at most 3 simulations at a time", file=sys.stderr)
         return 1
     try:
-        {"run": cmd_run, "table": cmd_table, "check": cmd_check}[a.cmd](a)
+        {"run": cmd_run, "table": cmd_table, "check": cmd_check, "samples": cmd_samples}[a.cmd](a)
     except StudyError as e:
         print(f"knob_study: {e}", file=sys.stderr)
         return 1
