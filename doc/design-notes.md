@@ -344,3 +344,38 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     before bias_ok; neither was simulated again at the new value. In those runs the wake's common mode read
     7.64 mV at slow_cold and 7.87 mV at slow_hot (limit 10; 3.40 and 4.08 before) and the tone 0.13 and
     0.09 dB: the slower start eats the wake's margin.
+    Simulated since (`signoff sim` of system at each corner with its t_clk): slow_cold at 7.1n reads 30.21
+    ns from bias_ok to the edge, common mode 5.03 mV, tone 0.085 dB; slow_hot at 8.0n 30.17 ns, 5.50 mV,
+    0.066 dB; both release the preset.
+37. **CI did not finish inside its 120-minute cut** (the clean-clone run of 8a2ced4 here took 133 minutes
+    and 889 CPU-minutes with the machine shared; design review H8). Where the time went, from that run's
+    table (now with the command benches and faults, which it had left out): twotone 22,923 s over 13
+    runs, system 9,582 over 7, the model 7,968 over 5, startup 7,060 over 5, conversion 5,090 over 13,
+    slope 1,375, the fault c1_decade_small 767. Cuts, each shown at tt with `signoff sim` of the bench
+    (busy machine, one thread a run) against the figures before:
+    - startup: its "stopped" clock in the ramp runs was a zero pulse of 2 ns period, a breakpoint every
+      nanosecond: 92,000 steps in the 21 us ramp. A period of 1 s: 1,100 steps, every figure equal. Its
+      settling time is now the interpolated last crossing into the 2% band (it was the last step outside,
+      quantised to the step), and runs 1 and 2 step at most 1 ns: settle_ns 36.15 against 36.11 ns with
+      0.25 ns (36.03 with the old measure); 5 minutes a corner against about 23.
+    - twotone and slope: the records 150-350 ns in place of 250-450 (two time constants of C1 (Rb1 + R1)
+      after the release in place of four): IIP3 +7.659 against +7.635 dBm, conventional +5.284 against
+      +5.280, vector 1.076 at +32.4 / 1.062 at +24.6 deg against 1.084 at +32.4 / 1.070 at +24.1.
+      100-300 ns read +7.27 dBm (not settled) and was not taken. Trapezoidal integration at most 15 ps in
+      place of gear at 10 ps: +7.722 / +5.297 dBm, 1.078 at +31.8 / 1.075 at +24.3 deg, 15 minutes a run
+      against 19; trapezoidal at 20 ps read +7.36 dBm (not taken). The angles move by up to 0.6 deg between
+      these runs, about the resolution that the record's floor gives the difference of two IM3 phasors;
+      the dB figures within 0.07. slope at tt: 2.964 / 2.990 against 3.114 / 3.152 with gear at 10 ps and
+      3.00 / 3.04 with gear at 5 ps, so trapezoidal at 15 ps sits nearer the 5 ps figures. At the far
+      corners with both cuts: slow_cold +1.408 dBm (conventional +3.271, vector 1.40 at +80.0 / 1.35 at
+      +58.8 deg) and fast_hot +8.748 (+7.515, 0.28 at +19.5 / 0.28 at +26.8) against +1.339 (+3.279, 1.41
+      at +80.7 / 1.38 at +59.0) and +8.660 (+7.401, 0.27 at +18.6 / 0.28 at +26.4) in the CI run of 8a2ced4.
+    - conversion: its record's point count (40,000) was written for a 5 ps step, so since the 10 ps step
+      (note 31) it had averaged 50-450 ns, the preset and its release included. The count now follows
+      the step, and the record is 150-250 ns (two periods of 20 MHz): cg 11.2771 dB, 9.7476 mW, -0.6555 mV,
+      2.1300 mA against 11.2784, 9.7492, -0.6556 and 2.1304 with 250-450 ns; 4 minutes against 7.
+    - system, not cut: trapezoidal at 10 ps failed at tt ("timestep too small" on the reference's preset
+      source, all three clock phases); at 8 ps it read every figure equal (cm 2.204 against 2.204 mV, tone
+      0.0253 against 0.0253 dB, cg 11.264 against 11.256) in 18 minutes against about 23, but a method that
+      fails 2 ps away was not taken for a bench that runs at seven corner and phase settings.
+    - the model: its decks' own cuts are note 38.
