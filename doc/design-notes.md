@@ -379,3 +379,41 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
       0.0253 against 0.0253 dB, cg 11.264 against 11.256) in 18 minutes against about 23, but a method that
       fails 2 ps away was not taken for a bench that runs at seven corner and phase settings.
     - the model: its decks' own cuts are note 38.
+38. **No retune of the listed knobs cancels the whole uninjected IM3 at every corner inside the limits
+    (knob study: `make knobs`, doc/knob_study.md; the model's block runs at tt for every knob, slow_cold
+    and fast_hot for three; one two-tone run at tt).**
+    To cancel, the injected vector must stand at 0 deg with a ratio of 1 on both sides. The transistors
+    read it at +32 / +24 deg and 1.08 (tt), +81 / +59 and 1.41 (slow_cold), and +19 / +26 and 0.27
+    (fast_hot). Three things would have to move, and none does inside the limits:
+    (1) A common rotation of 19 to 81 deg, different at each corner. Only the RF side turns both IM3 sides
+    the same way. The one knob that does so on transistors is M1's current: -21 deg per mA at tt, the
+    opposite sign to the model's +10. Turning tt alone by -28 deg needs about +1.3 mA, which costs 4.6 mW
+    against 0.28 mW of margin; sample 6 already draws 10.21 mW. Even the 10 % step checked (+0.6 mW) fails
+    the power row. The model's other rotators are far too weak or barred:
+    - the LO's swing: -2.1 deg per dB, and an on-chip divider can only lower it, which turns the wrong way;
+    - Cdeg: -0.26 deg per pF, so about +100 pF of MIM;
+    - vb_lo: wrong sign, and the quad's headroom stops it first (design note 25);
+    - the quad's width: +0.1 deg per um.
+    (2) A depth that varies by a factor of 5 over the corners: -29 % at slow_cold, x3.7 at fast_hot. The
+    depth knobs change the depth by a fixed ratio at every corner: vdeg about -3.5 per V relative, M3a's
+    gain +1.4 % per %, R2, M1a's current. So a corner-dependent depth needs a bias that tracks the
+    conventional IM3, and vdeg cannot supply x3.7 at fast_hot inside Mdeg's triode region. Rb1 and C1 are
+    barred as well: 5 Rb1 C1 has 1 % of room at 42 MHz.
+    (3) Sides that differ by 8 deg at tt and 22 deg at slow_cold. Only the IM2 path's phase turns the sides
+    apart: R1, C1, C2 and R2 at about +-0.12 deg per %, so about 33 % of C2 or R1 for 4 deg. That part is
+    within reach.
+    Cause: the conventional IM3 is not the transconductor's own H3. The quad and load's floor is as large
+    as the own H3 at tt (model: floor +7.3 dBm, uninjected transconductor +7.7 dBm) and sits 79 deg from
+    it (floor phase -100 deg). The injected term, made in M1, tracks M1's own H3 (the model puts it at +10
+    deg from the own H3's opposite at tt, +17 at slow_cold, +3 at fast_hot). It cannot track a sum whose
+    phase and size follow the quad.
+    Change of the circuit that would: make the conventional IM3 the transconductor's own, with the quad
+    and load's floor at least 10 dB under it at every corner. Less capacitance at dp and dn in the
+    switches (notes 25, 27, 32; the 30 ohm on-resistance row bounds the width), or a stage that isolates
+    dp from the quad's input. Then a depth set by a bias that tracks M1's g''m over the corners. Neither change was
+    simulated.
+    Left out for the budget: slow_hot and fast_cold; at slow_cold and fast_hot all but M1's current, vdeg
+    and C2; the noise runs and the crossing (NF, power, gain and vr2's cost are estimates, said so in the
+    table); each knob one way only (secants). Failure met on the way: ngspice run outside signoff without `set ngbehavior=hsa` stopped at the first
+    .op on bias_gen's nfets ("Fatal: Dsub = -0.197 is negative"). Fix: the study writes signoff's
+    ngspice settings (hsa, ng_nomodcheck, one thread) as .spiceinit in each run folder.
