@@ -13,8 +13,14 @@ noise: DSB noise figure of pec-im2-mixer, an estimate from .noise at both switch
 *  - Reported beside it: the IF side averaged over eight LO phases of a half period instead of the two
 *    peaks (nf_phase_avg_db), so the quad's noise while both devices of a pair conduct shows.
 * Conversion gain per sideband: one transient with the LO running and two small tones, 2.420 GHz (upper
-* sideband, 20 MHz IF) and 2.390 GHz (lower, 10 MHz IF), read on a coherent 200 ns record; its shape over
-* 1-20 MHz follows the frozen transimpedance from the quad's sources to the IF.
+* sideband, 20 MHz IF) and 2.390 GHz (lower, 10 MHz IF), read on a coherent 100 ns record (one period of
+* 10 MHz, whole periods of every tone) after 50 ns of settling, at most 10 ps a step (gear); its shape over
+* 1-20 MHz follows the frozen transimpedance from the quad's sources to the IF. The transient is nearly all
+* of this deck's time (the .noise and .ac runs below take about 20 s). A run of this deck at tt with the
+* model's cells, against the former 200 ns record after 100 ns at 5 ps: gains 3.66577 and 3.68035
+* against 3.66507 and 3.67893, nf_dsb_db 11.3020 against 11.3024, nf_phase_avg_db 13.0014 against
+* 13.0025 (100 ns of settling read the gains to five digits; a 20 ps step moved nf_phase_avg_db by
+* 0.04 dB and was not taken).
 * Ports as in every bench: 50 ohm differential source through the bench's coupling capacitors, the LO
 * 3 dBm available through the same, 0.5 pF of next stage a side, pre low (settled operating point).
 
@@ -68,9 +74,9 @@ set num_threads=1
 set filetype=ascii
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.vb_lo)
 * ---- conversion gain per sideband, LO running ----
-tran 5p 300n 0 5p
+tran 10p 150n 0 10p
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
-let n0 = length(time) - 40000
+let n0 = length(time) - 10000
 let n1 = length(time) - 1
 let tt = time[n0,n1]
 let vif = v(ifp)[n0,n1] - v(ifn)[n0,n1]

@@ -11,6 +11,10 @@ model_d2: D2 of im2_injector alone, from a short two-tone transient, for the mod
 * The spacing is the parameter df (10 MHz: tones 2.420 and 2.430 GHz, as the two-tone bench); an .ac
 * run of the same circuit, a unit current into the generator's node x (labelled inside the injector),
 * gives the shape of the IM2 path over 1-40 MHz, by which the model carries D2 to other spacings.
+* The transient records 450 ns at most 10 ps a step (gear); the model reads the last 200 ns. The IM2 path
+* rings near 10 MHz for a few 50 ns time constants after the tones start, so neither is cut (the model's
+* equality run at tt, on this deck's 450 ns record): read up to 400 ns, D2's phase moved 0.35 deg (300 ns:
+* 1.7 deg); a 20 ps trapezoidal step moved |D2| by 1.1 % and the model's IIP3 by 0.25 dB.
 * Parameters (NAME_params.spice, written by the model): vd0 (M1's drain), pav_dbm.
 * Writes d2_tran.txt (time vp vn vdeg) and d2_ac.txt (frequency, real and imaginary vdeg).
 

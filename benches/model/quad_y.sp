@@ -9,7 +9,11 @@ model_quad_y: the quad's input admittance at dp, LO-averaged, for the model of p
 * LO-averaged admittance. Every tone sits at its own offset from a multiple of the LO (antiphase tones at
 * multiples of 10 MHz above 2.4 GHz, in-phase ones at odd multiples of 5 MHz above 0 and 4.8 GHz), so
 * no tone's image through the LO, nor a second-order product of two tones, lands on another tone.
-* The transient starts from the operating point; the record is the last 200 ns of 300 ns.
+* The transient starts from the operating point; the record is the last 200 ns of 300 ns, at most 10 ps a
+* step, trapezoidal (5 ps with gear before: the model's equality run at tt moved no figure by more than
+* 0.02 deg or 0.01 dB, Y_q at 2.42 GHz by 0.15 %). The 100 ns of settling stay: the in-phase tones near
+* DC are still settling at 250 ns (records cut at 250 ns read Y_q at 10 MHz 4 % higher and moved the
+* model's IIP3 by 0.14 dB, at 290 ns the injected vector's phase by 0.07 deg).
 * Parameters (NAME_params.spice, written by the model): i0, iy (A).
 * Writes quad_y.txt (time vdp vdn).
 
@@ -71,13 +75,13 @@ xload ifp ifn vdd if_load
 xbias en vb_rf vb_lo vb_a vb_3 vb_deg vr2 bias_ok vb_deg vdd 0 bias_gen
 xwl 0 0 lop lon dp dn ifp ifn 0 vb_rf vb_lo vb_a vb_3 vb_deg vr2 0 0 0 wire_loads
 
-.options method=gear
+.options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(dp) v(dn)
-tran 5p 300n 0 5p
+tran 10p 300n 0 10p
 let vdp = v(dp)
 let vdn = v(dn)
 wrdata quad_y.txt vdp vdn
