@@ -21,7 +21,7 @@ $SIGNOFF_NETLIST, extracted where drawn):
 
 Run time (each deck's header says its settings and the equality run that set them): the decks' transients
 are nearly all of the model's time. d2 records 450 ns at 10 ps (gear); quad_y 300 ns at 10 ps
-(trapezoidal); each quad run 250 ns at 5 ps (gear); the noise bench's conversion-gain transient 150 ns at
+(trapezoidal); each quad run 300 ns at 5 ps (gear); the noise bench's conversion-gain transient 150 ns at
 10 ps (gear), read on its last 100 ns. A change of these settings is taken only when a run of the model at
 tt reads every figure within 0.1 dB, 0.1 deg and 0.01 of a ratio of the former settings' run.
 """

@@ -9,12 +9,11 @@ model_quad: the quad and load's own IM3, a short block two-tone, for the model o
 * IM3 bins. The model runs the deck three times: bare (i2* = 0: the quad and load's own IM3, the floor
 * of floor_iip3_dbm), and with M1's second-order currents from its kernels at the tones' level
 * (X = irf / H1 at the gate) for D2 = 0 (the conventional mixer) and for the injected D2.
-* The transient starts from the operating point; the record is the last 200 ns of 250 ns, at most 5 ps a
-* step (gear). The 50 ns of settling (100 ns before) is what the equality run at tt allowed: the three
-* runs' records cut at 250 ns moved no figure of the model by more than 0.04 deg or 0.01 dB against the
-* 300 ns records; cut at 230 ns the floor's phase moved 0.08 deg and at 220 ns 0.17 deg. A 10 ps step
-* (gear) moved the quad's IM3 by 0.8 dB and trapezoidal at 10 ps the injected vector's phase by 0.2 deg,
-* so the step stays 5 ps.
+* The transient starts from the operating point; the record is the last 200 ns of 300 ns, at most 5 ps a
+* step (gear). Neither was cut (the model's equality runs at tt and fast_cold): 250 ns read every figure
+* at tt within 0.04 deg and 0.01 dB but moved floor_phase_deg by +0.19 deg at fast_cold (230 ns: 0.08 deg
+* at tt, 220 ns: 0.17 deg); a 10 ps step (gear) moved the quad's IM3 by 0.8 dB, and trapezoidal at 10 ps
+* (7 ps) the injected vector's phase by 0.2 deg (0.27 deg).
 * Parameters (NAME_params.spice, written by the model): i0, irf (A); the second-order currents drawn
 * from dp and dn, each an amplitude (A) and the phase (deg) of its phasor: i2d_a i2d_p (f2 - f1),
 * i2a_a i2a_p (2 f1), i2b_a i2b_p (2 f2), i2s_a i2s_p (f1 + f2).
@@ -62,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn)
-tran 5p 250n 0 5p
+tran 5p 300n 0 5p
 let vif = v(ifp) - v(ifn)
 wrdata quad_tran.txt vif
 .endc
