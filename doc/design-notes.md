@@ -417,3 +417,12 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     table); each knob one way only (secants). Failure met on the way: ngspice run outside signoff without `set ngbehavior=hsa` stopped at the first
     .op on bias_gen's nfets ("Fatal: Dsub = -0.197 is negative"). Fix: the study writes signoff's
     ngspice settings (hsa, ng_nomodcheck, one thread) as .spiceinit in each run folder.
+39. **The model bench took about 20 CPU-minutes a corner and CI no longer finished inside its cut (design
+    review H8).** Cause: every block simulation is a transient bound by its step (5 ps in the quad, quad_y
+    and noise decks, 10 ps in d2), with 100-250 ns of settling before a 200 ns record. Fix, taken only where
+    the model at tt read every figure within 0.1 dB / 0.1 deg / 0.01 of the former run: the noise bench's
+    gain transient 150 ns at 10 ps on a 100 ns window, quad_y trapezoidal at 10 ps; about 13-14 CPU-minutes
+    a corner idle (an estimate from step counts; 11.0 CPU-minutes measured at tt with the machine
+    loaded, against 21.8 before). Shown at tt and fast_cold on the final cut, at slow_cold on a first cut. Not fixed: d2's 450 ns at 10 ps and the quad runs' 300 ns at 5 ps (about 9.6 of those
+    minutes) move the injected vector's or the floor's phase by more than 0.1 deg with any cut tried; a cut
+    of the quad runs that held at tt (250 ns) failed at fast_cold.
