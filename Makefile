@@ -22,7 +22,7 @@ VENV       := build/venv
 # recipe, so python3 in the tests, the sign-off's post scripts and its command benches is that one
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all build venv netlists layouts test sim signoff crossings knobs flow logic-bench clean
+.PHONY: all build venv netlists layouts test sim signoff crossings knobs mismatch-pair flow logic-bench clean
 all: build
 
 include scripts/logic.mk
@@ -52,6 +52,11 @@ build/xschem/%.spice: xschem/%.sch
 
 test: build venv
 	$(PYTHON) -m pytest -q tests
+
+# the gain of injection and the injected vector in each of the 8 fixed-seed mismatch samples at tt (outside
+# CI: the sign-off's mismatch runs are the IP alone, design note 37); about 2 CPU-hours
+mismatch-pair: build
+	signoff sim signoff/mixer.toml twotone_pair --corner tt --samples 8
 
 sim: build
 	signoff sim signoff/mixer.toml $(BENCH) --corner $(CORNER)

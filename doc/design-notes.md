@@ -378,7 +378,14 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
       source, all three clock phases); at 8 ps it read every figure equal (cm 2.204 against 2.204 mV, tone
       0.0253 against 0.0253 dB, cg 11.264 against 11.256) in 18 minutes against about 23, but a method that
       fails 2 ps away was not taken for a bench that runs at seven corner and phase settings.
-    - the model: its decks' own cuts are note 38.
+    - twotone split in two benches: the locked rows (IIP3 at typical and in the 8 mismatch samples) run
+      the IP alone (benches/twotone.sp, about half a run's time); the gain of injection, the conventional
+      IIP3 and the injected vector at every corner run the IP beside its conventional copy
+      (benches/twotone_pair.sp), as the specification's way to weigh allows. The IP alone at tt reads
+      +7.702 dBm against the pair's +7.722 (7 minutes a run against 15). The cost: CI no longer prints the gain of injection in each mismatch sample;
+      `make mismatch-pair` runs the pair over the 8 samples outside CI (about 2 CPU-hours; the last such
+      records are those of the CI run of 8a2ced4, which the knob study read, note 38).
+    - the model: its decks' own cuts are note 39.
 38. **No retune of the listed knobs cancels the whole uninjected IM3 at every corner inside the limits
     (knob study: `make knobs`, doc/knob_study.md; the model's block runs at tt for every knob, slow_cold
     and fast_hot for three; one two-tone run at tt).**
