@@ -70,11 +70,16 @@ cifpr ifpr 0 0.5p
 cifnr ifnr 0 0.5p
 xref rfpr rfnr lopr lonr ifpr ifnr enr prer bias_okr vddr 0 im2_core
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration, step at most 8 ps: cm_error_mv, tone_error_db and ok_to_edge_ns equal to gear at
+* 5 ps within 0.001 mV, 0.0001 dB and 0.001 ns at tt (three clock phases), slow_cold (t_clk = 7.1n),
+* slow_hot (8.0n), fast_hot and fast_cold, in about 17 minutes a run against 26 with the machine full;
+* trapezoidal at 10 ps stopped at tt with "timestep too small" on the reference's preset source (design
+* note 37).
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(ifpr) v(ifnr) v(rfpr) v(rfnr) v(xdut.pre) v(ready) v(xdut.bias_ok) v(clk)
-tran 5p 270n 0 5p
+tran 8p 270n 0 8p
 meas tran pre_hi max v(xdut.pre) from=20n to=270n
 meas tran t_pre_fall when v(xdut.pre)=0.9 fall=last
 meas tran t_ready when v(ready)=0.9 rise=last
@@ -95,12 +100,13 @@ echo "preset_released = $&ok"
 echo "pre_fall_ns = $&pre_fall_ns"
 echo "ready_rise_ns = $&ready_rise_ns"
 linearize v(vdd) i(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(ifpr) v(ifnr)
-* window [t_en+200, t_en+250] = [220, 270] ns: 10000 points of 5 ps (20 MHz, 2.4 and 2.42 GHz coherent)
+* window [t_en+200, t_en+250] = [220, 270] ns, its points from linearize's step (20 MHz, 2.4 and 2.42 GHz
+* coherent)
 let n1 = length(time) - 1
-let n0 = n1 - 9999
+let n0 = n1 + 1 - floor(50e-9 / (time[1] - time[0]) + 0.5)
 * reference's earlier window [170, 220] ns for its drift
 let m1 = n0 - 1
-let m0 = m1 - 9999
+let m0 = m1 + 1 - floor(50e-9 / (time[1] - time[0]) + 0.5)
 let tt = time[n0,n1]
 let tm = time[m0,m1]
 let w_if = 2*pi*20e6
@@ -128,5 +134,6 @@ echo "cm_error_mv = $&cm_error_mv"
 echo "power_mw = $&power_mw"
 echo "ref_cm_drift_mv = $&ref_cm_drift_mv"
 echo "ref_tone_drift_db = $&ref_tone_drift_db"
+
 .endc
 .end

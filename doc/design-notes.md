@@ -370,14 +370,18 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
       corners with both cuts: slow_cold +1.408 dBm (conventional +3.271, vector 1.40 at +80.0 / 1.35 at
       +58.8 deg) and fast_hot +8.748 (+7.515, 0.28 at +19.5 / 0.28 at +26.8) against +1.339 (+3.279, 1.41
       at +80.7 / 1.38 at +59.0) and +8.660 (+7.401, 0.27 at +18.6 / 0.28 at +26.4) in the CI run of 8a2ced4.
+      slow_hot +5.476 (+4.935) and fast_cold +6.520 (+3.843) against +5.394 (+4.949) and +6.536 (+3.864);
+      two mismatch samples at tt +6.022 and +6.749 against +5.922 and +6.628.
     - conversion: its record's point count (40,000) was written for a 5 ps step, so since the 10 ps step
       (note 31) it had averaged 50-450 ns, the preset and its release included. The count now follows
       the step, and the record is 150-250 ns (two periods of 20 MHz): cg 11.2771 dB, 9.7476 mW, -0.6555 mV,
       2.1300 mA against 11.2784, 9.7492, -0.6556 and 2.1304 with 250-450 ns; 4 minutes against 7.
-    - system, not cut: trapezoidal at 10 ps failed at tt ("timestep too small" on the reference's preset
-      source, all three clock phases); at 8 ps it read every figure equal (cm 2.204 against 2.204 mV, tone
-      0.0253 against 0.0253 dB, cg 11.264 against 11.256) in 18 minutes against about 23, but a method that
-      fails 2 ps away was not taken for a bench that runs at seven corner and phase settings.
+    - system: trapezoidal integration at most 8 ps in place of gear at 5 ps, and its windows' points from
+      the step: cm_error_mv, tone_error_db and ok_to_edge_ns equal within 0.001 mV, 0.0001 dB and 0.001
+      ns at tt (three clock phases: 2.204 / 2.136 / 2.103 mV), slow_cold at t_clk = 7.1n (5.031 against
+      5.030 mV), slow_hot at 8.0n (5.502 against 5.502), fast_hot (0.653 against 0.653) and fast_cold
+      (0.532 against 0.532); about 17 minutes a run against 26. Trapezoidal at 10 ps stopped at tt with
+      "timestep too small" on the reference's preset source in all three clock phases and was not taken.
     - twotone split in two benches: the locked rows (IIP3 at typical and in the 8 mismatch samples) run
       the IP alone (benches/twotone.sp, about half a run's time); the gain of injection, the conventional
       IIP3 and the injected vector at every corner run the IP beside its conventional copy
