@@ -71,7 +71,7 @@ cifnr ifnr 0 0.5p
 xref rfpr rfnr lopr lonr ifpr ifnr enr prer bias_okr vddr 0 im2_core
 
 * Trapezoidal integration, step at most 8 ps: cm_error_mv, tone_error_db and ok_to_edge_ns equal to gear at
-* 5 ps within 0.001 mV, 0.0001 dB and 0.001 ns at tt (three clock phases), slow_cold (t_clk = 7.1n),
+* 5 ps within 0.001 mV, 0.0001 dB and 0.001 ns at tt, slow_cold (t_clk = 7.1n),
 * slow_hot (8.0n), fast_hot and fast_cold, in about 17 minutes a run against 26 with the machine full;
 * trapezoidal at 10 ps stopped at tt with "timestep too small" on the reference's preset source (design
 * note 37).

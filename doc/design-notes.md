@@ -378,7 +378,7 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
       2.1300 mA against 11.2784, 9.7492, -0.6556 and 2.1304 with 250-450 ns; 4 minutes against 7.
     - system: trapezoidal integration at most 8 ps in place of gear at 5 ps, and its windows' points from
       the step: cm_error_mv, tone_error_db and ok_to_edge_ns equal within 0.001 mV, 0.0001 dB and 0.001
-      ns at tt (three clock phases: 2.204 / 2.136 / 2.103 mV), slow_cold at t_clk = 7.1n (5.031 against
+      ns at tt (2.204 against 2.204 mV; it also ran there at t_clk 7.1n and 8.0n, no gear run beside), slow_cold at t_clk = 7.1n (5.031 against
       5.030 mV), slow_hot at 8.0n (5.502 against 5.502), fast_hot (0.653 against 0.653) and fast_cold
       (0.532 against 0.532); about 17 minutes a run against 26. Trapezoidal at 10 ps stopped at tt with
       "timestep too small" on the reference's preset source in all three clock phases and was not taken.
