@@ -10,28 +10,23 @@ Section 2).
 
 Status: gm_stage, im2_injector and quad are drawn in Magic Tcl (layout/; `signoff run signoff/BLOCK.toml`
 gives DRC, LVS, extraction and each block's own row) and every row of signoff/mixer.toml simulates them
-extracted; bias_gen, if_load and the levels above are schematics. Met on the drawn blocks: conversion gain,
-IIP3 at typical (+6.25 dBm), IIP3 of at least 0 dBm at every corner, the wake at every corner and at the
-clock's latest phase, power, power-down, headroom and the regulator's loop. The Volterra and noise model
-(`python3 -m model`, model/) runs block simulations of each corner on the same netlists: its IIP3 (at least
-+0.02 dBm, at slow_cold, a thin margin set by the quad and load's own IM3; design notes 25 and 27), its
-noise figure (9.8-12.8 dB) and its agreement with the transistors at typical (+4.82 against +6.25 dBm) are
-met. The sequencer has its self-checking bench and reset test in Icarus (`logic`) and goes through the
-kit's stock OpenROAD flow (`flow`, flow/): both met. Not met: the gain of injection (at least 3 dB at every
-corner) and IIP3 in every mismatch sample (design note 21), the regulator's 10 mV at the crossing ss, 1.62 V,
-85 C, res low (note 24), and no equivalence check yet between the flow's netlist and the simulated one;
-each is listed in signoff/pending with its figure.
+extracted; bias_gen, if_load and the levels above are schematics. Met on the drawn blocks (the clean-clone
+CI run of 347b90f, table below): conversion gain, IIP3 at typical (+7.70 dBm), IIP3 of at least 0 dBm at
+every corner, the wake at every corner and at the clock's latest phase, power, power-down, headroom and the
+regulator's loop. The Volterra and noise model (`python3 -m model`, model/) runs block simulations of each
+corner on the same netlists, M1's drain loaded by the quad: its IIP3 (at least +7.47 dBm) and noise figure
+(9.8-12.8 dB) are met. The sequencer has its self-checking bench and reset test in Icarus (`logic`) and goes
+through the kit's stock OpenROAD flow (`flow`, flow/): both met. The two-tone pair bench prints the
+transistors' injected vector per IM3 side at every corner beside the model's.
+Not met, each in signoff/pending with its figure: the gain of injection (at least 3 dB at every corner:
+-1.86 to +2.68 dB) and IIP3 in one of the 8 mismatch samples (+3.68 dBm); the model's agreement with the
+transistors (its IIP3 +14.05 against +7.70 dBm at tt, the locked 3 dB goal, and the injected vector's angle
+20-74 deg off: the model over-states the injection, design note 33); the regulator's 10 mV at the crossing
+ss, 1.62 V, 85 C, res low (note 24); no equivalence check yet between the flow's netlist and the simulated
+one; CI's 30-minute, 200 CPU-minute aim. The knob study (`make knobs`, doc/knob_study.md, design note 38)
+finds no retune of the injection's knobs that cancels at every corner inside the limits: the quad and
+load's own IM3 is as large as the transconductor's and far from it in phase.
 The datasheet is doc/datasheet.md.
-
-This revision (not yet through a whole sign-off run when written; the figures here are from `signoff sim`
-of one bench at one corner, drawn blocks extracted, each run named in design notes 30-36): the two-tone bench prints the transistors'
-injected vector per IM3 side (twotone.inj_*), the model loads M1's drain with the quad and prints its own
-vector beside it (model.inj_*, model.iip3_conv_dbm, model.floor_iip3_dbm) with agreement goals at every
-corner, dp and dn are drawn short with the gm_stage-quad join drawn (0 fF), bias_gen's core is eight
-copies of its unit (M1's current -10.4 to +6.6 % over the samples), and the two-tone, slope and conversion
-decks step at 10 ps. After the redraw the extracted transistors read IIP3 +7.63 dBm at tt (conventional +5.29),
-+1.34 at slow_cold and +8.66 at fast_hot (`signoff sim` of twotone at each corner, before the bias change;
-design note 34); the model (offline from its tt records) reads +14.04 dBm at tt, over-stating the injection. The results table below is the earlier run's.
 
 ## Block diagram
 
@@ -52,61 +47,72 @@ design note 34); the model (offline from its tt records) reads +14.04 dBm at tt,
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/mixer.toml` (the run CI makes) on commit 111fef5,
-with gm_stage, im2_injector and quad **extracted** from their layouts and if_load, bias_gen and the
-sequencer's kit cells as netlists (schematic); corners tt / slow_cold / slow_hot / fast_cold / fast_hot.
-The system bench runs the sequencer's kit cells at transistor level. The crossings are in
-doc/crossings.md (an older revision); every review finding and the run that covers it in
+Every figure below is from one run, `bash .ci/run` on a clean clone of 347b90f with an empty HOME (its
+`signoff run signoff/mixer.toml`), with gm_stage, im2_injector and quad **extracted** from their layouts and
+if_load, bias_gen and the sequencer's kit cells as netlists (schematic); corners tt / slow_cold / slow_hot /
+fast_cold / fast_hot. The system bench runs the sequencer's kit cells at transistor level. The crossings are
+in doc/crossings.md (an older revision); every review finding and the run that covers it in
 doc/design_review.rst.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|---|
-| conversion gain, gate to IF, 20 MHz | >= 8 dB | 11.10 | 11.06 | 11.27 | 11.24 | 9.56 | conversion |
-| IIP3, injection on (dBm) | >= +5 at tt; >= 0 every corner (project row) | **+6.25** | +0.55 | +4.46 | +5.95 | +8.52 | twotone |
-| IIP3, the conventional copy in the same run (dBm) | reported | +5.24 | +2.66 | +4.77 | +3.74 | +7.23 | twotone |
-| gain of injection (dB) | >= 3 (project row) | **1.01: unmet** | **-2.12** | **-0.31** | **2.21** | **1.29** | twotone |
-| IIP3, 8 fixed-seed mismatch samples at tt | >= +5 dBm each | **+1.39 to +7.93: 4 unmet** | | | | | twotone |
-| IM3 slope, -15 to -25 dBm a tone | 2.8-3.2 (reported) | 3.00 low, 3.04 high | | | | | slope |
-| whole IP from power-down, conversion gain | >= 8 dB | 11.09 | 11.01 | 11.22 | 11.23 | 9.56 | system |
-| wake: IF common mode at 250 ns (mV) | <= 10 (slow_cold locked; every corner project) | 1.03 | 3.40 | 4.08 | 0.27 | 0.36 | system |
-| wake: 20 MHz tone over 200-250 ns (dB) | <= 1 | 0.012 | 0.056 | 0.048 | 0.003 | 0.002 | system |
-| wake at the latest clock phase (cm mV / tone dB; 30.2 ns from bias_ok to the edge) | <= 10 / <= 1 | | 2.86 / 0.047 | 3.40 / 0.040 | | | system, t_clk |
+| conversion gain, gate to IF, 20 MHz | >= 8 dB | 11.28 | 11.26 | 11.47 | 11.39 | 9.68 | conversion |
+| IIP3, the IP alone (dBm) | >= +5 at tt | **+7.70** | | | | | twotone |
+| IIP3, 8 fixed-seed mismatch samples at tt (dBm) | >= +5 each | **+3.68 to +8.17: 1 unmet** | | | | | twotone |
+| IIP3, injection on, beside the conventional copy (dBm) | >= 0 every corner (project row) | +7.72 | +1.41 | +5.48 | +6.52 | +8.75 | twotone_pair |
+| IIP3, the conventional copy in the same run (dBm) | reported | +5.30 | +3.27 | +4.93 | +3.84 | +7.52 | twotone_pair |
+| gain of injection (dB) | >= 3 (project row) | **2.43: unmet** | **-1.86** | **0.54** | **2.68** | **1.23** | twotone_pair |
+| injected vector, low / high side: angle from cancelling (deg) | reported | +31.8 / +24.3 | +80.0 / +58.8 | +55.4 / +32.3 | +16.7 / +27.4 | +19.5 / +26.8 | twotone_pair |
+| injected vector, low / high side: size over the conventional IM3 | reported | 1.08 / 1.08 | 1.40 / 1.35 | 0.89 / 0.89 | 0.59 / 0.59 | 0.28 / 0.28 | twotone_pair |
+| IM3 slope, -15 to -25 dBm a tone | 2.8-3.2 (reported) | 2.96 low, 2.99 high | | | | | slope |
+| whole IP from power-down, conversion gain | >= 8 dB | 11.26 | 11.18 | 11.41 | 11.40 | 9.69 | system |
+| wake: IF common mode at 250 ns (mV) | <= 10 (slow_cold locked; every corner project) | 2.20 | 5.23 | 5.76 | 0.53 | 0.65 | system |
+| wake: 20 MHz tone over 200-250 ns (dB) | <= 1 | 0.025 | 0.089 | 0.069 | 0.005 | 0.003 | system |
+| wake at the latest clock phase (cm mV / tone dB; ns from bias_ok to the edge) | <= 10 / <= 1 / >= 29 | | 5.03 / 0.085 / 30.21 | 5.50 / 0.066 / 30.17 | | | system, t_clk |
 | preset released by 250 ns | 1 | 1 | 1 | 1 | 1 | 1 | system |
-| power after wake | <= 10 mW at tt | 9.34 | | | | | system |
-| power-down current | <= 1 uA at fast_hot | | | | | 0.0076 uA | powerdown |
-| bias start-up, mirror within 2% | <= 100 ns | 59 | 69 | 65 | 51 | 51 | startup (the later of from enable and from the supply ramp) |
+| power | <= 10 mW at tt | 9.72 | | | | | system |
+| power over the 8 mismatch samples (reported) | | 8.96 to 10.21 | | | | | conversion |
+| M1's current over the 8 mismatch samples (mA, reported) | | 1.907 to 2.252 | | | | | conversion |
+| power-down current | <= 1 uA at fast_hot | | | | | 0.0079 uA | powerdown |
+| bias start-up, mirror within 2% | <= 100 ns | 36 | 52 | 47 | 28 | 26 | startup (the later of from enable and from the supply ramp) |
 | IF pole (MHz) | >= 40 | 181 | 147 | 143 | 236 | 232 | ifpole |
-| injector low-pass (MHz) | >= 10 | 34.5 | 27.8 | 26.9 | 46.2 | 45.0 | injector |
+| injector low-pass (MHz) | >= 10 | 34.3 | 27.5 | 26.7 | 46.0 | 44.8 | injector |
 | preset switch R1 / R_on | >= 10 (project row) | 58 | 18.1 | 28.9 | 89.5 | 74.3 | injector |
 | V_DS - V_DSAT, M1 / quad (V) | >= 0.05 | 0.26 / 0.42 | 0.36 / 0.29 | 0.20 / 0.22 | 0.34 / 0.64 | 0.16 / 0.52 | headroom |
-| regulator phase margin / gain margin | >= 45 deg / >= 10 dB | 68 / 22 | 67 / 22 | 69 / 23 | 67 / 21 | 69 / 23 | bias_loop |
+| regulator phase margin / gain margin | >= 45 deg / >= 10 dB | 68 / 22 | 67 / 22 | 69 / 23 | 67 / 22 | 69 / 23 | bias_loop |
 | vdeg - vb_ref (mV) | within 10 | 1.4 | 2.8 | 3.8 | 0.3 | 0.7 | bias_loop |
-| IF offset, untrimmed, 3 sigma of 8 samples | reported | -34.5 to +38.3 mV (about the mean) | | | | | conversion |
-| model: IIP3, 10 MHz spacing, worse side (dBm) | >= 0 (every corner) | 4.82 | **0.02** | 3.84 | 4.43 | 9.32 | model |
-| model against transistors, IIP3 (dB) | within 3 at tt (goal) | -1.43 | -0.52 | -0.62 | -1.51 | +0.80 | model, twotone |
-| model: DSB NF estimate, 1-20 MHz, two LO states (dB) | <= 14 | 11.33 | 11.06 | 12.81 | 9.84 | 12.67 | model (runs the noise bench's deck) |
-| model: the same, LO phase averaged (dB) | reported | 13.08 | 11.86 | 14.48 | 11.00 | 15.58 | model |
-| model: the injected term against the own H3's opposite (deg) | within 45 (project row) | 8.3 | 14.9 | 15.3 | 0.0 | -0.3 | model |
+| IF offset, untrimmed, 3 sigma of 8 samples | reported | 38.9 mV | | | | | conversion |
+| model: IIP3, 10 MHz spacing, worse side (dBm) | >= 0 (every corner) | 14.05 | 11.33 | 10.85 | 7.47 | 9.45 | model |
+| model: IIP3 of the conventional mixer (dBm) | reported; within 2 dB of twotone_pair's (goal) | 6.12 | 3.51 | 5.78 | 5.03 | 8.38 | model |
+| model: the quad and load's floor alone (dBm) | >= +8 (stretch) | 7.32 | 1.89 | 6.28 | 8.06 | 13.39 | model |
+| model against transistors, IIP3 (dB) | within 3 at tt (goal) | **+6.35: unmet** | | | | | model, twotone |
+| model: DSB NF estimate, 1-20 MHz, two LO states (dB) | <= 14 | 11.30 | 11.04 | 12.78 | 9.80 | 12.64 | model (runs the noise bench's deck) |
+| model: the same, LO phase averaged (dB) | reported | 13.00 | 11.80 | 14.40 | 10.93 | 15.50 | model |
+| model: the injected term against the own H3's opposite (deg) | within 45 (project row) | 10.2 | 16.9 | 18.1 | 1.1 | 2.8 | model |
 
-The model's IIP3 meets 0 dBm at slow_cold by 0.02 dB: the quad and load's own IM3 sets a floor there
-(design notes 25 and 27). IIP3 against tone spacing (1-40 MHz) is in doc/datasheet.md and
-doc/iip3_vs_spacing.png (from the same run). The logic's bench (Icarus, RTL and
-kit-cell netlist at 32 and 44 MHz: 0 failures in 7,598 compared cycles, 0 unknown outputs after reset) and
-the flow (sky130hd, routed with 0 violations, 22.73 ns constrained with a 5% derate; setup slack 4.03 /
-4.86 ns and hold slack 1.83 / 0.14 ns at slow / fast) ran in the same sign-off run.
+The model reads the uninjected IIP3 within 1.2 dB of the transistors at every corner but puts the injected
+vector 20-74 deg from where they put it, so it over-states the injection (design note 33; signoff/pending).
+IIP3 against tone spacing (1-40 MHz) is in doc/datasheet.md (an older revision). The logic's bench
+(Icarus, RTL and kit-cell netlist at 32 and 44 MHz: 0 failures in 7,598 compared cycles, 0 unknown outputs
+after reset) and the flow (sky130hd, routed with 0 violations, 22.73 ns constrained with a 5% derate; setup
+slack 4.03 / 4.86 ns and hold slack 1.83 / 0.14 ns at slow / fast) ran in the same run.
 
-Areas of the drawn blocks (signoff run of each block's configuration): gm_stage 26,269 um2 (the two Cdeg
-arrays most of it), im2_injector 5,314 um2, quad 1,107 um2.
+Areas of the drawn blocks (signoff run of each block's configuration, an earlier revision): gm_stage 26,269
+um2 (the two Cdeg arrays most of it), im2_injector 5,314 um2, quad 1,107 um2.
 
-Run time: the spec check of that run took 2,870 s (48 min) on 8 cores. `bash .ci/run` on a clean clone of
-782ac31 with an empty HOME took 4,087 s (68 min; 115 tests passed; SIGNOFF PASS gm_stage, im2_injector,
-quad; SIGNOFF OPEN mixer, every failure on the pending list, its three planted faults caught; exit 0), so CI
-overruns its 30-minute aim. The run-time table that CI prints lists the deck benches only: the command
-benches (model, logic, flow) are not in it.
-The cause: the drawn blocks simulate as separate fingers (gm_stage alone has about 130 devices), and the
-two-tone bench runs the conventional copy beside the IP at 5 corners and 8 mismatch samples; the model
-(with the noise runs), headroom and loop benches run at every corner. CI prints each bench's run count and CPU time
-(scripts/bench_times.py).
+Run time: `bash .ci/run` on that clean clone of 347b90f with an empty HOME took 4,033 s (67 min) on 8 cores
+and 435 CPU-minutes (`time`: user), with the machine otherwise idle: 153 tests passed; SIGNOFF PASS
+gm_stage, im2_injector and quad; SIGNOFF OPEN mixer, every failure on the pending list, its three planted
+faults caught; exit 0. The spec check took 3,309 s, the faults 537 s. CI prints each bench's run count and
+summed run time (scripts/bench_times.py; from that run, seconds): twotone_pair 4,506 over 5 runs, twotone
+3,902 over 9, system 6,262 over 7, the model 4,961 over 5, conversion 3,327 over 13, startup 1,560 over 5,
+slope 752, the fault c1_decade_small 527 (its model run at fast_cold), the rest under 200 each; 26,139 in
+all. So CI still overruns its 30-minute, 200 CPU-minute aim, and on a machine of 2 cores it would not finish
+inside a 120-minute cut. The cause: the drawn blocks simulate as separate fingers (gm_stage alone has about
+150 devices), the two-tone and system benches run two copies of the IP a run at a 10-15 ps step (the pair
+at every corner, the system bench's settled reference), and the model's block runs (about 16 minutes a
+corner with the machine full) run at every corner. The cuts made and shown equal are design notes 37 and
+39 (signoff/pending ci_time).
 
 ## Set up and run
 
