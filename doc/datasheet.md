@@ -12,8 +12,12 @@ short and the join drawn (design note 32), bias_gen's core became eight copies o
 two-tone, slope and conversion decks step at 10 ps (note 31) and the model loads M1's drain (note 33).
 Single-bench runs of that revision (`signoff sim`, drawn blocks extracted, before the bias change):
 IIP3 +7.63 dBm at tt, +1.34 at slow_cold, +8.66 at fast_hot (conventional +5.29, +3.27, +7.43); gain of
-injection +2.34, -1.93, +1.23 dB (design note 34). The tables below are still 111fef5's; the README
-names the whole sign-off run of the current revision where one has been made.
+injection +2.34, -1.93, +1.23 dB (design note 34). The tables below are still 111fef5's. The whole
+sign-off run of a later revision, the clean-clone CI run of 347b90f (the benches' time cuts of design
+notes 37 and 39 in), is the README's results table: IIP3 +7.70 dBm at tt (the IP alone), +1.41 to +8.75
+dBm over the corners beside the conventional copy (+3.27 to +7.52), gain of injection -1.86 to +2.68 dB,
+mismatch samples +3.68 to +8.17 dBm, power 9.72 mW, the wake's common mode at most 5.76 mV, the model's
+IIP3 +7.47 to +14.05 dBm and NF 9.8-12.8 dB.
 
 ## Description
 
