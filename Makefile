@@ -6,6 +6,7 @@
 #   make signoff            the sign-off run on signoff/mixer.toml
 #   make crossings          the crossing corners, outside CI (doc/crossings.md)
 #   make knobs              the knob study (outside CI): each knob's effect on the injected vector and cost
+#   make mismatch-pair      the gain of injection in each mismatch sample (outside CI, about 2 CPU-hours)
 #   make flow               wake_seq through the kit's stock OpenROAD flow (sky130hd), timed at slow and fast
 # Needs PDK_ROOT (the kit, sky130A), xschem, ngspice, iverilog, yosys, python3 with numpy and pytest.
 

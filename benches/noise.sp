@@ -76,8 +76,9 @@ save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.vb_lo)
 * ---- conversion gain per sideband, LO running ----
 tran 10p 150n 0 10p
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
-let n0 = length(time) - 10000
+* the record's points from linearize's step, as in the conversion bench (design note 37)
 let n1 = length(time) - 1
+let n0 = n1 + 1 - floor(100e-9 / (time[1] - time[0]) + 0.5)
 let tt = time[n0,n1]
 let vif = v(ifp)[n0,n1] - v(ifn)[n0,n1]
 let vg = v(rfp)[n0,n1] - v(rfn)[n0,n1]

@@ -134,6 +134,5 @@ echo "cm_error_mv = $&cm_error_mv"
 echo "power_mw = $&power_mw"
 echo "ref_cm_drift_mv = $&ref_cm_drift_mv"
 echo "ref_tone_drift_db = $&ref_tone_drift_db"
-
 .endc
 .end

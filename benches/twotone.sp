@@ -6,8 +6,8 @@ twotone: two-tone IIP3 of pec-im2-mixer, the IP alone (tones 2.420 and 2.430 GHz
 * so C1 has charged to the RF-on operating point (5 Rb1 C1 = 50 ns) before it is released.
 * The injector's high-pass settles with C1 (Rb1 + R1) = 50 ns after the release; the record is the
 * last 200 ns of 350 ns (150-350 ns, from two time constants after the release; two periods of 10 MHz;
-* every product on a 10 MHz bin, odd 5 MHz bins read the floor). At tt the record of 150-350 ns reads
-* IIP3 +7.659 dBm, conventional +5.284, injected vector 1.076 at +32.4 deg (low) and 1.062 at +24.6 deg
+* every product on a 10 MHz bin, odd 5 MHz bins read the floor). At tt the pair deck (below) with the
+* record of 150-350 ns read IIP3 +7.659 dBm, conventional +5.284, injected vector 1.076 at +32.4 deg (low) and 1.062 at +24.6 deg
 * (high), against +7.635, +5.280, 1.084 at +32.4 and 1.070 at +24.1 with 250-450 ns; 100-300 ns read
 * +7.27 dBm, not settled (design note 37). Each level is two runs with the RF drive inverted (design review R3); the post script
 * (python3 -m im2mix.iip3) separates odd and even orders and prints iip3_dbm, the worse side.
@@ -28,9 +28,8 @@ rpre pre_s pre 50
 
 xdut rfp rfn lop lon ifp ifn en pre bias_ok vdd 0 im2_core
 
-
-* Trapezoidal integration, step at most 15 ps: at tt (records of 150-350 ns) IIP3 +7.722 dBm, conventional
-* +5.297, injected vector 1.078 at +31.8 deg (low) and 1.075 at +24.3 deg (high), against +7.659, +5.284,
+* Trapezoidal integration, step at most 15 ps: at tt the pair deck (records of 150-350 ns) read IIP3
+* +7.722 dBm, conventional +5.297, injected vector 1.078 at +31.8 deg (low) and 1.075 at +24.3 deg (high), against +7.659, +5.284,
 * 1.076 at +32.4 and 1.062 at +24.6 with gear at 10 ps, in 15 minutes against 19 with the machine full;
 * trapezoidal at 20 ps read +7.36 dBm and was not taken (design note 37). Gear at 10 ps had read within
 * 0.06 dB of gear at 5 ps (design note 31).

@@ -109,8 +109,8 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - the cancellation works at typical only
      - Mdeg's gate reference vb_ref = V_GS + I R_x from the constant-gm core, held on vdeg by a regulator
        on vr2 that senses a replica of the injector's output branch (design notes 13-15)
-     - rows iip3_corners (>= 0 dBm, every corner: +0.55 dBm worst, extracted, signoff run of 111fef5), injection_gain (>= 3 dB,
-       every corner: open, -2.1 to +2.2 dB extracted, three attempts in design note 21, pending),
+     - rows iip3_corners (>= 0 dBm, every corner: +1.41 dBm worst, extracted, CI run of 347b90f), injection_gain (>= 3 dB,
+       every corner: open, -1.86 to +2.68 dB extracted, same run; design notes 21 and 38, pending),
        bias_loop_* rows, in CI
    * - D2
      - high
@@ -282,14 +282,14 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - the injection tuned against the wrong target (the transconductor's own H3, not own H3 and floor)
      - the model's and the transistors' injected vectors are now measured against the opposite of the whole
        uninjected IM3 (floor in); the retune itself is the next package of work: open
-     - twotone.inj_* and model.inj_* rows at every corner, in CI; injection_gain in signoff/pending
+     - twotone_pair.inj_* and model.inj_* rows at every corner, in CI; injection_gain in signoff/pending
    * - H3
      - high
      - the transistors gave no phase of the injected term
      - the two-tone post script prints the injected vector per side (angle against the opposite of the
        conventional IM3, size ratio), each mixer's IM3 referred to its own gate tones
      - tests/test_iip3.py (known vectors with different gate phases and levels, a vector that cancels, one
-       that adds, a different vector each side); rows twotone_inj_* at every corner, in CI
+       that adds, a different vector each side); rows twotone_inj_* (the twotone_pair bench) at every corner, in CI
    * - H4
      - high
      - the floor spread over corners through dp/dn capacitance

@@ -704,9 +704,12 @@ def fmt(x, nd=2):
 
 def sample_lines(probe_dir, records):
     """Per sample: M1's current and power (conversion bench), the probes at the LO's crossing (the
-    headroom deck's samples run again with probes: `samples`), and the injected vector (two-tone bench)."""
+    headroom deck's samples run again with probes: `samples`), and the injected vector (the two-tone pair
+    bench's samples: `make mismatch-pair`; records of a run before the pair became its own bench hold them
+    under twotone/)."""
+    pair = "twotone_pair" if os.path.isdir(os.path.join(records, "twotone_pair")) else "twotone"
     lines = [f"M1's current and power: the conversion bench's samples ({records}/conversion/tt_sample_N/run.log); "
-             f"the injected vector and IIP3: the two-tone bench's ({records}/twotone/tt_sample_N/post.log); "
+             f"the injected vector and IIP3: the two-tone pair's ({records}/{pair}/tt_sample_N/post.log); "
              f"vdeg, vr2, vb_3, M1a's, M2a's and M3a's currents at the LO's crossing: the headroom bench's samples "
              f"(`signoff sim signoff/mixer.toml headroom --corner tt --samples 8 -j 1`) run again with probes "
              f"(`scripts/knob_study.py samples`, {probe_dir}). The same seeds (1 to 8) in each.", "",
@@ -719,7 +722,7 @@ def sample_lines(probe_dir, records):
             c = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)\s*$", f.read(), re.M)}
         if "i_m1_ma" not in c or "power_mw" not in c:
             raise StudyError(f"conversion sample {n}: no i_m1_ma or power_mw")
-        t = read_results(os.path.join(records, "twotone", f"tt_sample_{n}", "post.log"), TT_KEYS)
+        t = read_results(os.path.join(records, pair, f"tt_sample_{n}", "post.log"), TT_KEYS)
         lines.append(f"| {n} | {c['i_m1_ma']:.3f} | {c['power_mw']:.2f} | {1e3 * d['vdeg_v']:.1f} | "
                      f"{1e3 * d['vr2_v']:.1f} | {1e3 * d['vb_3_v']:.1f} | {1e3 * d['i_m1a_ma']:.1f} | "
                      f"{1e3 * d['i_m2a_ma']:.1f} | {1e3 * d['i_m3a_ma']:.1f} | {t['inj_ratio_low']:.3f} at "

@@ -97,8 +97,8 @@ IIP3 against tone spacing (1-40 MHz) is in doc/datasheet.md (an older revision).
 after reset) and the flow (sky130hd, routed with 0 violations, 22.73 ns constrained with a 5% derate; setup
 slack 4.03 / 4.86 ns and hold slack 1.83 / 0.14 ns at slow / fast) ran in the same run.
 
-Areas of the drawn blocks (signoff run of each block's configuration, an earlier revision): gm_stage 26,269
-um2 (the two Cdeg arrays most of it), im2_injector 5,314 um2, quad 1,107 um2.
+Areas of the drawn blocks (the same CI run, each block's configuration, drawn layout): gm_stage 26,319 um2
+(the two Cdeg arrays most of it), im2_injector 5,314 um2, quad 965 um2.
 
 Run time: `bash .ci/run` on that clean clone of 347b90f with an empty HOME took 4,033 s (67 min) on 8 cores
 and 435 CPU-minutes (`time`: user), with the machine otherwise idle: 153 tests passed; SIGNOFF PASS
