@@ -1,9 +1,14 @@
-powerdown: supply current of pec-im2-mixer with enable low, the LO off, the RF input quiet and the clock stopped
+powerdown: supply current of pec-im2-mixer with enable low, the LO off and the RF input quiet, the clock stopped and running
 * The IP (im2_mixer: the analog blocks and the sequencer's kit cells at transistor level) from the
-* power-down operating point; the current is the mean over 100-200 ns of a transient (kit-notes: a
-* failed operating point silently becomes a transient one, so the figure never comes from .op alone).
+* power-down operating point, in two transients: the clock stopped (held low) and the clock running at
+* 42 MHz, the top of its window (a duty-cycled radio's reference clock keeps running while the mixer
+* sleeps). Each current is the mean over six whole clock periods from 100 ns (kit-notes: a failed
+* operating point silently becomes a transient one, so the figure never comes from .op alone);
+* idd_ua is the worse of the two.
 * Sources as in operation but quiet: RF and LO 50 ohm halves through the bench's RF match (benches/rf_match.spice), the RF
-* termination, clk and en held low through 50 ohm, 0.5 pF of next stage a side.
+* termination, en held low through 50 ohm, clk through 50 ohm with 1 ns edges (0 V throughout in the
+* first run, a 0-to-vdd pulse in the second), 0.5 pF of next stage a side, ready into one kit inverter
+* on a supply of its own (the user's logic, not counted).
 * Current by block (design review R1): the same blocks again, wired as in im2_core and im2_mixer, each
 * block that has a vdd pin on a supply source of its own (the transconductor and the quad draw through
 * if_load, so they are in if_load's figure). That copy repeats im2_core's wiring, so by_block_error_pct
@@ -18,7 +23,10 @@ powerdown: supply current of pec-im2-mixer with enable low, the LO off, the RF i
 vdd vdd 0 {vdd}
 ven en_s 0 0
 ren en_s en 50
-vclk clk_s 0 0
+* clk_on: 0 = clock stopped, 1 = running (set by the control section)
+.param clk_on=0
+.param t_per={1/42e6}
+vclk clk_s 0 pulse(0 {clk_on*vdd} 5n 1n 1n {t_per/2-1n} {t_per})
 rclk clk_s clk 50
 
 rrfp rfp_a 0 25
@@ -32,6 +40,8 @@ cifp ifp 0 0.5p
 cifn ifn 0 0.5p
 
 xdut rfp rfn lop lon ifp ifn en clk ready vdd 0 im2_mixer
+vdd_user vdd_u 0 {vdd}
+xrdy ready 0 0 vdd_u vdd_u ready_b sky130_fd_sc_hd__inv_1
 
 * ---- the same circuit by block, for the current of each ----
 vdd_load vdd_l 0 {vdd}
@@ -52,30 +62,74 @@ xpinv12 pre2 0 0 vdd_d vdd_d pre_b2 sky130_fd_sc_hd__inv_1
 xpinv22 pre_b2 0 0 vdd_d vdd_d pre_i2 sky130_fd_sc_hd__inv_1
 xwl2   rfp2 rfn2 lop2 lon2 dp2 dn2 ifp2 ifn2 vdeg2 vb_rf2 vb_lo2 vb_a2 vb_32 vb_deg2 vr22 pre_i2 pre_b2 0 wire_loads
 xseq2  clk en bias_ok2 pre2 ready2 vdd_d 0 wake_seq
+xrdy2  ready2 0 0 vdd_u vdd_u ready_b2 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-tran 0.5n 200n
-meas tran i_all avg i(vdd) from=100n to=200n
-meas tran i_load avg i(vdd_load) from=100n to=200n
-meas tran i_inj avg i(vdd_inj) from=100n to=200n
-meas tran i_bias avg i(vdd_bias) from=100n to=200n
-meas tran i_logic avg i(vdd_logic) from=100n to=200n
-meas tran v_pre max v(xdut.pre) from=100n to=200n
-let idd_ua = -1e6*i_all
-let load_ua = -1e6*i_load
-let inj_ua = -1e6*i_inj
-let bias_ua = -1e6*i_bias
-let logic_ua = -1e6*i_logic
-let sum_ua = load_ua + inj_ua + bias_ua + logic_ua
+* run 0: the clock stopped; run 1: running at 42 MHz. Each run's figures are kept in variables (a run's
+* vectors stay in its own plot); the window is six whole periods from 100 ns.
+foreach on 0 1
+  alterparam clk_on = $on
+  reset
+  tran 0.5n 243n
+  let t_end = 100e-9 + 6/42e6
+  meas tran i_all avg i(vdd) from=100n to=$&t_end
+  meas tran i_load avg i(vdd_load) from=100n to=$&t_end
+  meas tran i_inj avg i(vdd_inj) from=100n to=$&t_end
+  meas tran i_bias avg i(vdd_bias) from=100n to=$&t_end
+  meas tran i_logic avg i(vdd_logic) from=100n to=$&t_end
+  meas tran v_pre min v(xdut.pre) from=100n to=$&t_end
+  meas tran v_clk pp v(clk) from=100n to=$&t_end
+  let idd = -1e6*i_all
+  let sum = -1e6*(i_load + i_inj + i_bias + i_logic)
+  let err = 100*abs(sum - idd)/idd
+  let load = -1e6*i_load
+  let inj = -1e6*i_inj
+  let bias = -1e6*i_bias
+  let logic = -1e6*i_logic
+  set idd_$on = "$&idd"
+  set sum_$on = "$&sum"
+  set err_$on = "$&err"
+  set load_$on = "$&load"
+  set inj_$on = "$&inj"
+  set bias_$on = "$&bias"
+  set logic_$on = "$&logic"
+  set pre_$on = "$&v_pre"
+  set clk_$on = "$&v_clk"
+end
+let idd_stopped = $idd_0
+let idd_running = $idd_1
+let idd_ua = idd_stopped
+if idd_running > idd_stopped
+  let idd_ua = idd_running
+end
+let err_pct = $err_0
+if $err_1 > $err_0
+  let err_pct = $err_1
+end
+let pre_v = $pre_0
+if $pre_1 < $pre_0
+  let pre_v = $pre_1
+end
+let v0 = $sum_0
+let v1 = $sum_1
+let l0 = $logic_0
+let l1 = $logic_1
+let clk0 = $clk_0
+let clk1 = $clk_1
 echo "idd_ua = $&idd_ua"
-echo "by_block_sum_ua = $&sum_ua"
-let err_pct = 100*abs(sum_ua - idd_ua)/idd_ua
+echo "idd_clk_stopped_ua = $&idd_stopped"
+echo "idd_clk_running_ua = $&idd_running"
+echo "by_block_sum_clk_stopped_ua = $&v0"
+echo "by_block_sum_clk_running_ua = $&v1"
 echo "by_block_error_pct = $&err_pct"
-echo "load_quad_gm_ua = $&load_ua"
-echo "injector_ua = $&inj_ua"
-echo "bias_gen_ua = $&bias_ua"
-echo "logic_ua = $&logic_ua"
-echo "pre_v = $&v_pre"
+echo "load_quad_gm_ua = $load_1"
+echo "injector_ua = $inj_1"
+echo "bias_gen_ua = $bias_1"
+echo "logic_clk_stopped_ua = $&l0"
+echo "logic_clk_running_ua = $&l1"
+echo "pre_v = $&pre_v"
+echo "clk_stopped_swing_v = $&clk0"
+echo "clk_running_swing_v = $&clk1"
 .endc
 .end
