@@ -38,6 +38,12 @@ set_load 0.015 [get_ports {pre ready}]
 # port-to-reset-pin delay to 5 ns (a quarter of the period) with set_max_delay, which replaces the
 # recovery check on these paths, and drop the removal (hold) check, which asks for a clock relation that
 # an asynchronous input does not have.
+# en also gates the flops' clock (clk_g = clk & en, rtl/wake_seq.sv), so that a running clock reaches no
+# flop in power-down. The same two lines cover OpenSTA's clock-gating checks on that gate: its setup is
+# bounded by the 5 ns, and its hold is dropped, because a change of en while clk is high moves clk_g only
+# while the flops are in reset: a rise of en comes while bias_ok still holds them (in the IP bias_ok
+# comes from the bias generator that en starts, so it is low when en rises), and a fall of en resets them
+# itself.
 set async_inputs [get_ports {en bias_ok}]
 set_input_delay 0.0 -clock clk $async_inputs
 set_max_delay 5.0 -ignore_clock_latency -from $async_inputs

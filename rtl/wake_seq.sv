@@ -11,6 +11,14 @@
 // inside its recovery window; stage 1 gives it a period to resolve. Either way the count moves by at
 // most one edge, which the timing below already allows for.
 //
+// Clock: the flops are clocked by clk gated with en (clk_g = clk & en), so a clock that keeps running in
+// power-down reaches no flop: a dfrtp_1's own clock inverters switch at every edge even while it is held
+// in reset (without the gate, microamps at 42 MHz against the power-down row's 1 uA). As en
+// rises with clk high, the gate makes a rising edge; in the IP, bias_ok comes from the bias generator
+// that en starts, so it is still low then and that edge comes while every flop is held in reset.
+// Where en itself releases the reset (bias_ok already high), the edge falls at the release and may count
+// or not, as with a release inside a flop's recovery window. A fall of en never makes a rising edge.
+//
 // Timing, in edges of clk after the reset releases (edge 1 is the first rising edge after release):
 //   edge 2             the two-flop synchroniser releases (wake_q[1] = 1)
 //   edge 2 + N_PRE     pre falls  (wake_q[N_PRE + 1] = 1)
@@ -51,11 +59,12 @@ module wake_seq #(
   localparam int LAST = N_PRE + N_RDY + 1;  // index of the stage that raises ready
 
   wire rst_n = en & bias_ok;
+  wire clk_g = clk & en;  // the flops' clock: static while en is low
 
   // Thermometer: stage k is 1 from edge k + 1 after release. Stages 0 and 1 are the synchroniser.
   logic [LAST:0] wake_q;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_g or negedge rst_n) begin
     if (!rst_n) wake_q <= '0;
     else wake_q <= {wake_q[LAST-1:0], 1'b1};
   end

@@ -13,7 +13,10 @@
 // counts, c and c + 1, accepts the outputs of either, and keeps the one the outputs choose (they must
 // keep to it from then on). WINDOW_NS = 3 ns covers the kit's dfrtp_1 recovery (at most 1.5 ns) and
 // removal (at most 2.7 ns) at its slow corner, ss_n40C_1v60, for input slews up to 2.5 ns (read from
-// the kit's Liberty). Every other release must give exactly the header's edges.
+// the kit's Liberty). The flops' clock is clk gated by en (the header): en rising while clk is high makes
+// a rising edge there, which the model takes as an edge at that time; where en releases the reset, the
+// release falls on that edge and may count it or not. Every other release must give exactly the
+// header's edges.
 //
 // Comparisons: twice a clock cycle, 0.111 ns after the falling edge and 1.111 ns before the next rising
 // edge (odd offsets, so that no input change of the stimulus, on a 0.25 ns grid from an edge, falls on
@@ -54,7 +57,9 @@ module tb_wake_seq;
   int  clk_mhz;
   real period_ns;
 
-  logic clk = 1'b0, en = 1'b0, bias_ok = 1'b0;
+  // en and bias_ok start unknown and are driven low at 1 ns: a fall of rst_n at time 0 would race the
+  // start of the flops' process, and with the clock gated by en no edge would reset them later
+  logic clk = 1'b0, en = 1'bx, bias_ok = 1'bx;
   wire  pre, ready;
 
   wake_seq dut (.clk(clk), .en(en), .bias_ok(bias_ok), .pre(pre), .ready(ready));
@@ -83,6 +88,7 @@ module tb_wake_seq;
     bit now_reset;
     now_reset = !(e && b);
     t_change = $realtime;
+    if (e && !en && clk === 1'b1) t_edge = $realtime;  // the gated clock rises with en
     if (now_reset && !m_reset) begin
       m_reset = 1'b1;
       c_lo = 0;
@@ -251,7 +257,7 @@ module tb_wake_seq;
     if (clk_mhz < 32 || clk_mhz > 44) $fatal(1, "tb_wake_seq: clk_mhz %0d is outside the bench's range 32-44", clk_mhz);
     period_ns = 1000.0 / clk_mhz;
 
-    drive(1'b0, 1'b0);
+    #1.0 drive(1'b0, 1'b0);
     fork
       run_clock();
     join_none
