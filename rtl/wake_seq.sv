@@ -28,7 +28,8 @@
 // at slow_cold): bias_ok rises at most 50 ns after enable at slow_cold; the first edge after it comes at
 // most one period T = 31.25 ns (32 MHz) later. So pre falls at most 50 + (2 + N_PRE) T after enable,
 // which must be <= 175 ns: N_PRE <= 2 (at exactly the latest phase, pre falls 175 ns plus the cells'
-// clock-to-output delay after enable, about 0.6 ns at slow_cold in a transistor run of its kit cells, and
+// delay from clk's pin to pre (the clock gate and a flop) after enable, 0.87 ns at slow_cold in a
+// transistor run of its kit cells (the system bench at the latest phase, clk's and pre's 0.9 V crossings), and
 // up to a recovery time, at most 1.5 ns at the kit's slow corner, where bias_ok rises just before an edge).
 // The preset lasts at least (1 + N_PRE) T after bias_ok less the first flop's removal time (a release just
 // after an edge, inside the removal window, may let that edge count: up to 2.72 ns in the kit's Liberty

@@ -2,7 +2,8 @@
 * (wake_seq, built from rtl/wake_seq.sv by `make logic` into build/spice/wake_seq.spice). A deck
 * includes spice/wire_loads.spice, spice/im2_core.spice and build/spice/wake_seq.spice before this file.
 * en = 1 is on: it drives bias_gen directly (power-down needs no clock) and resets wake_seq while low.
-* clk: 32 to 42 MHz, needed from enable until ready: the minimum from the wake (pre falls at most
+* clk: 32 to 42 MHz, needed from enable until ready; it may run or stop in power-down (wake_seq gates it
+* with en, so no flop sees it while en is low). The window's minimum is from the wake (pre falls at most
 * 50 ns + 4 periods after enable), the maximum from the preset (3 periods, less the first flop's removal
 * time of up to 2.7 ns, >= 5 Rb1 C1, 68 ns at slow_hot).
 .subckt im2_mixer rfp rfn lop lon ifp ifn en clk ready vdd vss

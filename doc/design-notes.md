@@ -437,3 +437,28 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     loaded, against 21.8 before). Shown at tt and fast_cold on the final cut, at slow_cold on a first cut. Not fixed: d2's 450 ns at 10 ps and the quad runs' 300 ns at 5 ps (about 9.6 of those
     minutes) move the injected vector's or the floor's phase by more than 0.1 deg with any cut tried; a cut
     of the quad runs that held at tt (250 ns) failed at fast_cold.
+
+## The sequencer's clock in power-down (`signoff sim` of the benches named, drawn blocks extracted)
+
+40. **Power-down drew 5.24 uA at fast_hot with the clock running at 42 MHz, against 1 uA** (powerdown at
+    fast_hot, run with the clock stopped and running; the row had passed at 0.0079 uA because the bench
+    held clk low, a condition that the specification does not give). Cause: clk went straight to the CLK
+    pins of wake_seq's six dfrtp_1 flops; en low holds them in reset, but each flop's own clock inverters
+    switch at every edge (logic 5.238 uA of the 5.244). The figure moved by under 3 % with a 50 ps or 10 ps
+    maximum step (5.15, 5.09 uA). Fix: the flops are clocked by clk & en (one and2_0 in the kit-cell
+    netlist): 0.0094 uA running and 0.0080 uA stopped. Met on the way:
+    - An edge that the gate makes as en rises with clk high comes, in the IP, while bias_ok still holds
+      the flops in reset. The logic bench's release sweep by en with bias_ok high put that edge on the
+      release itself, and the RTL counted it (672 failures at 32 and 44 MHz). The bench's model now takes
+      the gated edge as an edge, so a release on it may count it or not, as a release within 3 ns of an
+      edge already may (releases near an edge: 186 at 32 MHz, were 78).
+    - The bench drove en and bias_ok low at time 0, where rst_n's fall raced the start of the flops'
+      process; before the gate, the first clock edge reset them anyway, now none does until en rises
+      (4 unknown outputs on the RTL at the start). The bench now drives them at 1 ns. make logic-bench:
+      0 failures; the planted fault wake_seq_one_sync_stage, its patch made again on the new RTL, reads
+      5697.
+    - The gate adds to the clock's delay: clk's pin to pre reads 0.87 ns at slow_cold at the latest phase
+      (system, t_clk = 7.1n: pre falls 175.58 ns and ready rises 238.08 ns after enable, 30.21 ns from
+      bias_ok to the edge as before). make flow: setup slack 3.99 / 4.86 ns and hold slack 1.86 / 0.145
+      ns at slow / fast (4.03 / 4.86 and 1.83 / 0.14 before); OpenSTA's clock-gating checks on the gate
+      fall under the SDC's set_max_delay and hold false path from en.
