@@ -11,7 +11,7 @@ Section 2).
 Status: gm_stage, im2_injector and quad are drawn in Magic Tcl (layout/; `signoff run signoff/BLOCK.toml`
 gives DRC, LVS, extraction and each block's own row) and every row of signoff/mixer.toml simulates them
 extracted; bias_gen, if_load and the levels above are schematics. Met on the drawn blocks (the clean-clone
-CI run of 347b90f, table below): conversion gain, IIP3 at typical (+7.70 dBm), IIP3 of at least 0 dBm at
+CI run of 196864d, table below): conversion gain, IIP3 at typical (+7.70 dBm), IIP3 of at least 0 dBm at
 every corner, the wake at every corner and at the clock's latest phase, power, power-down, headroom and the
 regulator's loop. The Volterra and noise model (`python3 -m model`, model/) runs block simulations of each
 corner on the same netlists, M1's drain loaded by the quad: its IIP3 (at least +7.47 dBm) and noise figure
@@ -42,12 +42,12 @@ The datasheet is doc/datasheet.md.
                    x ─ C1 ─ y ─ R1 to vb_3;  y ─ M3a gate;  M3a drain = vdeg: R2 and Rb2 to vr2, C2 to vss
                    preset: a transmission gate (pre, pre_b) shorts R1 ─┘
  en ──┬─► bias_gen: constant-gm mirror, start-up, power-down, vr2 regulator (Mdeg gate reference) ─► vb_rf vb_lo vb_a vb_3 vr2, bias_ok
-      └─► wake_seq (clk from the bench; reset = !en | !bias_ok) ─► pre, ready
+      └─► wake_seq (clk from the bench, gated by en; reset = !en | !bias_ok) ─► pre, ready
 ```
 
 ## Results
 
-Every figure below is from one run, `bash .ci/run` on a clean clone of 347b90f with an empty HOME (its
+Every figure below is from one run, `bash .ci/run` on a clean clone of 196864d with an empty HOME (its
 `signoff run signoff/mixer.toml`), with gm_stage, im2_injector and quad **extracted** from their layouts and
 if_load, bias_gen and the sequencer's kit cells as netlists (schematic); corners tt / slow_cold / slow_hot /
 fast_cold / fast_hot. The system bench runs the sequencer's kit cells at transistor level. The crossings are
@@ -66,14 +66,14 @@ doc/design_review.rst.
 | injected vector, low / high side: size over the conventional IM3 | reported | 1.08 / 1.08 | 1.40 / 1.35 | 0.89 / 0.89 | 0.59 / 0.59 | 0.28 / 0.28 | twotone_pair |
 | IM3 slope, -15 to -25 dBm a tone | 2.8-3.2 (reported) | 2.96 low, 2.99 high | | | | | slope |
 | whole IP from power-down, conversion gain | >= 8 dB | 11.26 | 11.18 | 11.41 | 11.40 | 9.69 | system |
-| wake: IF common mode at 250 ns (mV) | <= 10 (slow_cold locked; every corner project) | 2.20 | 5.23 | 5.76 | 0.53 | 0.65 | system |
-| wake: 20 MHz tone over 200-250 ns (dB) | <= 1 | 0.025 | 0.089 | 0.069 | 0.005 | 0.003 | system |
-| wake at the latest clock phase (cm mV / tone dB; ns from bias_ok to the edge) | <= 10 / <= 1 / >= 29 | | 5.03 / 0.085 / 30.21 | 5.50 / 0.066 / 30.17 | | | system, t_clk |
+| wake: IF common mode at 250 ns (mV) | <= 10 (slow_cold locked; every corner project) | 2.18 | 5.20 | 5.72 | 0.52 | 0.66 | system |
+| wake: 20 MHz tone over 200-250 ns (dB) | <= 1 | 0.025 | 0.088 | 0.068 | 0.005 | 0.003 | system |
+| wake at the latest clock phase (cm mV / tone dB; ns from bias_ok to the edge) | <= 10 / <= 1 / >= 29 | | 5.01 / 0.085 / 30.21 | 5.49 / 0.065 / 30.16 | | | system, t_clk |
 | preset released by 250 ns | 1 | 1 | 1 | 1 | 1 | 1 | system |
 | power | <= 10 mW at tt | 9.72 | | | | | system |
 | power over the 8 mismatch samples (reported) | | 8.96 to 10.21 | | | | | conversion |
 | M1's current over the 8 mismatch samples (mA, reported) | | 1.907 to 2.252 | | | | | conversion |
-| power-down current | <= 1 uA at fast_hot | | | | | 0.0079 uA | powerdown |
+| power-down current, LO off, RF quiet: the worse of the clock stopped and running at 42 MHz | <= 1 uA at fast_hot | | | | | 0.0094 uA (stopped 0.0080) | powerdown |
 | bias start-up, mirror within 2% | <= 100 ns | 36 | 52 | 47 | 28 | 26 | startup (the later of from enable and from the supply ramp) |
 | IF pole (MHz) | >= 40 | 181 | 147 | 143 | 236 | 232 | ifpole |
 | injector low-pass (MHz) | >= 10 | 34.3 | 27.5 | 26.7 | 46.0 | 44.8 | injector |
@@ -95,24 +95,25 @@ vector 20-74 deg from where they put it, so it over-states the injection (design
 IIP3 against tone spacing (1-40 MHz) is in doc/datasheet.md (an older revision). The logic's bench
 (Icarus, RTL and kit-cell netlist at 32 and 44 MHz: 0 failures in 7,598 compared cycles, 0 unknown outputs
 after reset) and the flow (sky130hd, routed with 0 violations, 22.73 ns constrained with a 5% derate; setup
-slack 4.03 / 4.86 ns and hold slack 1.83 / 0.14 ns at slow / fast) ran in the same run.
+slack 3.99 / 4.86 ns and hold slack 1.86 / 0.145 ns at slow / fast) ran in the same run.
 
 Areas of the drawn blocks (the same CI run, each block's configuration, drawn layout): gm_stage 26,319 um2
 (the two Cdeg arrays most of it), im2_injector 5,314 um2, quad 965 um2.
 
-Run time: `bash .ci/run` on that clean clone of 347b90f with an empty HOME took 4,033 s (67 min) on 8 cores
-and 435 CPU-minutes (`time`: user), with the machine otherwise idle: 153 tests passed; SIGNOFF PASS
+Run time: `bash .ci/run` on that clean clone of 196864d with an empty HOME took 1,305 s (22 min) on 8 cores
+and 118 CPU-minutes (`time`: user), with the machine otherwise idle: 153 tests passed; SIGNOFF PASS
 gm_stage, im2_injector and quad; SIGNOFF OPEN mixer, every failure on the pending list, its three planted
-faults caught; exit 0. The spec check took 3,309 s, the faults 537 s. CI prints each bench's run count and
-summed run time (scripts/bench_times.py; from that run, seconds): twotone_pair 4,506 over 5 runs, twotone
-3,902 over 9, system 6,262 over 7, the model 4,961 over 5, conversion 3,327 over 13, startup 1,560 over 5,
-slope 752, the fault c1_decade_small 527 (its model run at fast_cold), the rest under 200 each; 26,139 in
-all. So CI still overruns its 30-minute, 200 CPU-minute aim, and on a machine of 2 cores it would not finish
-inside a 120-minute cut. The cause: the drawn blocks simulate as separate fingers (gm_stage alone has about
-150 devices), the two-tone and system benches run two copies of the IP a run at a 10-15 ps step (the pair
-at every corner, the system bench's settled reference), and the model's block runs (about 16 minutes a
-corner with the machine full) run at every corner. The cuts made and shown equal are design notes 37 and
-39 (signoff/pending ci_time).
+faults caught (and quad's one); exit 0. The spec check took 919 s, the faults 294 s. CI prints each bench's
+run count and summed run time (scripts/bench_times.py; from that run, seconds): system 1,800 over 7 runs,
+the model 1,465 over 5, twotone_pair 1,092 over 5, twotone 971 over 9, conversion 707 over 13, startup 384
+over 5, slope 189, the fault c1_decade_small 291 (its model run at fast_cold), the rest under 100 each;
+7,036 in all. That is inside CI's 30-minute, 200 CPU-minute aim, where the clean-clone run of 347b90f took
+67 min and 435 CPU-minutes with the same benches (twotone, its deck unchanged, 3,902 s over 9 runs there):
+the two machines ran the same decks three to four times apart in speed, so the aim is not yet held with a
+margin on every machine (signoff/pending ci_time). The cost lies in the drawn blocks simulated as separate
+fingers (gm_stage alone has about 150 devices), the two-tone and system benches' two copies of the IP a run
+at a 10-15 ps step (the pair at every corner, the system bench's settled reference), and the model's block
+runs at every corner. The cuts made and shown equal are design notes 37 and 39.
 
 ## Set up and run
 
@@ -142,7 +143,7 @@ and prints `signoff/pending` and each bench's run time.
 | lop, lon | in | quad gates, DC-biased inside; the bench AC-couples (2 pF) |
 | ifp, ifn | out | IF, resistive load to vdd; DC-coupled to the next stage |
 | en | in | 1 = on. Drives bias_gen directly (power-down needs no clock) and resets wake_seq while low |
-| clk | in | a window of 32 to 42 MHz (32 MHz in every bench), needed from enable until ready. Its minimum is the wake: pre falls at most 50 + 4T after enable at the latest phase (bias_ok at most 50 ns, a period of phase, two synchroniser edges, N_PRE = 2), within the 175 ns budget only for T <= 31.25 ns. Its maximum is the preset: it lasts at least 3T after bias_ok less the first flop's removal time (a release just after an edge, inside dfrtp_1's removal window, may let that edge count: up to 2.72 ns in the kit's Liberty at ss, -40 C, 1.60 V with 2.5 ns edges), which must cover 5 Rb1 C1 = 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF, a bare-device .op and .ac), so 3T >= 70.7 ns, T >= 23.6 ns; 42 MHz (23.8 ns) leaves 0.7 ns. At 44 MHz, 3T = 68.2 ns leaves no room for the removal time (found by the logic bench's review of the sequencer's timing). The 42 MHz end is worked out, not simulated; the wake rows run at 32 MHz at the latest phase at slow_cold and slow_hot, and the logic bench (Icarus) at 32 and 44 MHz |
+| clk | in | a window of 32 to 42 MHz (32 MHz in every bench but powerdown's 42 MHz), needed from enable until ready; in power-down it may run or stop (wake_seq gates it with en). Its minimum is the wake: pre falls at most 50 + 4T after enable at the latest phase (bias_ok at most 50 ns, a period of phase, two synchroniser edges, N_PRE = 2), within the 175 ns budget only for T <= 31.25 ns. Its maximum is the preset: it lasts at least 3T after bias_ok less the first flop's removal time (a release just after an edge, inside dfrtp_1's removal window, may let that edge count: up to 2.72 ns in the kit's Liberty at ss, -40 C, 1.60 V with 2.5 ns edges), which must cover 5 Rb1 C1 = 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF, a bare-device .op and .ac), so 3T >= 70.7 ns, T >= 23.6 ns; 42 MHz (23.8 ns) leaves 0.7 ns. At 44 MHz, 3T = 68.2 ns leaves no room for the removal time (found by the logic bench's review of the sequencer's timing). The 42 MHz end is worked out, not simulated; the wake rows run at 32 MHz at the latest phase at slow_cold and slow_hot, and the logic bench (Icarus) at 32 and 44 MHz |
 | ready | out | 1 once the coupling network is released and settled |
 
 ## Files

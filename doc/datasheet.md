@@ -1,7 +1,7 @@
 # pec-im2-mixer: datasheet
 
 2.4 GHz double-balanced active downconversion mixer with IM2-injection IIP3 enhancement, SKY130 (sky130A).
-This sheet was brought up to date on 2026-12-24 and describes the revision of commit 111fef5 (the quad's
+This sheet was brought up to date on 2026-12-24 (its power-down, clock and logic rows on 2026-12-25) and describes the revision of commit 111fef5 (the quad's
 switches W = 84 um, 16 x 5.25 um fingers). Every figure names the run that made it; most come from one
 run, the **signoff run of 111fef5, drawn blocks extracted**, and **Sources and runs** at the end lists
 every run. Nothing was simulated to write this sheet. Every figure was copied, or worked out by
@@ -17,7 +17,11 @@ sign-off run of a later revision, the clean-clone CI run of 347b90f (the benches
 notes 37 and 39 in), is the README's results table: IIP3 +7.70 dBm at tt (the IP alone), +1.41 to +8.75
 dBm over the corners beside the conventional copy (+3.27 to +7.52), gain of injection -1.86 to +2.68 dB,
 mismatch samples +3.68 to +8.17 dBm, power 9.72 mW, the wake's common mode at most 5.76 mV, the model's
-IIP3 +7.47 to +14.05 dBm and NF 9.8-12.8 dB.
+IIP3 +7.47 to +14.05 dBm and NF 9.8-12.8 dB. Since then the sequencer's flops are clocked by clk gated
+with en (design note 40). The clean-clone CI run of 196864d, which has that gate, reads the same figures
+from every bench but those that simulate the sequencer (system, startup, powerdown) and the flow; the wake's
+common mode is then at most 5.72 mV. This sheet takes from that run its power-down current, the clock-to-pre
+delay and the flow's slack, each named where it stands.
 
 ## Description
 
@@ -43,7 +47,8 @@ Every figure in this list is from the signoff run of 111fef5, drawn blocks extra
 - Conversion gain 9.6-11.3 dB over the five sign-off corners, gate to IF, voltage (transistors).
 - IIP3 +6.25 dBm at typical and at least +0.55 dBm at every corner on transistors; the model reads +0.02 to +9.32 dBm.
 - DSB noise figure estimate 9.8-12.8 dB, averaged over a 1-20 MHz IF, from .noise at both switch states.
-- 9.34 mW at typical from one 1.62-1.98 V supply; 7.6 nA in power-down at fast, 85 C (LO off, clock stopped).
+- 9.34 mW at typical from one 1.62-1.98 V supply; 9.4 nA in power-down at fast, 85 C (LO off, RF quiet, the
+  clock stopped or running at 42 MHz; CI run of 196864d).
 - Awake 250 ns after enable at every corner: IF common mode within 4.1 mV of final, and the IF tone within 0.06 dB.
 - IF pole at 143 MHz or higher, and injector low-pass at 26.9 MHz or higher, at every corner.
 - One enable pin. Power-down needs no clock. The clock (32-42 MHz) is needed only from enable until ready.
@@ -63,7 +68,7 @@ Every figure in this list is from the signoff run of 111fef5, drawn blocks extra
                    x ─ C1 ─ y ─ R1 to vb_3;  y ─ M3a gate;  M3a drain = vdeg: R2 and Rb2 to vr2, C2 to vss
                    preset: a transmission gate (pre, pre_b) shorts R1 ─┘
  en ──┬─► bias_gen: constant-gm mirror, start-up, power-down, vr2 regulator (Mdeg gate reference) ─► vb_rf vb_lo vb_a vb_3 vr2, bias_ok
-      └─► wake_seq (clk; reset = !en | !bias_ok) ─► pre, ready
+      └─► wake_seq (clk gated by en; reset = !en | !bias_ok) ─► pre, ready
 ```
 
 The IP is the subcircuit `im2_mixer rfp rfn lop lon ifp ifn en clk ready vdd vss`. It holds im2_core,
@@ -81,7 +86,7 @@ document "Blocks, ports and operating points" give the device sizes.
 | lop, lon | analog in | DC 1.06-1.33 V, set inside (vb_lo through RLO, 4.9 kohm) | LO, differential, to the quad's gates. AC-couple it (2 pF in every bench). It is driven at 3 dBm available, about 0.45 V peak a side. |
 | ifp, ifn | analog out | DC 1.03-1.60 V: RL, about 242 ohm at tt, to vdd | IF output, differential, DC-coupled. Every figure here is with 0.5 pF a side and no DC load. |
 | en | digital in | CMOS, 0 / vdd | 1 = on. It drives bias_gen directly, so power-down needs no clock. While it is low it resets wake_seq asynchronously (pre = 1, ready = 0). |
-| clk | digital in | CMOS, 0 / vdd; **32 to 42 MHz**, edges at or under 2.5 ns | The sequencer's clock, needed from enable until ready. It may stop once ready is high and in power-down. See **Clock window**. |
+| clk | digital in | CMOS, 0 / vdd; **32 to 42 MHz**, edges at or under 2.5 ns | The sequencer's clock, needed from enable until ready. It may stop once ready is high. In power-down it may run or stop: wake_seq gates it with en, so no flop sees it. See **Clock window**. |
 | ready | digital out | CMOS, 0 / vdd (kit cell) | 1 once the coupling network has been released and has settled. It is 0 while en or bias_ok is low. |
 
 The DC levels come from the model bench's operating-point run in the signoff run of 111fef5 (op.txt, written by that revision's operating-point deck, since replaced by the headroom bench's own run; of
@@ -158,8 +163,9 @@ them. Every figure on this sheet assumes them.
 - **IF.** The next stage is 0.5 pF a side with no DC path. A heavier load lowers the IF pole. A DC load
   moves the IF common mode, and with it the quad's headroom.
 - **en and clk.** They come through 50 ohm with 200 ps edges in the benches.
-- **Power-down.** Set en = 0. The clock may stop. The power-down row is measured with the LO off, the
-  RF quiet and the clock stopped. Power-down with the LO or the clock running has not been run.
+- **Power-down.** Set en = 0. The clock may run or stop. The power-down row is measured with the LO off
+  and the RF quiet, once with the clock stopped and once with it running at 42 MHz, each current averaged
+  over whole clock periods; the row holds the worse. Power-down with the LO running has not been run.
 
 ## Wake sequence
 
@@ -168,10 +174,10 @@ T is the clock period, and edge 1 is the first rising clk edge after the reset r
 
 | step | when | what |
 |---|---|---|
-| en rises | t = 0 | bias_gen starts: constant-gm core, start-up, regulator. wake_seq is held in reset (pre = 1 shorts R1, ready = 0). |
+| en rises | t = 0 | bias_gen starts: constant-gm core, start-up, regulator. wake_seq is held in reset (pre = 1 shorts R1, ready = 0); its flops see clk from now on. |
 | bias_ok rises | at most 50 ns (budget). From enable it reads 11.4 ns (fast_cold) to 28.3 ns (slow_hot), 25.9 ns at slow_cold (system bench, bias_ok_ns in its logs, signoff run of 111fef5). | Releases wake_seq's asynchronous reset. The bias currents are within 2% by 51-69 ns. |
 | synchroniser releases | edge 2 | |
-| pre falls | edge 2 + N_PRE = edge 4: at most 50 + 4T after enable, 175 ns at 32 MHz at the latest phase (plus about 0.55 ns from the clock edge to pre at the slow corners). Measured 110.3-141.9 ns over the corners at the bench's clock phase, and 150.4 ns (slow_cold) and 152.8 ns (slow_hot) at the latest phase (system bench logs, signoff run of 111fef5). | Releases R1 and with it the injection. The preset has lasted at least 3T after bias_ok. |
+| pre falls | edge 2 + N_PRE = edge 4: at most 50 + 4T after enable, 175 ns at 32 MHz at the latest phase (plus the delay from clk's pin to pre, through the clock gate and a flop: 0.87 ns at slow_cold and 0.80 ns at slow_hot at the latest phase, system bench logs, CI run of 196864d). Measured 110.3-141.9 ns over the corners at the bench's clock phase, and 150.4 ns (slow_cold) and 152.8 ns (slow_hot) at the latest phase (system bench logs, signoff run of 111fef5). | Releases R1 and with it the injection. The preset has lasted at least 3T after bias_ok. |
 | ready rises | edge 2 + N_PRE + N_RDY = edge 6: at most 50 + 6T, 237.5 ns at 32 MHz. Measured 172.8-204.4 ns, and 212.9 / 215.3 ns at the latest phase (the same logs). | This leaves the IF at least 2T (62.5 ns at 32 MHz) after the release to settle. |
 | awake | 250 ns after en | IF common mode within 10 mV of final, and a 20 MHz tone within 1 dB over 200-250 ns (the rows below) |
 | en falls, or bias_ok falls | at any time | Asynchronous reset: pre = 1, ready = 0. With en low, bias_gen parks every bias output and the IP draws leakage only. |
@@ -218,7 +224,7 @@ Sources:
 | NF estimate, LO phase averaged (dB) | the quad's noise over eight LO phases | reported | 13.08 | 11.86 | 14.48 | 11.00 | 15.58 | M |
 | conversion gain, model (dB) | 20 MHz IF | reported | 12.10 | 11.93 | 12.27 | 12.17 | 10.89 | M: 0.9-1.3 dB above X's conversion bench |
 | power (mW) | after wake, LO and RF on | <= 10 at tt | 9.34 | 6.02 | 7.87 | 10.91 | 14.37 | X, system. Only tt has a limit; the other corners are from the bench's logs (power_mw). |
-| power-down current (uA) | en = 0, LO off, RF quiet, clock stopped | <= 1 at fast_hot | | | | | 0.0076 | X, powerdown (kit cells at transistor level) |
+| power-down current (uA) | en = 0, LO off, RF quiet; the worse of the clock stopped and running at 42 MHz | <= 1 at fast_hot | | | | | 0.0094 | X, powerdown (kit cells at transistor level), CI run of 196864d: 0.0080 stopped, 0.0094 running |
 | wake: IF common mode at 250 ns (mV) | from enable, sequencer acting, 32 MHz | <= 10 (slow_cold locked; every corner project) | 1.03 | 3.40 | 4.08 | 0.27 | 0.36 | X, system |
 | wake: 20 MHz tone over 200-250 ns (dB) | as above | <= 1 | 0.012 | 0.056 | 0.048 | 0.003 | 0.002 | X, system |
 | wake at the latest clock phase (mV / dB) | 30.2 ns from bias_ok to the next edge | <= 10 / <= 1 | | 2.86 / 0.047 | 3.40 / 0.040 | | | X, system with t_clk set |
@@ -316,7 +322,7 @@ How to read these terms:
 
 ### Logic and flow
 
-All from the signoff run of 111fef5 (the logic and flow benches of signoff/mixer.toml).
+The logic and flow benches of signoff/mixer.toml in the clean-clone CI run of 196864d (with the clock gate).
 
 | figure | limit | value | source |
 |---|---|---|---|
@@ -326,19 +332,18 @@ All from the signoff run of 111fef5 (the logic and flow benches of signoff/mixer
 | flow: DRC and routing violations | 0 | 0 | flow/run_flow.sh, the kit's stock OpenROAD flow (sky130hd) |
 | flow: constrained period (ns) | <= 31.25 | 22.73 (44 MHz) | the same |
 | flow: on-chip variation derate (%) | >= 5 | 5 | the same |
-| setup slack, slow / fast (ns) | >= 0 | 4.03 / 4.86 | the same: ss_n40C_1v28 / ff_n40C_1v95 Liberty |
-| hold slack, slow / fast (ns) | >= 0 | 1.83 / 0.14 | the same |
+| setup slack, slow / fast (ns) | >= 0 | 3.99 / 4.86 | the same: ss_n40C_1v28 / ff_n40C_1v95 Liberty |
+| hold slack, slow / fast (ns) | >= 0 | 1.86 / 0.145 | the same |
 
-Planted faults, each a patch applied to a copy of the project by the same run's fault stage:
+Planted faults, each a patch applied to a copy of the project by the fault stage of the same CI run of
+196864d; each failed the row it aims at:
 
-- wake_seq_one_sync_stage (one synchroniser stage removed) fails the logic bench: 6184 failed
-  comparisons against at most 0 (its log in the run of 111fef5).
-- rb2_replica_to_vdd (bias_gen's Rb2 replica to vdd, which must fail powerdown_current) did not apply
-  in the run of 111fef5: its patch was written for bias_gen's label-only schematic, redrawn with wires
-  since. The patch was made again (design note 28); on a copy, powerdown then reads 113.5 uA at fast_hot
-  against 1 uA. The whole fault stage runs again in CI.
-- c1_decade_small (C1 a decade small in im2_injector's layout script and schematic, which must fail
-  model_injection_phase): fast_cold read -53.9 deg against +-45 in that run's fault stage.
+- wake_seq_one_sync_stage (one synchroniser stage removed) fails the logic bench: 5697 failed
+  comparisons against at most 0.
+- rb2_replica_to_vdd (bias_gen's Rb2 replica to vdd) fails powerdown_current: 113.5 uA at fast_hot
+  against 1 uA.
+- c1_decade_small (C1 a decade small in im2_injector's layout script and schematic) fails
+  model_injection_phase: -52.9 deg at fast_cold against +-45.
 
 ### Area
 
@@ -391,7 +396,7 @@ Met with thin margins (signoff run of 111fef5 unless named):
   spacing**). The quad's floor sets it.
 - Quad switch on-resistance: 28.1 ohm against 30 (Q). It is what keeps the switches from narrowing
   further.
-- Hold slack at the kit's fast corner: 0.14 ns.
+- Hold slack at the kit's fast corner: 0.145 ns (CI run of 196864d).
 - The preset against 5 Rb1 C1 at 42 MHz: 0.8 ns over 68 ns with 2.5 ns clock edges (arithmetic from the
   kit's Liberty; see **Clock window**).
 
@@ -403,7 +408,8 @@ Other open design-review findings:
 
 | run | what it gave |
 |---|---|
-| `signoff run signoff/mixer.toml` on commit 111fef5, drawn blocks extracted (the signoff run of 111fef5): build/signoff/mixer/spec/values.csv and table.md; the model bench's build/signoff/mixer/spec/model/<corner>/command.log and op.txt (that revision's operating-point deck); the system bench's logs; the faults' patch and run logs. The README, section "Results", quotes the same run. | every X and M figure, the latest-phase wake rows, IIP3 against spacing, the DC levels of the pins, the logic and flow rows, the planted faults' state |
+| `signoff run signoff/mixer.toml` on commit 111fef5, drawn blocks extracted (the signoff run of 111fef5): build/signoff/mixer/spec/values.csv and table.md; the model bench's build/signoff/mixer/spec/model/<corner>/command.log and op.txt (that revision's operating-point deck); the system bench's logs; the faults' patch and run logs. | every X and M figure not named otherwise, the latest-phase wake rows, IIP3 against spacing, the DC levels of the pins |
+| `bash .ci/run` on a clean clone of 196864d with an empty HOME (its `signoff run signoff/mixer.toml`, drawn blocks extracted): build/signoff/mixer/spec/values.csv, the system bench's logs, the faults' run logs. The README, section "Results", quotes this run. | the power-down current, the clock-to-pre delay at the latest phase, the logic and flow rows, the planted faults' state |
 | `signoff run signoff/quad.toml` on a copy with W = 84 um (design notes, note 27) | the quad's on-resistance (28.1 ohm worst) and its area |
 | each other drawn block's own signoff run (README, section "Results") | the areas of gm_stage and im2_injector |
 | `make crossings` on commit d557416, quad W = 96 um (the document "Crossings") | the regulator at ss, 1.62 V, 85 C, resistors low; not run again since |
