@@ -67,12 +67,13 @@ xrdy2  ready2 0 0 vdd_u vdd_u ready_b2 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 * run 0: the clock stopped; run 1: running at 42 MHz. Each run's figures are kept in variables (a run's
-* vectors stay in its own plot); the window is six whole periods from 100 ns.
+* vectors stay in its own plot); the window is six whole periods from 100 ns, the period read from vclk.
 foreach on 0 1
   alterparam clk_on = $on
   reset
-  tran 0.5n 243n
-  let t_end = 100e-9 + 6/42e6
+  let t_end = 100e-9 + 6*@vclk[pulse][6]
+  let t_stop = t_end + 1e-9
+  tran 0.5n $&t_stop
   meas tran i_all avg i(vdd) from=100n to=$&t_end
   meas tran i_load avg i(vdd_load) from=100n to=$&t_end
   meas tran i_inj avg i(vdd_inj) from=100n to=$&t_end

@@ -48,7 +48,7 @@ Every figure in this list is from the signoff run of 111fef5, drawn blocks extra
 - IIP3 +6.25 dBm at typical and at least +0.55 dBm at every corner on transistors; the model reads +0.02 to +9.32 dBm.
 - DSB noise figure estimate 9.8-12.8 dB, averaged over a 1-20 MHz IF, from .noise at both switch states.
 - 9.34 mW at typical from one 1.62-1.98 V supply; 9.4 nA in power-down at fast, 85 C (LO off, RF quiet, the
-  clock stopped or running at 42 MHz; CI run of 196864d).
+  clock stopped or running at 42 MHz; transistors, drawn blocks extracted, CI run of 196864d).
 - Awake 250 ns after enable at every corner: IF common mode within 4.1 mV of final, and the IF tone within 0.06 dB.
 - IF pole at 143 MHz or higher, and injector low-pass at 26.9 MHz or higher, at every corner.
 - One enable pin. Power-down needs no clock. The clock (32-42 MHz) is needed only from enable until ready.
@@ -177,7 +177,7 @@ T is the clock period, and edge 1 is the first rising clk edge after the reset r
 | en rises | t = 0 | bias_gen starts: constant-gm core, start-up, regulator. wake_seq is held in reset (pre = 1 shorts R1, ready = 0); its flops see clk from now on. |
 | bias_ok rises | at most 50 ns (budget). From enable it reads 11.4 ns (fast_cold) to 28.3 ns (slow_hot), 25.9 ns at slow_cold (system bench, bias_ok_ns in its logs, signoff run of 111fef5). | Releases wake_seq's asynchronous reset. The bias currents are within 2% by 51-69 ns. |
 | synchroniser releases | edge 2 | |
-| pre falls | edge 2 + N_PRE = edge 4: at most 50 + 4T after enable, 175 ns at 32 MHz at the latest phase (plus the delay from clk's pin to pre, through the clock gate and a flop: 0.87 ns at slow_cold and 0.80 ns at slow_hot at the latest phase, system bench logs, CI run of 196864d). Measured 110.3-141.9 ns over the corners at the bench's clock phase, and 150.4 ns (slow_cold) and 152.8 ns (slow_hot) at the latest phase (system bench logs, signoff run of 111fef5). | Releases R1 and with it the injection. The preset has lasted at least 3T after bias_ok. |
+| pre falls | edge 2 + N_PRE = edge 4: at most 50 + 4T after enable, 175 ns at 32 MHz at the latest phase (plus the delay from clk's pin to pre, through the clock gate and a flop: 0.87 ns at slow_cold and 0.80 ns at slow_hot at the latest phase, transistors with the drawn blocks extracted, system bench logs, CI run of 196864d). Measured 110.3-141.9 ns over the corners at the bench's clock phase, and 150.4 ns (slow_cold) and 152.8 ns (slow_hot) at the latest phase (system bench logs, signoff run of 111fef5). | Releases R1 and with it the injection. The preset has lasted at least 3T after bias_ok. |
 | ready rises | edge 2 + N_PRE + N_RDY = edge 6: at most 50 + 6T, 237.5 ns at 32 MHz. Measured 172.8-204.4 ns, and 212.9 / 215.3 ns at the latest phase (the same logs). | This leaves the IF at least 2T (62.5 ns at 32 MHz) after the release to settle. |
 | awake | 250 ns after en | IF common mode within 10 mV of final, and a 20 MHz tone within 1 dB over 200-250 ns (the rows below) |
 | en falls, or bias_ok falls | at any time | Asynchronous reset: pre = 1, ready = 0. With en low, bias_gen parks every bias output and the IP draws leakage only. |
