@@ -7,6 +7,7 @@
 #   make crossings          the crossing corners, outside CI (doc/crossings.md)
 #   make knobs              the knob study (outside CI): each knob's effect on the injected vector and cost
 #   make mismatch-pair      the gain of injection in each mismatch sample (outside CI, about 2 CPU-hours)
+#   make reenable-corners   the system bench's re-enable at tt and the fast corners (outside CI; doc/datasheet.md)
 #   make flow               wake_seq through the kit's stock OpenROAD flow (sky130hd), timed at slow and fast
 # Needs PDK_ROOT (the kit, sky130A), xschem, ngspice, iverilog, yosys, python3 with numpy and pytest.
 
@@ -23,7 +24,7 @@ VENV       := build/venv
 # recipe, so python3 in the tests, the sign-off's post scripts and its command benches is that one
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all build venv netlists layouts test sim signoff crossings knobs mismatch-pair flow logic-bench clean
+.PHONY: all build venv netlists layouts test sim signoff crossings knobs mismatch-pair reenable-corners flow logic-bench clean
 all: build
 
 include scripts/logic.mk
@@ -58,6 +59,13 @@ test: build venv
 # CI: the sign-off's mismatch runs are the IP alone, design note 37); about 2 CPU-hours
 mismatch-pair: build
 	signoff sim signoff/mixer.toml twotone_pair --corner tt --samples 8
+
+# the system bench with its re-enable deck where CI leaves it out (tt, fast_cold, fast_hot; CI runs it at
+# slow_cold and slow_hot): three runs of about 20 CPU-minutes each; the results, failures too, go into the
+# datasheet's wake section
+reenable-corners: build
+	set -o pipefail; signoff sim signoff/mixer.toml system --corner tt,fast_cold,fast_hot --at reenable=1 2>&1 \
+	    | tee build/reenable_corners.txt
 
 sim: build
 	signoff sim signoff/mixer.toml $(BENCH) --corner $(CORNER)

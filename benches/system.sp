@@ -1,13 +1,13 @@
-system: the whole pec-im2-mixer from power-down: enable, sequencer, bias start, preset release, conversion
+System, the wake: the whole pec-im2-mixer from a settled power-down: enable, sequencer, bias start, preset release, conversion
+* One of the system bench's two decks; im2mix/system.py runs it at every corner, and benches/reenable.sp
+* (the re-enable after a short power-down) beside it, and reports the worse of the two.
 * The IP is im2_mixer, as shipped, its sequencer included: wake_seq's synthesised kit cells at
-* transistor level (build/spice/wake_seq.spice, made by `make logic`; signoff supplies the kit cells it
-* uses), so no bridge or behavioural model sits between the IP's blocks (design review D8).
+* transistor level (build/spice/wake_seq.spice, made by `make logic`; the runner includes the kit's cells),
+* so no bridge or behavioural model sits between the IP's blocks (design review D8).
 * Stimulus: the transient starts at the power-down operating point (en = 0); en rises at 20 ns through
-* 50 ohm with a 200 ps edge; the 32 MHz clock runs through 50 ohm with 200 ps edges; one RF tone at
-* 2.420 GHz (-30 dBm available) and the LO (3 dBm available) run from t = 0 through the bench's RF match (benches/rf_match.spice).
-* Settled reference (a second copy of im2_core in the same run): enabled and with pre low from its
-* operating point, with the same LO and RF on its own sources; it gives the final IF common mode and the
-* settled 20 MHz amplitude, and its drift between two windows shows it is steady.
+* 50 ohm with a 200 ps edge; the 32 MHz clock runs through 50 ohm with 200 ps edges; the RF tone and the
+* LO of benches/wake_ref.spice run from t = 0 through the bench's RF match (benches/rf_match.spice).
+* Settled reference: xref of benches/wake_ref.spice; its drift between two windows shows it is steady.
 * Figures, with t_en the enable edge:
 *   cg_db          20 MHz IF over 2.42 GHz gate amplitude (both differential) in [t_en+200, t_en+250] ns
 *   tone_error_db  |that IF amplitude / the reference's| in dB, the same window
@@ -21,10 +21,8 @@ system: the whole pec-im2-mixer from power-down: enable, sequencer, bias start, 
 .include $ROOT/spice/im2_core.spice
 .include $ROOT/build/spice/wake_seq.spice
 .include $ROOT/spice/im2_mixer.spice
+.include $ROOT/benches/wake_ref.spice
 
-.param pin_dbm=-30
-.param vrf={2*sqrt(2*50*1e-3*pow(10,pin_dbm/10))}
-.param vlo=0.894
 .param t_en=20n
 * first clock edge; the clock-phase rows set it over a period (design review E5)
 .param t_clk=5n
@@ -34,11 +32,6 @@ ven en_s 0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})
 ren en_s en 50
 vclk clk_s 0 pulse(0 {vdd} {t_clk} 200p 200p 15.425n 31.25n)
 rclk clk_s clk 50
-
-vrfp rfs_p 0 dc 0 sin(0 {vrf/2} 2.42e9)
-vrfn rfs_n 0 dc 0 sin(0 {-vrf/2} 2.42e9)
-vlop los_p 0 dc 0 sin(0 {vlo/2} 2.4e9)
-vlon los_n 0 dc 0 sin(0 {-vlo/2} 2.4e9)
 
 * ---- the IP ----
 rrfp rfs_p rfa_p 25
@@ -53,28 +46,11 @@ cifn ifn 0 0.5p
 xdut rfp rfn lop lon ifp ifn en clk ready vdd 0 im2_mixer
 cready ready 0 20f
 
-* ---- settled reference: enabled, pre low, from its operating point ----
-vddr vddr 0 {vdd}
-venr enr_s 0 {vdd}
-renr enr_s enr 50
-vprer prer_s 0 0
-rprer prer_s prer 50
-rrfpr rfs_p rfa_pr 25
-rrfnr rfs_n rfa_nr 25
-xmatchr rfa_pr rfa_nr rfpr rfnr rf_match
-rlopr los_p loa_pr 25
-rlonr los_n loa_nr 25
-clopr loa_pr lopr 2p
-clonr loa_nr lonr 2p
-cifpr ifpr 0 0.5p
-cifnr ifnr 0 0.5p
-xref rfpr rfnr lopr lonr ifpr ifnr enr prer bias_okr vddr 0 im2_core
-
 * Trapezoidal integration, step at most 8 ps: cm_error_mv, tone_error_db and ok_to_edge_ns equal to gear at
 * 5 ps within 0.001 mV, 0.0001 dB and 0.001 ns at tt, slow_cold (t_clk = 7.1n),
 * slow_hot (8.0n), fast_hot and fast_cold, in about 17 minutes a run against 26 with the machine full;
 * trapezoidal at 10 ps stopped at tt with "timestep too small" on the reference's preset source (design
-* note 37).
+* note 37; that source now drives pre straight, benches/wake_ref.spice).
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
