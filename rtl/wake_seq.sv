@@ -5,7 +5,10 @@
 //
 // Reset: asynchronous, active while en or bias_ok is low (pre = 1, ready = 0). bias_ok comes from the
 // bias generator's start-up circuit, so a supply ramp with en high also starts the sequence from reset
-// (design review, finding R8). Release of the reset is synchronised to clk by the first two stages of
+// (design review, finding R8). The bias generator pulls bias_ok low with its power-down, about 2 ns
+// after en falls (1.9 ns at slow_cold, transistors), and raises it only once its core runs again: so
+// every enable, after a power-down of any length, waits for a fresh bias_ok, and the preset lasts at
+// least (1 + N_PRE) T after it. Release of the reset is synchronised to clk by the first two stages of
 // a thermometer shift register; every stage is reset, and both outputs come from a single flop each,
 // so neither can glitch. When the reset releases, only stage 0 has D = 1, so only it can see the release
 // inside its recovery window; stage 1 gives it a period to resolve. Either way the count moves by at
@@ -14,10 +17,11 @@
 // Clock: the flops are clocked by clk gated with en (clk_g = clk & en), so a clock that keeps running in
 // power-down reaches no flop: a dfrtp_1's own clock inverters switch at every edge even while it is held
 // in reset (without the gate, microamps at 42 MHz against the power-down row's 1 uA). As en
-// rises with clk high, the gate makes a rising edge; in the IP, bias_ok comes from the bias generator
-// that en starts, so it is still low then and that edge comes while every flop is held in reset.
-// Where en itself releases the reset (bias_ok already high), the edge falls at the release and may count
-// or not, as with a release inside a flop's recovery window. A fall of en never makes a rising edge.
+// rises with clk high, the gate makes a rising edge; in the IP bias_ok is low then (it falls with en, as
+// above), so that edge comes while every flop is held in reset. Where en itself releases the reset
+// (bias_ok already high: in the IP only after en pulses low for less than bias_ok's fall), the edge falls
+// at the release and may count or not, as with a release inside a flop's recovery window. A fall of en
+// never makes a rising edge.
 //
 // Timing, in edges of clk after the reset releases (edge 1 is the first rising edge after release):
 //   edge 2             the two-flop synchroniser releases (wake_q[1] = 1)

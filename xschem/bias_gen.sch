@@ -8,7 +8,7 @@ T {bias_gen: constant-gm bias of pec-im2-mixer, with start-up, bias_ok, power-do
 T {Supply 1.62-1.98 V, -20..85 C. Current in the first cut, before the regulator and the eight-copy core (a DC deck since deleted, schematic): 280 uA at tt, 191 uA at slow_cold, 418 uA at fast_hot, not counting the injector's R2 and M3a fed through vr2; no bench of this revision prints bias_gen's own current. Power-down of the whole IP (en = 0): the powerdown bench at fast_hot, 7.9 nA (signoff run of 8a2ced4).} 0 -1510 0 0 0.25 0.25 {}
 T {Core: MP1/MP2 over MN1/MN2 (K = 4) with Rs: gm(MN1) = 1/Rs; Rs is res_high_po of RL's width, so gm RL holds over process and temperature. No feedback amplifier: the loop is the two-branch current loop, gain below 1 at the operating point.} 0 -1475 0 0 0.25 0.25 {}
 T {Start-up: st is pulled up weakly (MS4) and pulled down by MS3 once vbn is up; while st is high and en is high, MS1/MS2 pull vbp down. The zero-current state has st high, so it cannot hold. bias_ok: okr, pulled up by one mirror finger against a weak pull-down, so it is 0 at any supply until current flows (st alone read low at 0.6 V on a ramp at fast_hot: nothing pulls it up there); COK holds okr against the coupling of a supply ramp while the supply is too low for anything to conduct.} 0 -1440 0 0 0.25 0.25 {}
-T {Power-down: enb parks vbn, every output and the replica stack nodes at vss; enbuf parks vbp at vdd; vr2 opens (MPKO holds the pass device MPASS's gate o1 at vdd) and sits at vss through the R2 replica; st at vdd, okr and bias_ok at 0. No resistor then joins two nodes at different potentials.} 0 -1405 0 0 0.25 0.25 {}
+T {Power-down: enb parks vbn, every output and the replica stack nodes at vss; enbuf parks vbp at vdd; vr2 opens (MPKO holds the pass device MPASS's gate o1 at vdd) and sits at vss through the R2 replica; st at vdd, okr and bias_ok at 0 (okr pulled down by MOKD as en falls, not left to the weak pull-down). No resistor then joins two nodes at different potentials.} 0 -1405 0 0 0.25 0.25 {}
 T {This revision over the five corners (signoff run of 8a2ced4; ifpole and bias_loop benches, in the IP): vb_lo 1.061 V (fast_hot) to 1.333 V (slow_cold), 1.198 V at tt; vdeg 1.092 (slow_cold) to 1.208 V (fast_hot), 1.124 V at tt, within 0.3-3.8 mV of vb_ref. Operating point at tt in the first cut (1.8 V, 27 C, the first cut's own DC deck, since deleted; stale since the regulator was added): vbp 0.682 V, vbn 0.762 V, ns 0.084 V, st 0.046 V, vb_rf 0.879 V, rf_s 0.066 V, dg_m 0.032 V, vb_lo 1.410 V, cs_lo 0.620 V, vb_a 0.872 V, vb_3 0.867 V, vb_deg 1.215 V, vr2 1.759 V, bias_ok 1.8 V.} 0 -1370 0 0 0.25 0.25 {}
 T {Branch currents at tt in the first cut (stale since: MPRF now feeds about 225 uA, M3a about 64 uA; doc/blocks.md gives this revision): core 15.9 uA each side; MPRF 86.3 uA (M1 replica: M1 gets 1.23 mA); MPLO 44.2 uA; MPA 62.8 uA (M1a 70 uA); MP3 23.6 uA (M3a 111 uA); R2 replica and MR3D 27.9 uA; start-up pull-up 1.4 uA; run detector 1.8 uA (okr 1.78 V).} 0 -1335 0 0 0.25 0.25 {}
 T {Matching (layout intent): MP1/MP2 and all mirror copies one common-centroid array of 4 um x 0.5 um fingers; MN1/MN2 common centroid; each replica beside its own PMOS copy; the replicas keep the main devices' L and finger width (M1 5 um, Mdeg 4 um, quad 5 um, M1a 2 um, M3a 1 um).} 0 -1300 0 0 0.25 0.25 {}
@@ -87,7 +87,10 @@ T {R2 replica: two series pairs of R2 segments in parallel, = R2} 14965 -725 0 1
 T {Rb2 replica: the injector returns R2 and Rb2 both to vr2, so the replica is R2 || Rb2} 15390 -665 0 0 0.2 0.2 {}
 T {M3a replica 1:1 at V_DS = vdeg: vb_deg = vr2 - I3a R2} 15490 -425 0 0 0.2 0.2 {}
 T {POWER-DOWN: outputs parked (vb_lo and vb_3 at vdd by MU2 and MU4, the others at vss)} 15950 -1030 0 0 0.3 0.3 {}
-T {park vb_rf at vss} 16100 -425 0 0 0.2 0.2 {}
+T {park vb_rf at vss; W=2: at rest in
+about 10 ns, so a re-enable
+restarts the replica from rest
+(design note 41)} 16030 -600 0 0 0.2 0.2 {}
 T {park vb_a} 16400 -425 0 0 0.2 0.2 {}
 T {park vb_deg} 16700 -425 0 0 0.2 0.2 {}
 T {park vb_lo at vdd (pfet L=0.25 for low leakage): the node then only falls at enable, through its diode} 16100 -885 0 0 0.2 0.2 {}
@@ -127,6 +130,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 4150 -260 0 0 {name=MOKN4 W=0.42 L=8 nf=1 mult=1 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4260 -670 0 0 {name=COK model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 5200 -860 0 0 {name=MO1P W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -680 0 0 {name=MO1N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4780 -620 0 0 {name=MOKD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4760 -620 0 0 {name=l200 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4800 -620 0 1 {name=l201 sig_type=std_logic lab=vss}
+T {MOKD: pulls okr down with the power-down (enb): bias_ok falls about 2 ns
+after en (1.9 ns at slow_cold, system bench), so every enable waits for a
+fresh bias_ok; minimum size, it empties okr (54 fF) well inside that; off while en is high} 4300 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5620 -860 0 0 {name=MO2P W=1.68 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5620 -680 0 0 {name=MO2N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 6040 -860 0 0 {name=MPRF W=120 L=0.5 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -174,7 +183,7 @@ C {sky130_fd_pr/res_high_po.sym} 13290 -620 0 0 {name=RZ W=1.41 L=4 model=res_hi
 C {sky130_fd_pr/cap_mim_m3_1.sym} 13290 -480 0 0 {name=CC W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 12710 -860 0 0 {name=MPKO W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 15280 -640 0 0 {name=RRB2 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 15990 -400 0 0 {name=MK1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 15990 -400 0 0 {name=MK1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -680 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -540 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 -680 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -382,7 +391,9 @@ N 4170 -230 4170 0 {}
 N 4170 -740 4260 -740 {}
 N 4260 -740 4260 -700 {}
 N 4260 -640 4260 0 {}
-N 4260 -740 4950 -740 {}
+N 4260 -740 4800 -740 {}
+N 4800 -740 4950 -740 {}
+N 4800 -740 4800 -650 {}
 N 4950 -740 5160 -740 {}
 N 4950 -740 4950 -720 {}
 N 5220 -890 5220 -960 {}
@@ -595,7 +606,9 @@ N 2280 0 2720 0 {}
 N 2720 0 3520 0 {}
 N 3520 0 4170 0 {}
 N 4170 0 4260 0 {}
-N 4260 0 5220 0 {}
+N 4260 0 4800 0 {}
+N 4800 0 5220 0 {}
+N 4800 -590 4800 0 {}
 N 5220 0 5640 0 {}
 N 5640 0 6060 0 {}
 N 6060 0 6520 0 {}
