@@ -61,11 +61,14 @@ mismatch-pair: build
 	signoff sim signoff/mixer.toml twotone_pair --corner tt --samples 8
 
 # the system bench with its re-enable deck where CI leaves it out (tt, fast_cold, fast_hot; CI runs it at
-# slow_cold and slow_hot): three runs of about 20 CPU-minutes each; the results, failures too, go into the
-# datasheet's wake section
+# slow_cold and slow_hot): one run a corner, of about 25 CPU-minutes; t_clk at benches/system.sp's own
+# 5n, so that the latest-phase rows' values are not run again; the results, failures too, go into the
+# datasheet's wake section. `signoff sim` judges every row against these runs, also rows set for other
+# corners or clock phases (power at fast_hot, the latest-phase rows at t_clk = 5n), prints those as
+# missed and exits 1: the record is the re-enable's figures (reenable*), read from its output
 reenable-corners: build
-	set -o pipefail; signoff sim signoff/mixer.toml system --corner tt,fast_cold,fast_hot --at reenable=1 2>&1 \
-	    | tee build/reenable_corners.txt
+	set -o pipefail; signoff sim signoff/mixer.toml system --corner tt,fast_cold,fast_hot \
+	    --at t_clk=5n --at reenable=1 2>&1 | tee build/reenable_corners.txt
 
 sim: build
 	signoff sim signoff/mixer.toml $(BENCH) --corner $(CORNER)

@@ -6,7 +6,7 @@ review of the architecture"), the second review of the plan (S1-S3, its cases 1-
 first cut (D1-D10, same document, "Review of the first cut"), the review of the plan for the remaining
 work (E1-E5, "Review of the plan for the remaining work") and the fresh reader's review of the Mdeg
 gate reference change (F1-F5, below the table) and the findings met while building the model, the logic's bench, the flow and
-the datasheet (G1-G7), and the review of the drawn core and of the plan for the retune (H1-H9, P1-P5,
+the datasheet (G1-G8), and the review of the drawn core and of the plan for the retune (H1-H9, P1-P5,
 "Review of the drawn core" and "Review of the plan for the retune"). "CI" is ``bash .ci/run`` on a clean clone, which runs
 ``signoff run`` whole on each configuration in ``signoff/``; a row named there is a row of that
 configuration. "Open" means the finding is not yet handled; its item stands in ``signoff/pending``.
@@ -273,6 +273,11 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - power-down current with the clock running: the flops' clock inverters switch in reset
      - clk gated by en at wake_seq's input (design note 40)
      - ``powerdown`` bench, clock stopped and at 42 MHz, row powerdown_current (fast_hot), in CI
+   * - G8
+     - high
+     - re-enable after en low 12-32 ns: bias_ok still high, preset cut short
+     - MOKD clears bias_ok as en falls; MK1 parks vb_rf faster (note 41)
+     - ``system`` re-enable deck, wake rows at slow_cold and slow_hot, in CI
    * - H1
      - high
      - the model could not see what detunes the transistors: M1's drain held at DC, its own H3 at the

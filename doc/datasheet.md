@@ -85,7 +85,7 @@ document "Blocks, ports and operating points" give the device sizes.
 | rfp, rfn | analog in | DC 0.76-0.84 V, set inside (vb_rf through RG, about 3.3 kohm) | RF input, differential, to the gates of M1/M2 and, through Cc, of M1a/M2a. AC-couple it. Every figure here is through the bench's match: 4 pF a side, 50 ohm across the gates. |
 | lop, lon | analog in | DC 1.06-1.33 V, set inside (vb_lo through RLO, 4.9 kohm) | LO, differential, to the quad's gates. AC-couple it (2 pF in every bench). It is driven at 3 dBm available, about 0.45 V peak a side. |
 | ifp, ifn | analog out | DC 1.03-1.60 V: RL, about 242 ohm at tt, to vdd | IF output, differential, DC-coupled. Every figure here is with 0.5 pF a side and no DC load. |
-| en | digital in | CMOS, 0 / vdd | 1 = on. It drives bias_gen directly, so power-down needs no clock. While it is low it resets wake_seq asynchronously (pre = 1, ready = 0). |
+| en | digital in | CMOS, 0 / vdd | 1 = on. It drives bias_gen directly, so power-down needs no clock. While it is low it resets wake_seq asynchronously (pre = 1, ready = 0). It may fall at any time: bias_gen pulls bias_ok low about 2 ns after it falls (see **Wake sequence**), so an enable after en has been low longer than that runs the whole wake from a fresh bias_ok. A shorter low pulse resets the sequencer but may leave bias_ok high; no such pulse has been simulated. |
 | clk | digital in | CMOS, 0 / vdd; **32 to 42 MHz**, edges at or under 2.5 ns | The sequencer's clock, needed from enable until ready. It may stop once ready is high. In power-down it may run or stop: wake_seq gates it with en, so no flop sees it. See **Clock window**. |
 | ready | digital out | CMOS, 0 / vdd (kit cell) | 1 once the coupling network has been released and has settled. It is 0 while en or bias_ok is low. |
 
@@ -180,7 +180,7 @@ T is the clock period, and edge 1 is the first rising clk edge after the reset r
 | pre falls | edge 2 + N_PRE = edge 4: at most 50 + 4T after enable, 175 ns at 32 MHz at the latest phase (plus the delay from clk's pin to pre, through the clock gate and a flop: 0.87 ns at slow_cold and 0.80 ns at slow_hot at the latest phase, transistors with the drawn blocks extracted, system bench logs, CI run of 196864d). Measured 110.3-141.9 ns over the corners at the bench's clock phase, and 150.4 ns (slow_cold) and 152.8 ns (slow_hot) at the latest phase (system bench logs, signoff run of 111fef5). | Releases R1 and with it the injection. The preset has lasted at least 3T after bias_ok. |
 | ready rises | edge 2 + N_PRE + N_RDY = edge 6: at most 50 + 6T, 237.5 ns at 32 MHz. Measured 172.8-204.4 ns, and 212.9 / 215.3 ns at the latest phase (the same logs). | This leaves the IF at least 2T (62.5 ns at 32 MHz) after the release to settle. |
 | awake | 250 ns after en | IF common mode within 10 mV of final, and a 20 MHz tone within 1 dB over 200-250 ns (the rows below) |
-| en falls, or bias_ok falls | at any time | Asynchronous reset: pre = 1, ready = 0. With en low, bias_gen parks every bias output and the IP draws leakage only. |
+| en falls, or bias_ok falls | at any time | Asynchronous reset: pre = 1, ready = 0. With en low, bias_gen parks every bias output and the IP draws leakage only. bias_gen pulls bias_ok low BIASOKFALL after en falls, so the next enable, however soon, waits for a fresh bias_ok and a whole preset after it (the re-enable rows below). |
 
 At 42 MHz the same edges give pre at most 145 ns and ready at most 193 ns after enable. The synchroniser
 can move the count by at most one edge when the release falls inside a flop's recovery or removal

@@ -462,3 +462,41 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
       bias_ok to the edge as before). make flow: setup slack 3.99 / 4.86 ns and hold slack 1.86 / 0.145
       ns at slow / fast (4.03 / 4.86 and 1.83 / 0.14 before); OpenSTA's clock-gating checks on the gate
       fall under the SDC's set_max_delay and hold false path from en.
+
+## A re-enable after a short power-down (`signoff sim` of the system bench, drawn blocks extracted)
+
+41. **A re-enable after en was low for 12 to 32 ns missed the wake's common-mode row: 18.33 / 30.00 /
+    35.56 mV at slow_cold against 10 mV** (the system bench's re-enable deck: from the awake state, en low
+    for 12, 22 and 32 ns, then rising 10.9 ns after a rising edge of a 42 MHz clock with 2.5 ns edges;
+    tone 0.29 / 0.45 / 0.52 dB; the wake from a settled power-down read 5.20 mV). The specification sets
+    no shortest time for en to stay low. Cause: bias_ok stood high through en's low time (okr, held by
+    COK, falls only through four long nMOS), so rst_n = en & bias_ok released as en rose, and the clock
+    gate's edge at that rise counted: pre fell 62.9 ns after en, while bias_gen, whose outputs en had
+    parked, was only starting. Fix, in two steps:
+    - MOKD (nfet 0.42/0.15, gate enb) pulls okr down with the power-down: bias_ok falls 1.9 ns after en
+      (1.8 ns at slow_hot), so every enable waits for a fresh bias_ok and a whole preset after it. That met
+      slow_cold (4.67 / 5.78 / 9.54 mV) but not slow_hot (6.00 / 8.76 / 11.99 mV), in the bench whose
+      re-enable CI runs at both slow corners.
+    - What was left: vb_rf was parked by a 0.42 um nfet (MK1) against the M1 replica, RG and the gates'
+      4 pF couplings, so after 32 ns it still stood 0.29 V from rest, and the restarted mirror overshot it
+      by 0.34 V (a run by hand of the re-enable deck's circuit at slow_hot, with a copy waking from a
+      settled power-down at the same clock phase beside it, node voltages against the settled
+      reference). rfp carried that to the injector's gates, which are AC-coupled to it, so x and C1 were
+      off their final values when pre fell, and the coupling network's slow recovery after the release
+      carried the error into the window (C1's node y still 19 to 7 mV low over 210-320 ns). MK1 at W = 2
+      parks vb_rf within about 10 ns: 0.02 / 0.16 / 0.47 mV at slow_hot in the same run by hand. Tried
+      beside it in that run: MPD1 (vbp's park) at W = 2 alone read 6.44 / 11.84 / 13.02 mV, and both
+      together 2.62 / 2.12 / 0.55 mV.
+    - Met on the way: any `.if` in a deck made ngspice lose the kit's parameters ("Undefined parameter
+      [rrdl]", the rescap files after the resistor models), so the re-enable runs as a second deck under
+      a command bench (im2mix/system.py) rather than as a conditional part of one deck; and trapezoidal
+      integration stopped with "timestep too small" on the settled reference's pre node (a 0 V source
+      through 50 ohm into a kit inverter's few fF) once the re-enable's clock edges were in the run; that
+      source now drives pre straight.
+    - Final circuit (MOKD, MK1 at W = 2; signoff sim of system at slow_cold and slow_hot, and make
+      reenable-corners at tt, fast_cold and fast_hot): re-enable common mode 0.70 / 1.85 / 2.23 mV at
+      slow_cold, 0.14 / 0.13 / 0.46 at slow_hot, 0.28 / 0.75 / 1.81 at tt, 0.17 / 0.27 / 0.36 at
+      fast_cold, 0.23 / 0.36 / 0.46 at fast_hot; tone at most 0.038 dB; bias_ok falls 2.0 ns after en
+      at slow_cold (0.73 ns at fast_cold). The wake from a settled power-down reads as before (5.22 mV at
+      slow_cold; 30.08 ns from bias_ok to the edge at the latest phase, bias_ok 0.13 ns later than
+      without MOKD).
