@@ -7,7 +7,7 @@
 #   make crossings          the crossing corners, outside CI (doc/crossings.md)
 #   make knobs              the knob study (outside CI): each knob's effect on the injected vector and cost
 #   make mismatch-pair      the gain of injection in each mismatch sample (outside CI, about 2 CPU-hours)
-#   make reenable-corners   the system bench's re-enable at tt and the fast corners (outside CI; doc/datasheet.md)
+#   make reenable-corners   the system bench's re-enable at slow_hot, tt and the fast corners (outside CI; doc/datasheet.md)
 #   make flow               wake_seq through the kit's stock OpenROAD flow (sky130hd), timed at slow and fast
 # Needs PDK_ROOT (the kit, sky130A), xschem, ngspice, iverilog, yosys, python3 with numpy and pytest.
 
@@ -60,14 +60,14 @@ test: build venv
 mismatch-pair: build
 	signoff sim signoff/mixer.toml twotone_pair --corner tt --samples 8
 
-# the system bench with its re-enable deck where CI leaves it out (tt, fast_cold, fast_hot; CI runs it at
-# slow_cold and slow_hot): one run a corner, of about 25 CPU-minutes; t_clk at benches/system.sp's own
+# the system bench with its re-enable deck where CI leaves it out (slow_hot, tt, fast_cold, fast_hot; CI
+# runs it at slow_cold): one run a corner, of about 25 CPU-minutes; t_clk at benches/system.sp's own
 # 5n, so that the latest-phase rows' values are not run again; the results, failures too, go into the
 # datasheet's wake section. `signoff sim` judges every row against these runs, also rows set for other
 # corners or clock phases (power at fast_hot, the latest-phase rows at t_clk = 5n), prints those as
 # missed and exits 1: the record is the re-enable's figures (reenable*), read from its output
 reenable-corners: build
-	set -o pipefail; signoff sim signoff/mixer.toml system --corner tt,fast_cold,fast_hot \
+	set -o pipefail; signoff sim signoff/mixer.toml system --corner slow_hot,tt,fast_cold,fast_hot \
 	    --at t_clk=5n --at reenable=1 2>&1 | tee build/reenable_corners.txt
 
 sim: build

@@ -1,6 +1,6 @@
 System, the re-enable: pec-im2-mixer enabled again after a short power-down, from the awake state
 * One of the system bench's two decks; im2mix/system.py runs it beside benches/system.sp (the wake from a
-* settled power-down) at slow_cold and slow_hot, and reports the worse of the two.
+* settled power-down) at slow_cold (make reenable-corners at the others), and reports the worse of the two.
 * The specification sets no shortest time for en to stay low, and en may fall at any time. Three copies of
 * im2_mixer, as shipped (wake_seq's kit cells at transistor level), with the RF tone and the LO of
 * benches/wake_ref.spice, start awake and settled: the operating point with en high and every stage of

@@ -277,7 +277,7 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
      - high
      - re-enable after en low 12-32 ns: bias_ok still high, preset cut short
      - MOKD clears bias_ok as en falls; MK1 parks vb_rf faster (note 41)
-     - ``system`` re-enable deck, wake rows at slow_cold and slow_hot, in CI
+     - ``system`` re-enable deck, wake rows at slow_cold, in CI; make reenable-corners
    * - H1
      - high
      - the model could not see what detunes the transistors: M1's drain held at DC, its own H3 at the

@@ -8,10 +8,11 @@ standard cells:
     benches/system.sp     the wake from a settled power-down, at every run
     benches/reenable.sp   the re-enable after a short power-down (en low for 12, 22 and 32 ns from the
                           awake state, rising late in a 42 MHz clock's high phase), where it runs:
-                          with $SIGNOFF_REENABLE (a run parameter) 1, or, without it, at slow_cold and
-                          slow_hot (REENABLE_CORNERS), where bias_ok falls and rises slowest. It takes
-                          about three times the wake's time, so at tt and the fast corners it runs
-                          outside CI (make reenable-corners).
+                          with $SIGNOFF_REENABLE (a run parameter) 1, or, without it, at slow_cold
+                          (REENABLE_CORNERS), where the specification sets the wake. It takes about
+                          four times the wake's time (24 CPU-minutes at slow_cold in CI), so at the
+                          other corners it runs outside CI (make reenable-corners): CI's 200
+                          CPU-minutes would not hold it there.
 
 Each deck is written as the title, `.include` of the header, of the netlist and of the kit's standard
 cells, the deck's own lines with $ROOT made the project's root, and the header's `.param` lines once
@@ -44,7 +45,7 @@ from model.volterra import ModelError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WAKE_DECK = os.path.join(ROOT, "benches", "system.sp")
 REENABLE_DECK = os.path.join(ROOT, "benches", "reenable.sp")
-REENABLE_CORNERS = ("slow_cold", "slow_hot")
+REENABLE_CORNERS = ("slow_cold",)
 
 WAKE_FIGURES = ("bias_ok_ns", "ok_to_edge_ns", "preset_released", "pre_fall_ns", "ready_rise_ns", "cg_db",
                 "tone_error_db", "cm_error_mv", "power_mw", "ref_cm_drift_mv", "ref_tone_drift_db")

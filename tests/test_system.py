@@ -100,7 +100,7 @@ def test_a_reenable_not_awake_before_en_fell_fails():
 
 @pytest.mark.parametrize("env, wanted", [
     ({"SIGNOFF_CORNER": "slow_cold"}, True),
-    ({"SIGNOFF_CORNER": "slow_hot"}, True),
+    ({"SIGNOFF_CORNER": "slow_hot"}, False),
     ({"SIGNOFF_CORNER": "tt"}, False),
     ({"SIGNOFF_CORNER": "fast_hot"}, False),
     ({"SIGNOFF_CORNER": "slow_cold", "SIGNOFF_REENABLE": "0"}, False),

@@ -128,8 +128,9 @@ make venv      # set up: numpy, scipy and pytest in a virtual environment, build
 make test      # build from source and run the project's tests
 ```
 
-`make signoff` runs `signoff run signoff/mixer.toml` whole; `make knobs` (the knob study) and
-`make mismatch-pair` (the gain of injection in each mismatch sample) are longer sweeps outside CI; `make sim BENCH=twotone CORNER=tt` runs one
+`make signoff` runs `signoff run signoff/mixer.toml` whole; `make knobs` (the knob study),
+`make mismatch-pair` (the gain of injection in each mismatch sample) and `make reenable-corners` (the system
+bench's re-enable at slow_hot, tt and the fast corners) are longer sweeps outside CI; `make sim BENCH=twotone CORNER=tt` runs one
 bench at one corner while designing. `bash .ci/run` is what CI runs: it installs the Python packages,
 builds everything from source, runs `make test`, runs the sign-off on each configuration in `signoff/`,
 and prints `signoff/pending` and each bench's run time.
@@ -143,7 +144,7 @@ and prints `signoff/pending` and each bench's run time.
 | lop, lon | in | quad gates, DC-biased inside; the bench AC-couples (2 pF) |
 | ifp, ifn | out | IF, resistive load to vdd; DC-coupled to the next stage |
 | en | in | 1 = on. Drives bias_gen directly (power-down needs no clock) and resets wake_seq while low |
-| clk | in | a window of 32 to 42 MHz (32 MHz in every bench but powerdown's and the system bench's re-enable deck's 42 MHz), needed from enable until ready; in power-down it may run or stop (wake_seq gates it with en). Its minimum is the wake: pre falls at most 50 + 4T after enable at the latest phase (bias_ok at most 50 ns, a period of phase, two synchroniser edges, N_PRE = 2), within the 175 ns budget only for T <= 31.25 ns. Its maximum is the preset: it lasts at least 3T after bias_ok less the first flop's removal time (a release just after an edge, inside dfrtp_1's removal window, may let that edge count: up to 2.72 ns in the kit's Liberty at ss, -40 C, 1.60 V with 2.5 ns edges), which must cover 5 Rb1 C1 = 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF, a bare-device .op and .ac), so 3T >= 70.7 ns, T >= 23.6 ns; 42 MHz (23.8 ns) leaves 0.7 ns. At 44 MHz, 3T = 68.2 ns leaves no room for the removal time (found by the logic bench's review of the sequencer's timing). The 42 MHz end is worked out; on transistors it runs in the system bench's re-enable deck (en low 12, 22 and 32 ns from the awake state, 2.5 ns clock edges; slow_cold and slow_hot in CI); the wake from a settled power-down runs at 32 MHz, at the latest phase at slow_cold and slow_hot, and the logic bench (Icarus) at 32 and 44 MHz |
+| clk | in | a window of 32 to 42 MHz (32 MHz in every bench but powerdown's and the system bench's re-enable deck's 42 MHz), needed from enable until ready; in power-down it may run or stop (wake_seq gates it with en). Its minimum is the wake: pre falls at most 50 + 4T after enable at the latest phase (bias_ok at most 50 ns, a period of phase, two synchroniser edges, N_PRE = 2), within the 175 ns budget only for T <= 31.25 ns. Its maximum is the preset: it lasts at least 3T after bias_ok less the first flop's removal time (a release just after an edge, inside dfrtp_1's removal window, may let that edge count: up to 2.72 ns in the kit's Liberty at ss, -40 C, 1.60 V with 2.5 ns edges), which must cover 5 Rb1 C1 = 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF, a bare-device .op and .ac), so 3T >= 70.7 ns, T >= 23.6 ns; 42 MHz (23.8 ns) leaves 0.7 ns. At 44 MHz, 3T = 68.2 ns leaves no room for the removal time (found by the logic bench's review of the sequencer's timing). The 42 MHz end is worked out; on transistors it runs in the system bench's re-enable deck (en low 12, 22 and 32 ns from the awake state, 2.5 ns clock edges; slow_cold in CI, the other corners in make reenable-corners); the wake from a settled power-down runs at 32 MHz, at the latest phase at slow_cold and slow_hot, and the logic bench (Icarus) at 32 and 44 MHz |
 | ready | out | 1 once the coupling network is released and settled |
 
 ## Files
@@ -156,8 +157,8 @@ and prints `signoff/pending` and each bench's run time.
 | scripts/ | the sequencer's synthesis and its netlist converter, the logic's bench runner, the run-time report, the spacing plot, the knob study (knob_study.py) |
 | model/ | the Volterra and noise model (`python3 -m model`, a command bench: block decks in benches/model/) |
 | flow/ | wake_seq through the kit's stock OpenROAD flow (sky130hd): config, SDC, per-corner timing, report reader |
-| benches/ | the ngspice decks, one per bench |
-| im2mix/ | the IIP3 extraction (product code) |
+| benches/ | the ngspice decks, one per bench; the system bench has two, system.sp (the wake from a settled power-down) and reenable.sp (a re-enable after en was low 12, 22 and 32 ns), sharing wake_ref.spice |
+| im2mix/ | the IIP3 extraction and the system bench's runner, system.py (product code) |
 | tests/ | pytest tests; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
 | signoff/ | mixer.toml (the configuration), mixer.limits.toml (the locked limits, unchanged), pending |
 | doc/ | datasheet.md, blocks.md (ports and operating points), design-notes.md (each design failure), design_review.rst (every review finding and the run that covers it), crossings.md (the crossing runs), knob_study.md (generated by `make knobs`), the layout pictures |

@@ -475,8 +475,8 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
     parked, was only starting. Fix, in two steps:
     - MOKD (nfet 0.42/0.15, gate enb) pulls okr down with the power-down: bias_ok falls 1.9 ns after en
       (1.8 ns at slow_hot), so every enable waits for a fresh bias_ok and a whole preset after it. That met
-      slow_cold (4.67 / 5.78 / 9.54 mV) but not slow_hot (6.00 / 8.76 / 11.99 mV), in the bench whose
-      re-enable CI runs at both slow corners.
+      slow_cold (4.67 / 5.78 / 9.54 mV) but not slow_hot (6.00 / 8.76 / 11.99 mV; signoff sim of system
+      at both slow corners).
     - What was left: vb_rf was parked by a 0.42 um nfet (MK1) against the M1 replica, RG and the gates'
       4 pF couplings, so after 32 ns it still stood 0.29 V from rest, and the restarted mirror overshot it
       by 0.34 V (a run by hand of the re-enable deck's circuit at slow_hot, with a copy waking from a
@@ -500,3 +500,7 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
       at slow_cold (0.73 ns at fast_cold). The wake from a settled power-down reads as before (5.22 mV at
       slow_cold; 30.08 ns from bias_ok to the edge at the latest phase, bias_ok 0.13 ns later than
       without MOKD).
+    - CI runs the re-enable at slow_cold only, where the specification sets the wake: with it at both
+      slow corners the clean-clone CI run of cf56f36 took 202.5 CPU-minutes (37.7 min on 8 cores), over
+      CI's 200; each re-enable run is about 24 CPU-minutes. make reenable-corners runs slow_hot, tt and
+      the fast corners outside CI.
