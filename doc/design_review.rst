@@ -336,13 +336,14 @@ configuration. "Open" means the finding is not yet handled; its item stands in `
        then (design note 37): twotone and slope records from 150 ns and trapezoidal at 15 ps, the IP alone
        for the locked rows and the pair at the corners, system trapezoidal at 8 ps, conversion's record
        150-250 ns, startup's stopped clock without breakpoints; the model's decks cut (note 39); the time
-       table now holds the command benches and the faults. The aim was met in the CI run of 196864d (22 min,
-       118 CPU-minutes) but overrun in that of 347b90f with the same benches (435 CPU-minutes): open
+       table now holds the command benches and the faults. The aim was met in the CI run of c1c6fe7 (27 min,
+       138 CPU-minutes, the re-enable at slow_cold only, note 41) but overrun in that of 347b90f (435
+       CPU-minutes): open
      - .ci/run's time table and the README's run-time line; signoff/pending ci_time
    * - H9
      - high
      - power over its limit in mismatch
-     - as H5; one of 8 samples still 10.28 mW
+     - as H5; two of 8 samples still over, 10.29 and 10.41 mW (CI run of c1c6fe7)
      - row power_mismatch (reported, 8 samples), in CI; signoff/pending
    * - P1
      - high

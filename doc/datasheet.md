@@ -1,7 +1,7 @@
 # pec-im2-mixer: datasheet
 
 2.4 GHz double-balanced active downconversion mixer with IM2-injection IIP3 enhancement, SKY130 (sky130A).
-This sheet was brought up to date on 2026-12-24 (its power-down, clock and logic rows on 2026-12-25) and describes the revision of commit 111fef5 (the quad's
+This sheet was brought up to date on 2026-12-24 (its power-down, clock and logic rows, and its wake and re-enable rows, on 2026-12-25) and describes the revision of commit 111fef5 (the quad's
 switches W = 84 um, 16 x 5.25 um fingers). Every figure names the run that made it; most come from one
 run, the **signoff run of 111fef5, drawn blocks extracted**, and **Sources and runs** at the end lists
 every run. Nothing was simulated to write this sheet. Every figure was copied, or worked out by
@@ -21,7 +21,11 @@ IIP3 +7.47 to +14.05 dBm and NF 9.8-12.8 dB. Since then the sequencer's flops ar
 with en (design note 40). The clean-clone CI run of 196864d, which has that gate, reads the same figures
 from every bench but those that simulate the sequencer (system, startup, powerdown) and the flow; the wake's
 common mode is then at most 5.72 mV. This sheet takes from that run its power-down current, the clock-to-pre
-delay and the flow's slack, each named where it stands.
+delay and the flow's slack, each named where it stands. Since then bias_gen pulls bias_ok low as en falls
+and parks vb_rf at rest within about 10 ns (design note 41), and the system bench adds a re-enable after
+a short power-down to the wake rows. The clean-clone CI run of c1c6fe7 gives the re-enable at slow_cold
+and bias_ok's fall; `make reenable-corners` and `signoff sim` of the system bench on 5c89e41 (the same
+circuit) give it at the other corners. Each is named where it stands.
 
 ## Description
 
@@ -112,11 +116,12 @@ not a separate row.
   - With 2.72 ns, 42 MHz still leaves 68.7 ns, 0.8 ns over 68 ns. With 5 ns slews the table gives
     4.39 ns, and 42 MHz would no longer cover the preset. Keep clk's edges at or under 2.5 ns; the
     benches use 200 ps.
-- **What has been run inside the window** (all in the signoff run of 111fef5).
-  - The transistor wake rows run at 32 MHz only, with the sequencer's kit cells at transistor level.
+- **What has been run inside the window** (in the signoff run of 111fef5 unless named).
+  - The wake rows from a settled power-down run at 32 MHz, with the sequencer's kit cells at transistor level.
   - The logic bench ran at 32 and 44 MHz. It is functional, with unit delays.
   - The flow timed the routed sequencer at a 22.73 ns period (44 MHz), which covers 42 MHz.
-  - No transistor run has been made at 42 MHz.
+  - On transistors at 42 MHz: the power-down bench's running clock (CI run of 196864d), and the system
+    bench's re-enable deck, with 2.5 ns clock edges (the re-enable row below).
 
 ## Operating conditions
 
@@ -180,7 +185,7 @@ T is the clock period, and edge 1 is the first rising clk edge after the reset r
 | pre falls | edge 2 + N_PRE = edge 4: at most 50 + 4T after enable, 175 ns at 32 MHz at the latest phase (plus the delay from clk's pin to pre, through the clock gate and a flop: 0.87 ns at slow_cold and 0.80 ns at slow_hot at the latest phase, transistors with the drawn blocks extracted, system bench logs, CI run of 196864d). Measured 110.3-141.9 ns over the corners at the bench's clock phase, and 150.4 ns (slow_cold) and 152.8 ns (slow_hot) at the latest phase (system bench logs, signoff run of 111fef5). | Releases R1 and with it the injection. The preset has lasted at least 3T after bias_ok. |
 | ready rises | edge 2 + N_PRE + N_RDY = edge 6: at most 50 + 6T, 237.5 ns at 32 MHz. Measured 172.8-204.4 ns, and 212.9 / 215.3 ns at the latest phase (the same logs). | This leaves the IF at least 2T (62.5 ns at 32 MHz) after the release to settle. |
 | awake | 250 ns after en | IF common mode within 10 mV of final, and a 20 MHz tone within 1 dB over 200-250 ns (the rows below) |
-| en falls, or bias_ok falls | at any time | Asynchronous reset: pre = 1, ready = 0. With en low, bias_gen parks every bias output and the IP draws leakage only. bias_gen pulls bias_ok low about 2 ns after en falls (2.0 ns at slow_cold, system bench), so the next enable, however soon, waits for a fresh bias_ok and a whole preset after it (the re-enable rows below). |
+| en falls, or bias_ok falls | at any time | Asynchronous reset: pre = 1, ready = 0. With en low, bias_gen parks every bias output and the IP draws leakage only. bias_gen pulls bias_ok low about 2 ns after en falls (1.99 ns at slow_cold, system bench, CI run of c1c6fe7; 0.73-1.84 ns at the other corners, the runs of 5c89e41 named under the re-enable row), so the next enable, however soon, waits for a fresh bias_ok and a whole preset after it (the re-enable rows below). |
 
 At 42 MHz the same edges give pre at most 145 ns and ready at most 193 ns after enable. The synchroniser
 can move the count by at most one edge when the release falls inside a flop's recovery or removal
@@ -228,7 +233,8 @@ Sources:
 | wake: IF common mode at 250 ns (mV) | from enable, sequencer acting, 32 MHz | <= 10 (slow_cold locked; every corner project) | 1.03 | 3.40 | 4.08 | 0.27 | 0.36 | X, system |
 | wake: 20 MHz tone over 200-250 ns (dB) | as above | <= 1 | 0.012 | 0.056 | 0.048 | 0.003 | 0.002 | X, system |
 | wake at the latest clock phase (mV / dB) | 30.2 ns from bias_ok to the next edge | <= 10 / <= 1 | | 2.86 / 0.047 | 3.40 / 0.040 | | | X, system with t_clk set |
-| preset released and ready by 250 ns | | 1 | 1 | 1 | 1 | 1 | 1 | X, system; 1 also at the latest phase at slow_cold and slow_hot |
+| preset released and ready by 250 ns | | 1 | 1 | 1 | 1 | 1 | 1 | X, system; 1 also at the latest phase at slow_cold and slow_hot, and in each re-enable copy (the runs of the next row) |
+| wake after a re-enable: IF common mode (mV) / tone (dB), the worst of en low 12, 22 and 32 ns | from the awake state; en rises 10.9 ns after a rising edge of a 42 MHz clock with 2.5 ns edges | <= 10 / <= 1 (slow_cold locked, the worse with the wake; the other corners run outside CI) | 1.81 / 0.021 | 2.23 / 0.038 | 0.46 / 0.006 | 0.36 / 0.003 | 0.46 / 0.002 | X, system (re-enable deck): slow_cold from the CI run of c1c6fe7; tt and the fast corners from `make reenable-corners`, slow_hot from `signoff sim` of system, both on 5c89e41 |
 | bias start-up, mirror within 2% (ns) | the later of from enable and from the end of a 1 us supply ramp | <= 100 | 59 | 69 | 65 | 51 | 51 | X, startup |
 | IF pole (MHz) | quad held, 0.5 pF a side | >= 40 | 181 | 147 | 143 | 236 | 232 | X, ifpole |
 | injector low-pass (MHz) | IM2 path, generator current to Mdeg gates | >= 10 | 34.5 | 27.8 | 26.9 | 46.2 | 45.0 | X, injector |
@@ -410,6 +416,8 @@ Other open design-review findings:
 |---|---|
 | `signoff run signoff/mixer.toml` on commit 111fef5, drawn blocks extracted (the signoff run of 111fef5): build/signoff/mixer/spec/values.csv and table.md; the model bench's build/signoff/mixer/spec/model/<corner>/command.log and op.txt (that revision's operating-point deck); the system bench's logs; the faults' patch and run logs. | every X and M figure not named otherwise, the latest-phase wake rows, IIP3 against spacing, the DC levels of the pins |
 | `bash .ci/run` on a clean clone of 196864d with an empty HOME (its `signoff run signoff/mixer.toml`, drawn blocks extracted): build/signoff/mixer/spec/values.csv, the system bench's logs, the faults' run logs. The README, section "Results", quotes this run. | the power-down current, the clock-to-pre delay at the latest phase, the logic and flow rows, the planted faults' state |
+| `bash .ci/run` on a clean clone of c1c6fe7 with an empty HOME (its `signoff run signoff/mixer.toml`, drawn blocks extracted): the system bench's command.log at slow_cold | the re-enable at slow_cold, bias_ok's fall after en |
+| `signoff sim signoff/mixer.toml system --corner slow_cold,slow_hot`, and `make reenable-corners`'s command (`--corner tt,fast_cold,fast_hot --at t_clk=5n --at reenable=1`), on 5c89e41 (bias_gen as now), drawn blocks extracted: each run's command.log | the re-enable at slow_hot, tt, fast_cold and fast_hot |
 | `signoff run signoff/quad.toml` on a copy with W = 84 um (design notes, note 27) | the quad's on-resistance (28.1 ohm worst) and its area |
 | each other drawn block's own signoff run (README, section "Results") | the areas of gm_stage and im2_injector |
 | `make crossings` on commit d557416, quad W = 96 um (the document "Crossings") | the regulator at ss, 1.62 V, 85 C, resistors low; not run again since |

@@ -504,3 +504,11 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
       slow corners the clean-clone CI run of cf56f36 took 202.5 CPU-minutes (37.7 min on 8 cores), over
       CI's 200; each re-enable run is about 24 CPU-minutes. make reenable-corners runs slow_hot, tt and
       the fast corners outside CI.
+    - What the change does elsewhere (the clean-clone CI run of c1c6fe7 against that of 196864d): the gain
+      of injection reads +2.42 / -1.86 / +0.54 / +2.66 / +1.23 dB at tt / slow_cold / slow_hot /
+      fast_cold / fast_hot (was +2.43 / -1.86 / +0.54 / +2.68 / +1.23), the IIP3 beside the conventional
+      copy within 0.01 dB; both new devices are off while en is high. Every mismatch sample moved, though
+      (not traced; the likely cause is that the samples' draws follow the netlist's devices, one of which
+      is new): the IIP3 samples at tt now read
+      +3.88 to +8.63 dBm, two under +5 (were +3.68 to +8.17, one), power 8.91-10.41 mW, two over 10
+      (signoff/pending, rows iip3_mismatch and power_mismatch).
