@@ -1,6 +1,6 @@
 System, the wake: the whole pec-im2-mixer from a settled power-down: enable, sequencer, bias start, preset release, conversion
-* One of the system bench's two decks; im2mix/system.py runs it at every corner, and benches/reenable.sp
-* (the re-enable after a short power-down) beside it, and reports the worse of the two.
+* One of the system bench's two decks; im2mix/system.py runs it at every corner and, at slow_cold,
+* benches/reenable.sp (the re-enable after a short power-down) beside it, and reports the worse of the two.
 * The IP is im2_mixer, as shipped, its sequencer included: wake_seq's synthesised kit cells at
 * transistor level (build/spice/wake_seq.spice, made by `make logic`; the runner includes the kit's cells),
 * so no bridge or behavioural model sits between the IP's blocks (design review D8).
