@@ -10,7 +10,7 @@ standard cells:
                           awake state, rising late in a 42 MHz clock's high phase), where it runs:
                           with $SIGNOFF_REENABLE (a run parameter) 1, or, without it, at slow_cold
                           (REENABLE_CORNERS), where the specification sets the wake. It takes about
-                          four times the wake's time (24 CPU-minutes at slow_cold in CI), so at the
+                          four times the wake's time (1,129 s at slow_cold in the CI run of c1c6fe7), so at the
                           other corners it runs outside CI (make reenable-corners): CI's 200
                           CPU-minutes would not hold it there.
 

@@ -502,7 +502,7 @@ in the scripts' comments; the layouts pass DRC and LVS (signoff run signoff/BLOC
       without MOKD).
     - CI runs the re-enable at slow_cold only, where the specification sets the wake: with it at both
       slow corners the clean-clone CI run of cf56f36 took 202.5 CPU-minutes (37.7 min on 8 cores), over
-      CI's 200; each re-enable run is about 24 CPU-minutes. make reenable-corners runs slow_hot, tt and
+      CI's 200; a re-enable run takes about 19 to 24 CPU-minutes (c1c6fe7's and cf56f36's runs). make reenable-corners runs slow_hot, tt and
       the fast corners outside CI.
     - What the change does elsewhere (the clean-clone CI run of c1c6fe7 against that of 196864d): the gain
       of injection reads +2.42 / -1.86 / +0.54 / +2.66 / +1.23 dB at tt / slow_cold / slow_hot /
