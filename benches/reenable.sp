@@ -40,26 +40,13 @@ ven12 en12_s 0 pwl(0 {vdd} {t_re-12n-200p} {vdd} {t_re-12n} 0 {t_re} 0 {t_re+200
 ven22 en22_s 0 pwl(0 {vdd} {t_re-22n-200p} {vdd} {t_re-22n} 0 {t_re} 0 {t_re+200p} {vdd})
 ven32 en32_s 0 pwl(0 {vdd} {t_re-32n-200p} {vdd} {t_re-32n} 0 {t_re} 0 {t_re+200p} {vdd})
 
-* one copy of the IP with the wake deck's fixture; ready drives one kit inverter
-.subckt reenable_case en_s clk_s rfs_p rfs_n los_p los_n ifp ifn ready vdd
-ren en_s en 50
-rclk clk_s clk 50
-rrfp rfs_p rfa_p 25
-rrfn rfs_n rfa_n 25
-xmatch rfa_p rfa_n rfp rfn rf_match
-rlop los_p loa_p 25
-rlon los_n loa_n 25
-clop loa_p lop 2p
-clon loa_n lon 2p
-cifp ifp 0 0.5p
-cifn ifn 0 0.5p
-xdut rfp rfn lop lon ifp ifn en clk ready vdd 0 im2_mixer
-xrl ready 0 0 vdd vdd ready_b sky130_fd_sc_hd__inv_1
-.ends reenable_case
-
-xre12 en12_s clkr_s rfs_p rfs_n los_p los_n if12p if12n rdy12 vdd reenable_case
-xre22 en22_s clkr_s rfs_p rfs_n los_p los_n if22p if22n rdy22 vdd reenable_case
-xre32 en32_s clkr_s rfs_p rfs_n los_p los_n if32p if32n rdy32 vdd reenable_case
+* three copies of the IP in the wake deck's fixture (benches/wake_ref.spice); ready drives one kit inverter
+xre12 en12_s clkr_s rfs_p rfs_n los_p los_n if12p if12n rf12p rf12n clk12 rdy12 vdd ip_fixture
+xre22 en22_s clkr_s rfs_p rfs_n los_p los_n if22p if22n rf22p rf22n clk22 rdy22 vdd ip_fixture
+xre32 en32_s clkr_s rfs_p rfs_n los_p los_n if32p if32n rf32p rf32n clk32 rdy32 vdd ip_fixture
+xrl12 rdy12 0 0 vdd vdd rdy12_b sky130_fd_sc_hd__inv_1
+xrl22 rdy22 0 0 vdd vdd rdy22_b sky130_fd_sc_hd__inv_1
+xrl32 rdy32 0 0 vdd vdd rdy32_b sky130_fd_sc_hd__inv_1
 
 * awake at the operating point: the slave latch of each of wake_seq's six flops (kit cell dfrtp_1; its
 * storage node a_1108_47#, which Q follows; instance names X_05_ to X_10_ of scripts/synth_wake_seq.ys's

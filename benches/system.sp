@@ -29,21 +29,10 @@ System, the wake: the whole pec-im2-mixer from a settled power-down: enable, seq
 
 vdd vdd 0 {vdd}
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})
-ren en_s en 50
 vclk clk_s 0 pulse(0 {vdd} {t_clk} 200p 200p 15.425n 31.25n)
-rclk clk_s clk 50
 
-* ---- the IP ----
-rrfp rfs_p rfa_p 25
-rrfn rfs_n rfa_n 25
-xmatch rfa_p rfa_n rfp rfn rf_match
-rlop los_p loa_p 25
-rlon los_n loa_n 25
-clop loa_p lop 2p
-clon loa_n lon 2p
-cifp ifp 0 0.5p
-cifn ifn 0 0.5p
-xdut rfp rfn lop lon ifp ifn en clk ready vdd 0 im2_mixer
+* ---- the IP, in benches/wake_ref.spice's fixture ----
+xw en_s clk_s rfs_p rfs_n los_p los_n ifp ifn rfp rfn clk ready vdd ip_fixture
 cready ready 0 20f
 
 * Trapezoidal integration, step at most 8 ps: cm_error_mv, tone_error_db and ok_to_edge_ns equal to gear at
@@ -54,17 +43,17 @@ cready ready 0 20f
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(ifpr) v(ifnr) v(rfpr) v(rfnr) v(xdut.pre) v(ready) v(xdut.bias_ok) v(clk)
+save v(vdd) i(vdd) v(ifp) v(ifn) v(rfp) v(rfn) v(ifpr) v(ifnr) v(rfpr) v(rfnr) v(xw.xdut.pre) v(ready) v(xw.xdut.bias_ok) v(clk)
 tran 8p 270n 0 8p
-meas tran pre_hi max v(xdut.pre) from=20n to=270n
-meas tran t_pre_fall when v(xdut.pre)=0.9 fall=last
+meas tran pre_hi max v(xw.xdut.pre) from=20n to=270n
+meas tran t_pre_fall when v(xw.xdut.pre)=0.9 fall=last
 meas tran t_ready when v(ready)=0.9 rise=last
 meas tran rdy_end find v(ready) at=269.9n
-meas tran pre_end find v(xdut.pre) at=269.9n
+meas tran pre_end find v(xw.xdut.pre) at=269.9n
 let pre_fall_ns = (t_pre_fall - 20e-9)*1e9
 let ready_rise_ns = (t_ready - 20e-9)*1e9
 let ok = (pre_hi gt 0.9) and (pre_end lt 0.9) and (rdy_end gt 0.9) and (pre_fall_ns lt 250) and (ready_rise_ns lt 250)
-meas tran t_ok when v(xdut.bias_ok)=0.9 rise=1
+meas tran t_ok when v(xw.xdut.bias_ok)=0.9 rise=1
 let bias_ok_ns = (t_ok - 20e-9)*1e9
 * the clock phase: from bias_ok's rise to the next rising clock edge (a period, 31.25 ns, is the latest)
 meas tran tclk when v(clk)=0.9 rise=1
