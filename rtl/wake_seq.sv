@@ -6,7 +6,8 @@
 // Reset: asynchronous, active while en or bias_ok is low (pre = 1, ready = 0). bias_ok comes from the
 // bias generator's start-up circuit, so a supply ramp with en high also starts the sequence from reset
 // (design review, finding R8). The bias generator pulls bias_ok low with its power-down, about 2 ns
-// after en falls (2.0 ns at slow_cold, transistors), and raises it only once its core runs again: so
+// after en falls (1.99 ns at slow_cold: transistors, drawn blocks extracted, the system bench in the CI
+// run of c1c6fe7), and raises it only once its core runs again: so
 // every enable, after a power-down of any length, waits for a fresh bias_ok, and the preset lasts at
 // least (1 + N_PRE) T after it. Release of the reset is synchronised to clk by the first two stages of
 // a thermometer shift register; every stage is reset, and both outputs come from a single flop each,

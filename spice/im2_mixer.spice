@@ -2,7 +2,8 @@
 * (wake_seq, built from rtl/wake_seq.sv by `make logic` into build/spice/wake_seq.spice). A deck
 * includes spice/wire_loads.spice, spice/im2_core.spice and build/spice/wake_seq.spice before this file.
 * en = 1 is on: it drives bias_gen directly (power-down needs no clock) and resets wake_seq while low.
-* en may fall at any time: bias_gen pulls bias_ok low about 2 ns after en falls, so an enable after en
+* en may fall at any time: bias_gen pulls bias_ok low about 2 ns after en falls (1.99 ns at slow_cold,
+* drawn blocks extracted, the system bench in the CI run of c1c6fe7), so an enable after en
 * has been low longer than that waits for a fresh bias_ok and a whole preset (the system bench's
 * re-enable deck: en low 12, 22 and 32 ns).
 * clk: 32 to 42 MHz, needed from enable until ready; it may run or stop in power-down (wake_seq gates it

@@ -134,7 +134,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 4780 -620 0 0 {name=MOKD W=0.42 L=0.15 nf=1 mult=
 C {lab_pin.sym} 4760 -620 0 0 {name=l200 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 4800 -620 0 1 {name=l201 sig_type=std_logic lab=vss}
 T {MOKD: pulls okr down with the power-down (enb): bias_ok falls about 2 ns
-after en (2.0 ns at slow_cold, system bench), so every enable waits for a
+after en (1.99 ns at slow_cold, system bench, CI run of c1c6fe7), so every enable waits for a
 fresh bias_ok; minimum size, it empties okr (54 fF) well inside that; off while en is high} 4300 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5620 -860 0 0 {name=MO2P W=1.68 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5620 -680 0 0 {name=MO2N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -148,7 +148,7 @@ and prints `signoff/pending` and each bench's run time.
 | rfp, rfn | in | RF gates, DC-biased inside; every bench AC-couples them through the same match, 4 pF (benches/rf_match.spice) |
 | lop, lon | in | quad gates, DC-biased inside; the bench AC-couples (2 pF) |
 | ifp, ifn | out | IF, resistive load to vdd; DC-coupled to the next stage |
-| en | in | 1 = on. Drives bias_gen directly (power-down needs no clock) and resets wake_seq while low. It may fall at any time: bias_gen pulls bias_ok low about 2 ns after it falls, so an enable after a longer low time runs the whole wake from a fresh bias_ok (the system bench's re-enable deck) |
+| en | in | 1 = on. Drives bias_gen directly (power-down needs no clock) and resets wake_seq while low. It may fall at any time: bias_gen pulls bias_ok low about 2 ns after it falls (1.99 ns at slow_cold, drawn blocks extracted, the system bench in the CI run of c1c6fe7), so an enable after a longer low time runs the whole wake from a fresh bias_ok (the system bench's re-enable deck) |
 | clk | in | a window of 32 to 42 MHz (32 MHz in every bench but powerdown's and the system bench's re-enable deck's 42 MHz), needed from enable until ready; in power-down it may run or stop (wake_seq gates it with en). Its minimum is the wake: pre falls at most 50 + 4T after enable at the latest phase (bias_ok at most 50 ns, a period of phase, two synchroniser edges, N_PRE = 2), within the 175 ns budget only for T <= 31.25 ns. Its maximum is the preset: it lasts at least 3T after bias_ok less the first flop's removal time (a release just after an edge, inside dfrtp_1's removal window, may let that edge count: up to 2.72 ns in the kit's Liberty at ss, -40 C, 1.60 V with 2.5 ns edges), which must cover 5 Rb1 C1 = 68 ns at slow_hot (Rb1 5.83 kohm, C1 2.33 pF, a bare-device .op and .ac), so 3T >= 70.7 ns, T >= 23.6 ns; 42 MHz (23.8 ns) leaves 0.7 ns. At 44 MHz, 3T = 68.2 ns leaves no room for the removal time (found by the logic bench's review of the sequencer's timing). The 42 MHz end is worked out; on transistors it runs in the system bench's re-enable deck (en low 12, 22 and 32 ns from the awake state, 2.5 ns clock edges; slow_cold in CI, the other corners in make reenable-corners); the wake from a settled power-down runs at 32 MHz, at the latest phase at slow_cold and slow_hot, and the logic bench (Icarus) at 32 and 44 MHz |
 | ready | out | 1 once the coupling network is released and settled |
 

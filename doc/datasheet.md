@@ -185,7 +185,7 @@ T is the clock period, and edge 1 is the first rising clk edge after the reset r
 | pre falls | edge 2 + N_PRE = edge 4: at most 50 + 4T after enable, 175 ns at 32 MHz at the latest phase (plus the delay from clk's pin to pre, through the clock gate and a flop: 0.87 ns at slow_cold and 0.80 ns at slow_hot at the latest phase, transistors with the drawn blocks extracted, system bench logs, CI run of 196864d). Measured 110.3-141.9 ns over the corners at the bench's clock phase, and 150.4 ns (slow_cold) and 152.8 ns (slow_hot) at the latest phase (system bench logs, signoff run of 111fef5). | Releases R1 and with it the injection. The preset has lasted at least 3T after bias_ok. |
 | ready rises | edge 2 + N_PRE + N_RDY = edge 6: at most 50 + 6T, 237.5 ns at 32 MHz. Measured 172.8-204.4 ns, and 212.9 / 215.3 ns at the latest phase (the same logs). | This leaves the IF at least 2T (62.5 ns at 32 MHz) after the release to settle. |
 | awake | 250 ns after en | IF common mode within 10 mV of final, and a 20 MHz tone within 1 dB over 200-250 ns (the rows below) |
-| en falls, or bias_ok falls | at any time | Asynchronous reset: pre = 1, ready = 0. With en low, bias_gen parks every bias output and the IP draws leakage only. bias_gen pulls bias_ok low about 2 ns after en falls (1.99 ns at slow_cold, system bench, CI run of c1c6fe7; 0.73-1.84 ns at the other corners, the runs of 5c89e41 named under the re-enable row), so the next enable, however soon, waits for a fresh bias_ok and a whole preset after it (the re-enable rows below). |
+| en falls, or bias_ok falls | at any time | Asynchronous reset: pre = 1, ready = 0. With en low, bias_gen parks every bias output and the IP draws leakage only. bias_gen pulls bias_ok low about 2 ns after en falls (1.99 ns at slow_cold, X: system bench, CI run of c1c6fe7; 0.73-1.84 ns at the other corners, the runs of 5c89e41 named under the re-enable row), so the next enable, however soon, waits for a fresh bias_ok and a whole preset after it (the re-enable rows below). |
 
 At 42 MHz the same edges give pre at most 145 ns and ready at most 193 ns after enable. The synchroniser
 can move the count by at most one edge when the release falls inside a flop's recovery or removal
